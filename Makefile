@@ -1,0 +1,43 @@
+SHELL := /bin/bash
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIZING := cells/primitives.yaml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CELLS = $(shell $(PYTHON) -m pieplace cells $(SIZING))
+LIBRARY := $(wildcard pieplace/*.py pieplace/templates/*.j2)
+WRITER := $(wildcard pieplace/layout/*.py)
+
+.PHONY: views test clean
+.SECONDARY:
+
+views: $(VENV)/.installed
+	$(MAKE) $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+$(VENV)/.installed: pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+build/spice/%.spice: $(SIZING) $(LIBRARY) $(VENV)/.installed
+	$(PYTHON) -m pieplace render $(SIZING) build/spice $*
+
+build/tcl/%.tcl: build/spice/%.spice $(WRITER)
+	$(PYTHON) -m pieplace.layout $< $@
+
+# magic exits 0 after a Tcl error, so the GDS is the proof of a finished run
+build/gds/%.gds: build/tcl/%.tcl
+	@mkdir -p build/log build/mag build/gds build/lef
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.log 2>&1 < /dev/null
+	@test -s $@ && test -s build/lef/$*.lef || { tail -n 20 build/log/$*.magic.log; echo "magic did not write $@"; exit 1; }
+
+test: views
+	$(PYTHON) -m pytest -q
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

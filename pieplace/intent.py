@@ -1,0 +1,341 @@
+"""Matching intent: devices, matched sets, groups and their match lines."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PRIMITIVES = ("array", "common_centroid_pair", "mirror", "cascode_stack")
+MATCH_PREFIX = "* pieplace:match "
+MATCH_KEYS = ("group", "primitive", "set", "pattern", "dummies", "ring")
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class IntentError(ValueError):
+    """A rendered netlist or match line that cannot be read, with its place."""
+
+    def __init__(self, where, reason):
+        self.where, self.reason = str(where), reason
+        super().__init__(f"{where}: {reason}")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+    fingers: int
+
+    @property
+    def finger_width(self):
+        return round(self.width / self.fingers, 6)
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass(frozen=True)
+class MatchedSet:
+    members: tuple
+
+    @property
+    def devices(self):
+        return tuple(name for name, _ in self.members)
+
+    def ratio(self, device):
+        return dict(self.members)[device]
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    primitive: str
+    sets: tuple
+    pattern: tuple
+    dummies: tuple
+    ring: str
+
+    @property
+    def members(self):
+        return tuple(name for matched in self.sets for name in matched.devices)
+
+    @property
+    def letters(self):
+        return {chr(ord("A") + index): name for index, name in enumerate(self.members)}
+
+    def match_line(self):
+        sets = " ".join("set=" + ",".join(f"{name}:{ratio}" for name, ratio in matched.members) for matched in self.sets)
+        dummies = ",".join(self.dummies) or "-"
+        return (f"{MATCH_PREFIX}group={self.name} primitive={self.primitive} {sets} "
+                f"pattern={'/'.join(self.pattern)} dummies={dummies} ring={self.ring}")
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: tuple
+    devices: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def group(self, name):
+        return next(group for group in self.groups if group.name == name)
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    gate: str
+    left: str
+    right: str
+    source_left: bool
+    dummy: bool = False
+
+
+@dataclass(frozen=True)
+class Row:
+    index: int
+    set_index: int
+    length: float
+    finger_width: float
+    fingers: tuple
+
+    @property
+    def breaks(self):
+        """Positions i where finger i-1 and finger i do not share a diffusion."""
+        return tuple(i for i in range(1, len(self.fingers)) if self.fingers[i - 1].right != self.fingers[i].left)
+
+
+def parse_value(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise IntentError(where, f"{text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def parse_match_line(line, where):
+    if not line.startswith(MATCH_PREFIX):
+        raise IntentError(where, f"a match line starts with {MATCH_PREFIX.strip()!r}")
+    values = {}
+    sets = []
+    for token in line[len(MATCH_PREFIX):].split():
+        key, equals, value = token.partition("=")
+        if not equals or not value:
+            raise IntentError(where, f"{token!r} is not of the form key=value")
+        if key not in MATCH_KEYS:
+            raise IntentError(where, f"unknown key {key!r}; the keys are {', '.join(MATCH_KEYS)}")
+        if key == "set":
+            sets.append(_parse_set(value, where))
+        elif key in values:
+            raise IntentError(where, f"key {key!r} is given twice")
+        else:
+            values[key] = value
+    missing = [key for key in MATCH_KEYS if key != "set" and key not in values] + ([] if sets else ["set"])
+    if missing:
+        raise IntentError(where, f"missing key {', '.join(missing)}")
+    if not NAME.match(values["group"]):
+        raise IntentError(where, f"group name {values['group']!r} is not a plain name")
+    if values["primitive"] not in PRIMITIVES:
+        raise IntentError(where, f"unknown primitive {values['primitive']!r}; known are {', '.join(PRIMITIVES)}")
+    if not NET.match(values["ring"]):
+        raise IntentError(where, f"ring net {values['ring']!r} is not a plain net name")
+    dummies = () if values["dummies"] == "-" else tuple(values["dummies"].split(","))
+    for name in dummies:
+        if not NAME.match(name):
+            raise IntentError(where, f"dummy {name!r} is not a device name")
+    group = Group(values["group"], values["primitive"], tuple(sets), tuple(values["pattern"].split("/")), dummies, values["ring"])
+    for row in group.pattern:
+        if not re.fullmatch("[A-Z]+", row) or any(letter not in group.letters for letter in row):
+            raise IntentError(where, f"pattern row {row!r} names a letter with no member (members A..{chr(64 + len(group.members))})")
+    named = list(group.members) + list(dummies)
+    twice = sorted({name for name in named if named.count(name) > 1})
+    if twice:
+        raise IntentError(where, f"{', '.join(twice)} named twice in group {group.name}")
+    return group
+
+
+def _parse_set(value, where):
+    members = []
+    for item in value.split(","):
+        name, colon, ratio = item.partition(":")
+        if not colon or not NAME.match(name) or not re.fullmatch(r"[1-9]\d*", ratio):
+            raise IntentError(where, f"set member {item!r} is not DEVICE:RATIO with a whole ratio of 1 or more")
+        members.append((name, int(ratio)))
+    return MatchedSet(tuple(members))
+
+
+def read_cell(path):
+    """One rendered cell: its subcircuit, devices and match lines."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise IntentError(path, f"can't be read ({error.strerror})") from None
+    return parse_cell(text, path)
+
+
+def parse_cell(text, path="<netlist>"):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line:
+            lines.append((number, line))
+    cell = None
+    ended = False
+    owner = {}
+    for number, line in lines:
+        where = f"{path}:{number}"
+        if line.startswith("*"):
+            if "pieplace:" in line:
+                if cell is None or ended:
+                    raise IntentError(where, "a match line must stand inside the cell's .subckt")
+                group = parse_match_line(line, where)
+                if group.name in [known.name for known in cell.groups]:
+                    raise IntentError(where, f"group {group.name} has two match lines")
+                for name in group.members + group.dummies:
+                    if name in owner:
+                        raise IntentError(where, f"device {name} is in group {owner[name]} and in group {group.name}")
+                    owner[name] = group.name
+                cell.groups.append(group)
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if cell is not None:
+                raise IntentError(where, "one cell per file, and this is a second .subckt")
+            if len(words) < 2:
+                raise IntentError(where, ".subckt has no name")
+            cell = Cell(words[1], tuple(words[2:]))
+        elif keyword == ".ends":
+            if cell is None:
+                raise IntentError(where, ".ends without .subckt")
+            ended = True
+        elif keyword.startswith("."):
+            continue
+        elif cell is None or ended:
+            raise IntentError(where, "a device outside the cell's .subckt")
+        elif keyword.startswith("x"):
+            device = _parse_device(words, where)
+            if device.name in cell.devices:
+                raise IntentError(where, f"device {device.name} is given twice")
+            cell.devices[device.name] = device
+        else:
+            raise IntentError(where, f"{words[0]} is not a subcircuit instance (X...)")
+    if cell is None:
+        raise IntentError(path, "no .subckt")
+    if not ended:
+        raise IntentError(path, f"cell {cell.name} has no .ends")
+    return cell
+
+
+def _parse_device(words, where):
+    terminals = [word for word in words[1:] if "=" not in word]
+    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(terminals) != 5:
+        raise IntentError(where, f"{words[0]} needs drain, gate, source, bulk and a model")
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise IntentError(where, f"{words[0]} has no {key}=")
+    if "m" in parameters:
+        raise IntentError(where, f"{words[0]} uses m=; write fingers with ng= or as repeated instances")
+    fingers = parameters.get("ng", "1")
+    if not re.fullmatch(r"[1-9]\d*", fingers):
+        raise IntentError(where, f"{words[0]} has ng={fingers}, which is not a whole number of fingers")
+    width = parse_value(parameters["w"], where) * 1e6
+    length = parse_value(parameters["l"], where) * 1e6
+    return Device(words[0][1:], *terminals[:4], terminals[4], round(width, 6), round(length, 6), int(fingers))
+
+
+def plan_rows(group, devices):
+    """The group's rows of active fingers, in pattern order, with each finger turned to share diffusion where it can."""
+    letters = group.letters
+    set_of = {name: index for index, matched in enumerate(group.sets) for name in matched.devices}
+    row_sets = []
+    for number, row in enumerate(group.pattern):
+        owners = {set_of[letters[letter]] for letter in row}
+        if len(owners) != 1:
+            raise IntentError(f"group {group.name}", f"pattern row {number} ({row}) mixes matched sets")
+        row_sets.append(owners.pop())
+    repeats = {}
+    for index, matched in enumerate(group.sets):
+        text = "".join(row for row, owner in zip(group.pattern, row_sets) if owner == index)
+        for name in matched.devices:
+            count = text.count(next(letter for letter, member in letters.items() if member == name))
+            device = devices.get(name)
+            if device is None:
+                raise IntentError(f"group {group.name}", f"member {name} is not a device of the cell")
+            if count == 0 or device.fingers % count:
+                raise IntentError(f"group {group.name}", f"{name} has {device.fingers} fingers, not a whole number of "
+                                  f"pattern repeats of {count}")
+            repeats.setdefault(index, set()).add(device.fingers // count)
+        if len(repeats.get(index, ())) != 1:
+            raise IntentError(f"group {group.name}", f"the fingers of set {index} do not fill its pattern equally")
+    rows = []
+    for number, (row, owner) in enumerate(zip(group.pattern, row_sets)):
+        names = [letters[letter] for letter in row * next(iter(repeats[owner]))]
+        first = devices[names[0]]
+        rows.append(Row(number, owner, first.length, first.finger_width, _turn([devices[name] for name in names])))
+    return rows
+
+
+def _turn(row):
+    """Orientation of each finger: fewest diffusion breaks, then source on the left as early as possible."""
+    def ends(device, source_left):
+        return (device.source, device.drain) if source_left else (device.drain, device.source)
+
+    count = len(row)
+    best = [[0, 0] for _ in range(count)]
+    for i in range(count - 2, -1, -1):
+        for turn in (0, 1):
+            right = ends(row[i], turn == 0)[1]
+            best[i][turn] = min(best[i + 1][after] + (ends(row[i + 1], after == 0)[0] != right) for after in (0, 1))
+    fingers = []
+    previous = None
+    for i, device in enumerate(row):
+        def cost(turn):
+            step = 0 if previous is None else (ends(device, turn == 0)[0] != previous)
+            return step + best[i][turn]
+        turn = min((0, 1), key=cost)
+        left, right = ends(device, turn == 0)
+        fingers.append(Finger(device.name, device.gate, left, right, turn == 0))
+        previous = right
+    return tuple(fingers)
+
+
+def plan_group(cell, group):
+    """Rows with the declared dummies placed at their ends; a dummy that does not fit its end is an error."""
+    rows = plan_rows(group, cell.devices)
+    if len(group.dummies) != 2 * len(rows):
+        raise IntentError(f"group {group.name}", f"{len(group.dummies)} dummies declared for {len(rows)} rows; "
+                          "each row needs one at each end")
+    placed = []
+    for row in rows:
+        pad = []
+        for side, net in (("left", row.fingers[0].left), ("right", row.fingers[-1].right)):
+            name = group.dummies[2 * row.index + (side == "right")]
+            dummy = cell.devices.get(name)
+            if dummy is None:
+                raise IntentError(f"group {group.name}", f"dummy {name} is not a device of the cell")
+            wanted = (net, group.ring, net, group.ring)
+            if dummy.nets != wanted:
+                raise IntentError(f"group {group.name}", f"dummy {name} at the {side} end of row {row.index} must be "
+                                  f"d={net} g={group.ring} s={net} b={group.ring}, not "
+                                  f"d={dummy.drain} g={dummy.gate} s={dummy.source} b={dummy.bulk}")
+            if (dummy.length, dummy.finger_width) != (row.length, row.finger_width):
+                raise IntentError(f"group {group.name}", f"dummy {name} is not drawn at its row's length and finger width")
+            pad.append([Finger(name, group.ring, net, net, True, True)] * dummy.fingers)
+        placed.append(Row(row.index, row.set_index, row.length, row.finger_width, (*pad[0], *row.fingers, *pad[1])))
+    return placed
+
+
+def dummy_nets(group, devices):
+    """The diffusion net at each row end, in the order dummies are declared: row 0 left, row 0 right, row 1 left ..."""
+    return [net for row in plan_rows(group, devices) for net in (row.fingers[0].left, row.fingers[-1].right)]

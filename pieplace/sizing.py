@@ -1,0 +1,247 @@
+"""Reading and validating the YAML sizing files."""
+
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from .intent import NAME, NET, PRIMITIVES
+
+GRID_UM = 0.005
+KITS = ("ihp-sg13g2",)
+
+# finger limits per model: the model card's valid range, Gat.a3 and Gat.a4 for length
+MODELS = {
+    "sg13_hv_nmos": {"min_length": 0.45, "min_width": 0.30, "max_width": 10.0},
+    "sg13_hv_pmos": {"min_length": 0.40, "min_width": 0.30, "max_width": 10.0},
+}
+
+TEMPLATES = {"pair": "common_centroid_pair", "array": "array"}
+
+
+class SizingError(ValueError):
+    """A sizing file that can't be used, with the file, the key and the reason."""
+
+    def __init__(self, path, key, reason):
+        self.path, self.key, self.reason = str(path), key, reason
+        super().__init__(f"{path}: {key}: {reason}" if key else f"{path}: {reason}")
+
+
+@dataclass(frozen=True)
+class DeviceSpec:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    ratio: int
+
+
+@dataclass(frozen=True)
+class GroupSpec:
+    name: str
+    primitive: str
+    model: str
+    finger_width: float
+    length: float
+    fingers: int
+    pattern: tuple
+    ring: str
+    devices: tuple
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    template: str
+    about: str
+    ports: tuple
+    groups: tuple
+
+
+@dataclass(frozen=True)
+class Sizing:
+    path: str
+    kit: str
+    cells: dict
+
+
+class _Reader:
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, key, reason):
+        raise SizingError(self.path, key, reason)
+
+    def table(self, value, key, required, optional=()):
+        if not isinstance(value, dict):
+            self.fail(key, f"must be a mapping, not {_kind(value)}")
+        for name in value:
+            if name not in required and name not in optional:
+                known = ", ".join(list(required) + list(optional))
+                self.fail(_join(key, name), f"unknown key; the keys here are {known}")
+        for name in required:
+            if name not in value:
+                self.fail(_join(key, name), "missing key")
+        return value
+
+    def typed(self, value, kind, key):
+        kinds = {"string": str, "list": list, "mapping": dict}
+        if kind == "number":
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                self.fail(key, f"must be a number, not {_kind(value)}")
+        elif kind == "integer":
+            if isinstance(value, bool) or not isinstance(value, int):
+                if isinstance(value, float):
+                    self.fail(key, f"must be a whole number, not {value}")
+                self.fail(key, f"must be a whole number, not {_kind(value)}")
+        elif not isinstance(value, kinds[kind]):
+            self.fail(key, f"must be a {kind}, not {_kind(value)}")
+        return value
+
+    def name(self, value, key, what="name"):
+        self.typed(value, "string", key)
+        if not NAME.match(value):
+            self.fail(key, f"{value!r} is not a plain {what} (a letter, then letters, digits or _)")
+        return value
+
+    def size(self, value, key, minimum, maximum, what):
+        self.typed(value, "number", key)
+        steps = value / GRID_UM
+        if abs(steps - round(steps)) > 1e-6:
+            self.fail(key, f"{value} um is off the {GRID_UM * 1000:g} nm grid")
+        if value < minimum - 1e-9:
+            self.fail(key, f"{value} um is under the kit's minimum {what} of {minimum} um")
+        if maximum is not None and value > maximum + 1e-9:
+            self.fail(key, f"{value} um is over the model's largest {what} of {maximum} um")
+        return round(value, 6)
+
+
+def _join(key, name):
+    return f"{key}.{name}" if key else str(name)
+
+
+def _kind(value):
+    return {bool: "true/false", int: "a whole number", float: "a number", str: "a string", list: "a list",
+            dict: "a mapping", type(None): "empty"}.get(type(value), type(value).__name__)
+
+
+def kit_root(kit):
+    root = os.environ.get("PDK_ROOT")
+    return Path(root, kit) if root else None
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(path, "", f"can't be read ({error.strerror})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        place = f" at line {mark.line + 1}" if mark else ""
+        raise SizingError(path, "", f"is not valid YAML{place}") from None
+    return parse(data, path)
+
+
+def parse(data, path="<sizing>"):
+    reader = _Reader(path)
+    top = reader.table(data, "", ("kit", "cells"))
+    kit = reader.typed(top["kit"], "string", "kit")
+    root = kit_root(kit)
+    if root is None:
+        reader.fail("kit", "PDK_ROOT is not set, so no kit can be found on this machine")
+    if not root.is_dir():
+        reader.fail("kit", f"{kit!r} is not on this machine (there is no {root})")
+    if kit not in KITS:
+        reader.fail("kit", f"{kit!r} is on this machine, but this library draws only for {', '.join(KITS)}")
+    cells = reader.typed(top["cells"], "mapping", "cells")
+    if not cells:
+        reader.fail("cells", "names no cell")
+    parsed = {}
+    for name, entry in cells.items():
+        key = f"cells.{name}"
+        reader.name(name, key, "cell name")
+        parsed[name] = _cell(reader, name, entry, key)
+    return Sizing(str(path), kit, parsed)
+
+
+def _cell(reader, name, entry, key):
+    reader.table(entry, key, ("template", "ports", "groups"), ("about",))
+    template = reader.typed(entry["template"], "string", f"{key}.template")
+    if template not in TEMPLATES:
+        reader.fail(f"{key}.template", f"unknown template {template!r}; known are {', '.join(TEMPLATES)}")
+    about = reader.typed(entry.get("about", name), "string", f"{key}.about")
+    ports = reader.typed(entry["ports"], "list", f"{key}.ports")
+    for index, port in enumerate(ports):
+        if not isinstance(port, str) or not NET.match(port):
+            reader.fail(f"{key}.ports[{index}]", f"{port!r} is not a plain net name")
+    if len(set(ports)) != len(ports):
+        reader.fail(f"{key}.ports", "names a port twice")
+    groups = reader.typed(entry["groups"], "mapping", f"{key}.groups")
+    if len(groups) != 1:
+        reader.fail(f"{key}.groups", f"the {template} template draws one group, not {len(groups)}")
+    specs = tuple(_group(reader, group, value, f"{key}.groups.{group}") for group, value in groups.items())
+    for group in specs:
+        if group.primitive != TEMPLATES[template]:
+            reader.fail(f"{key}.groups.{group.name}.primitive",
+                        f"the {template} template draws a {TEMPLATES[template]}, not a {group.primitive}")
+        nets = {group.ring} | {net for device in group.devices for net in (device.drain, device.gate, device.source)}
+        for net in sorted(nets - set(ports)):
+            reader.fail(f"{key}.ports", f"net {net} of group {group.name} is not a port of the cell")
+    return CellSpec(name, template, about, tuple(ports), specs)
+
+
+def _group(reader, name, entry, key):
+    reader.name(name, key, "group name")
+    reader.table(entry, key, ("primitive", "model", "finger_width", "length", "fingers", "pattern", "ring", "devices"))
+    primitive = reader.typed(entry["primitive"], "string", f"{key}.primitive")
+    if primitive not in PRIMITIVES:
+        reader.fail(f"{key}.primitive", f"unknown primitive {primitive!r}; known are {', '.join(PRIMITIVES)}")
+    model = reader.typed(entry["model"], "string", f"{key}.model")
+    if model not in MODELS:
+        reader.fail(f"{key}.model", f"unknown device model {model!r}; known are {', '.join(MODELS)}")
+    limits = MODELS[model]
+    width = reader.size(entry["finger_width"], f"{key}.finger_width", limits["min_width"], limits["max_width"], "finger width")
+    length = reader.size(entry["length"], f"{key}.length", limits["min_length"], None, "length")
+    fingers = reader.typed(entry["fingers"], "integer", f"{key}.fingers")
+    if fingers < 1:
+        reader.fail(f"{key}.fingers", "must be 1 or more")
+    pattern = entry["pattern"]
+    pattern = [pattern] if isinstance(pattern, str) else reader.typed(pattern, "list", f"{key}.pattern")
+    for index, row in enumerate(pattern):
+        if not isinstance(row, str) or not re.fullmatch("[A-Z]+", row):
+            reader.fail(f"{key}.pattern[{index}]", f"{row!r} is not a row of capital letters, one per device")
+    ring = reader.name(entry["ring"], f"{key}.ring", "net name")
+    devices = reader.typed(entry["devices"], "mapping", f"{key}.devices")
+    if not devices:
+        reader.fail(f"{key}.devices", "names no device")
+    specs = []
+    for device, value in devices.items():
+        where = f"{key}.devices.{device}"
+        reader.name(device, where, "device name")
+        reader.table(value, where, ("drain", "gate", "source"), ("ratio",))
+        nets = [reader.name(value[terminal], f"{where}.{terminal}", "net name") for terminal in ("drain", "gate", "source")]
+        ratio = value.get("ratio", 1)
+        if isinstance(ratio, float) and not math.isfinite(ratio):
+            reader.fail(f"{where}.ratio", "must be a whole number")
+        reader.typed(ratio, "integer", f"{where}.ratio")
+        if ratio < 1:
+            reader.fail(f"{where}.ratio", "must be 1 or more")
+        specs.append(DeviceSpec(device, *nets, ratio))
+    letters = "".join(chr(ord("A") + index) for index in range(len(specs)))
+    for index, row in enumerate(pattern):
+        stray = sorted(set(row) - set(letters))
+        if stray:
+            reader.fail(f"{key}.pattern[{index}]", f"letter {stray[0]} names no device (A..{letters[-1]} are "
+                        f"{', '.join(spec.name for spec in specs)})")
+    for letter, spec in zip(letters, specs):
+        if not any(letter in row for row in pattern):
+            reader.fail(f"{key}.pattern", f"device {spec.name} ({letter}) has no finger in the pattern")
+    if primitive == "common_centroid_pair" and (len(specs) != 2 or any(spec.ratio != 1 for spec in specs)):
+        reader.fail(f"{key}.devices", "a common-centroid pair is two devices of ratio 1")
+    return GroupSpec(name, primitive, model, width, length, fingers, tuple(pattern), ring, tuple(specs))

@@ -1,0 +1,121 @@
+from pathlib import Path
+
+import pytest
+
+from pieplace import intent, render, sizing
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
+
+
+def test_garbled_match_line_fails_with_file_and_line():
+    with pytest.raises(intent.IntentError) as caught:
+        intent.read_cell(CASES / "match_garbled.spice")
+    assert caught.value.where.endswith("match_garbled.spice:3")
+    assert "'M1' is not DEVICE:RATIO" in caught.value.reason
+
+
+def test_device_in_two_groups_fails():
+    with pytest.raises(intent.IntentError, match="device M10 is in group p_sources and in group p_stack"):
+        intent.read_cell(CASES / "match_two_groups.spice")
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("* pieplace:match group=g primitive=array set=M1:1 pattern=A dummies=- ring=VSS colour=red", "unknown key 'colour'"),
+    ("* pieplace:match group=g primitive=array set=M1:1 pattern=A dummies=-", "missing key ring"),
+    ("* pieplace:match group=g primitive=array set=M1:0 pattern=A dummies=- ring=VSS", "whole ratio of 1 or more"),
+    ("* pieplace:match group=g primitive=array set=M1:1 pattern=AB dummies=- ring=VSS", "names a letter with no member"),
+    ("* pieplace:match group=g primitive=spiral set=M1:1 pattern=A dummies=- ring=VSS", "unknown primitive 'spiral'"),
+    ("* pieplace:match group=g group=h primitive=array set=M1:1 pattern=A dummies=- ring=VSS", "given twice"),
+    ("* pieplace:match group=g primitive=array set=M1:1,M1:1 pattern=AB dummies=- ring=VSS", "M1 named twice"),
+    ("* pieplace:match group=g primitive=array set=M1:1 pattern=A dummies=M1 ring=VSS", "M1 named twice"),
+    ("* pieplace:match group=g primitive=array set=M1:1 pattern=A dummies=- ring", "not of the form key=value"),
+])
+def test_strict_match_line(line, reason):
+    with pytest.raises(intent.IntentError, match=reason):
+        intent.parse_match_line(line, "case")
+
+
+def test_stray_pieplace_comment_is_garbled():
+    text = ".subckt c A VSS\n* pieplace:mach group=g\nXM1 A VSS VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n"
+    with pytest.raises(intent.IntentError, match="<netlist>:2: a match line starts with"):
+        intent.parse_cell(text)
+
+
+def test_m_multiplier_is_refused():
+    text = ".subckt c A VSS\nXM1 A VSS VSS VSS sg13_hv_nmos w=1u l=1u m=2\n.ends\n"
+    with pytest.raises(intent.IntentError, match="uses m="):
+        intent.parse_cell(text)
+
+
+def test_match_line_round_trip():
+    group = intent.Group("p_stack", "cascode_stack",
+                         (intent.MatchedSet((("M10", 1), ("M11", 1))), intent.MatchedSet((("M7", 1), ("M8", 1)))),
+                         ("ABBA", "CDDC"), ("MD1", "MD2", "MD3", "MD4"), "VDD")
+    assert intent.parse_match_line(group.match_line(), "case") == group
+
+
+def test_rendered_pair_carries_its_match_line():
+    cell = intent.parse_cell(render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"]))
+    group = cell.group("input_pair")
+    assert group.primitive == "common_centroid_pair"
+    assert group.sets[0].members == (("M1", 1), ("M2", 1))
+    assert group.pattern == ("ABBA",) and group.ring == "VSS"
+    assert group.dummies == ("MD1", "MD2")
+    assert cell.devices["M1"].fingers == 4 and cell.devices["M1"].width == 8.0
+
+
+def test_dummies_are_declared_schematic_devices():
+    cell = intent.parse_cell(render.render_cell(sizing.load(ROOT / "cells" / "primitives.yaml").cells["pair_nmos"]))
+    group = cell.group("input_pair")
+    for name in group.dummies:
+        dummy = cell.devices[name]
+        assert dummy.gate == "VSS" and dummy.bulk == "VSS" and dummy.drain == dummy.source
+    rows = intent.plan_group(cell, group)
+    for row in rows:
+        assert row.fingers[0].dummy and row.fingers[-1].dummy
+        assert not any(finger.dummy for finger in row.fingers[1:-1])
+        assert {row.fingers[0].device, row.fingers[-1].device} <= set(group.dummies)
+
+
+def test_undeclared_dummy_is_refused():
+    text = render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"])
+    text = text.replace("dummies=MD1,MD2", "dummies=MD1").replace("XMD2 ", "XMX2 ")
+    with pytest.raises(intent.IntentError, match="1 dummies declared for 1 rows"):
+        cell = intent.parse_cell(text)
+        intent.plan_group(cell, cell.groups[0])
+
+
+def test_dummy_on_the_wrong_net_is_refused():
+    text = render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"])
+    text = text.replace("XMD2 A VSS A VSS", "XMD2 B VSS B VSS")
+    cell = intent.parse_cell(text)
+    with pytest.raises(intent.IntentError, match="dummy MD2 at the right end of row 0 must be d=A"):
+        intent.plan_group(cell, cell.groups[0])
+
+
+def test_abba_shares_source_and_drains_only():
+    cell = intent.parse_cell(render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"]))
+    (row,) = intent.plan_group(cell, cell.groups[0])
+    assert [finger.device for finger in row.fingers] == ["MD1", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "MD2"]
+    assert row.breaks == ()
+    for before, after in zip(row.fingers, row.fingers[1:]):
+        assert before.right == after.left
+
+
+def test_unlike_neighbours_get_a_break():
+    text = (".subckt stack A B C OUT VSS\n"
+            "* pieplace:match group=top primitive=array set=M5:1,M6:1 pattern=AB dummies=- ring=VSS\n"
+            "XM5 C VSS A VSS sg13_hv_nmos w=2u l=1u ng=1\nXM6 OUT VSS B VSS sg13_hv_nmos w=2u l=1u ng=1\n.ends\n")
+    cell = intent.parse_cell(text)
+    (row,) = intent.plan_rows(cell.groups[0], cell.devices)
+    assert row.breaks == (1,)
+
+
+def test_failed_render_keeps_earlier_output(tmp_path):
+    kept = tmp_path / "small_pair.spice"
+    kept.write_text("earlier\n")
+    with pytest.raises(sizing.SizingError):
+        render.write_cells(CASES / "sizing_off_grid.yaml", tmp_path)
+    assert kept.read_text() == "earlier\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["small_pair.spice"]

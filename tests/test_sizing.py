@@ -1,0 +1,54 @@
+from pathlib import Path
+
+import pytest
+
+from pieplace import sizing
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_good_file_reads_into_typed_objects():
+    data = sizing.load(CASES / "sizing_good.yaml")
+    group = data.cells["small_pair"].groups[0]
+    assert data.kit == "ihp-sg13g2"
+    assert (group.model, group.finger_width, group.length, group.fingers) == ("sg13_hv_nmos", 2.0, 0.5, 4)
+    assert [device.name for device in group.devices] == ["M1", "M2"]
+    assert group.devices[0].ratio == 1
+
+
+@pytest.mark.parametrize("case, key, reason", [
+    ("missing_key", "cells.small_pair.groups.input_pair.length", "missing key"),
+    ("unknown_key", "cells.small_pair.groups.input_pair.lenght", "unknown key"),
+    ("wrong_type", "cells.small_pair.groups.input_pair.fingers", "must be a whole number, not a string"),
+    ("unknown_model", "cells.small_pair.groups.input_pair.model", "unknown device model 'sg13_hv_nmoss'"),
+    ("nokit", "kit", "'nokit' is not on this machine"),
+    ("ratio", "cells.small_pair.groups.input_pair.devices.M1.ratio", "must be a whole number, not 1.5"),
+    ("off_grid", "cells.small_pair.groups.input_pair.finger_width", "2.003 um is off the 5 nm grid"),
+    ("under_minimum", "cells.small_pair.groups.input_pair.length", "0.4 um is under the kit's minimum length of 0.45 um"),
+    ("narrow", "cells.small_pair.groups.input_pair.finger_width", "under the kit's minimum finger width of 0.3 um"),
+])
+def test_bad_file_names_file_key_and_reason(case, key, reason):
+    path = CASES / f"sizing_{case}.yaml"
+    with pytest.raises(sizing.SizingError) as caught:
+        sizing.load(path)
+    assert caught.value.path == str(path)
+    assert caught.value.key == key
+    assert reason in caught.value.reason
+    assert str(path) in str(caught.value) and key in str(caught.value)
+
+
+def test_missing_file_fails_with_its_name(tmp_path):
+    with pytest.raises(sizing.SizingError, match="absent.yaml: can't be read"):
+        sizing.load(tmp_path / "absent.yaml")
+
+
+def test_garbled_yaml_fails_with_its_line(tmp_path):
+    path = tmp_path / "garbled.yaml"
+    path.write_text("kit: ihp-sg13g2\ncells: [unclosed\n")
+    with pytest.raises(sizing.SizingError, match="is not valid YAML at line"):
+        sizing.load(path)
+
+
+def test_project_sizing_file_reads():
+    data = sizing.load(Path(__file__).parents[1] / "cells" / "primitives.yaml")
+    assert set(data.cells) == {"pair_nmos", "pair_pmos", "array_nmos"}
