@@ -1,0 +1,29 @@
+pair_vos: input pair gate-source offset at the op-amp bias
+
+* bias
+.param vcm={vdd/2}
+.param itail=250u
+* the fold nodes sit 0.6 V below the supply, about 0.4 V of Vdsat for M10 and M11 at L = 2 um plus 0.2 V to keep them saturated
+.param vfold={vdd-0.6}
+.param rloop=1e7
+.param vswing=0.3
+
+X1 INP INN A B TAIL VSS pair_nmos
+
+* supplies and tail
+VGND VSS 0 0
+VCM INP 0 {vcm}
+VA A 0 {vfold}
+VB B 0 {vfold}
+ITAIL TAIL VSS {itail}
+
+* equal-current loop
+* the tanh holds INN within vswing of the common mode. Without it the loop can settle at the cold corners with INN at thousands of volts.
+BLOOP INN 0 V={vcm}+{vswing}*tanh({rloop}/{vswing}*(i(VB)-i(VA)))
+
+* vos_mv > 0 when M2 needs the higher gate voltage to carry the same current
+.control
+op
+let vos_mv = 1000*(v(inn)-v(inp))
+print vos_mv
+.endc

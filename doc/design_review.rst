@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the op-amp and its primitives was read by three reviewers, on ordinary operation, on limits and errors, and on budgets. A second reading of the plan and the specification added three cases. Each finding is kept here with the case that shows it, the fix, and the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
+
+Severity is high where the clean design fails sign-off or a limit, and medium where a check passes a fault or fails a correct layout.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 6 38 30
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A device in two matched groups
+     - M10 and M11 listed in two groups are drawn twice or once, so LVS or the checker fails the clean design.
+     - high
+     - Every device is in exactly one group. The match-line parser refuses a device named in two groups, with the file and line.
+     - ``tests/test_intent.py::test_device_in_two_groups_fails`` on ``tests/cases/match_two_groups.spice``. The op-amp's LVS run with M10 and M11 at their schematic widths is not built yet (``opamp:spec:*``).
+   * - 2
+     - Unlike nets shorted by shared diffusion
+     - An M5 finger beside an M6 finger in one row shares a diffusion, which shorts C to OUT.
+     - high
+     - The row planner shares a diffusion only where both fingers put the same net there. Elsewhere the row gets a break, drawn as two diffusions.
+     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` and ``tests/test_layout.py`` for the drawn break. The stack cells alone in LVS are not built yet (``pieplace:primitive:stack``), nor is the checker case with one diffusion on two nets (``pieplace:check:layout``).
+   * - 3
+     - One length per group
+     - One length for a whole stack gives 43 to 48 deg of phase margin at 2 um, or too much offset at 1 um.
+     - high
+     - One length and finger width per matched set, with the cascode length as a key of its own.
+     - Not built yet: the stack template and its checker cases (``pieplace:primitive:stack``), and the loop bench (``opamp:spec:phase_margin``).
+   * - 4
+     - Offset budget does not close at 2 mV
+     - Pair, sources and mirror each near 1.3 mV give 2.3 mV, and a 40-sample set near the limit fails at random.
+     - high
+     - Target sigma of 1.4 mV at most. The input pair gets 1.05 mV, the sources and the mirror 0.6 mV each at L of 2 um or more.
+     - The project's row ``primitives:spec:pair_offset_sigma`` holds the input pair to 1.05 mV over 40 samples at every corner on the extracted netlist. The 500-sample run (``pieplace:study:offset_500``) and the op-amp's rows are not built yet.
+   * - 5
+     - A schematic-only variant can never pass
+     - A variant without layout fails its rows for ever, and LVS has nothing to judge.
+     - high
+     - One configuration per block, judged on the extracted netlist. The schematic hold of the rows is the project's own check.
+     - ``signoff/opamp.toml`` is the op-amp's only configuration. The schematic check on ``spec/values.csv`` is not built yet (``pieplace:check:values``).
+   * - 6
+     - Centroid and orientation rules fail correct stacks and mirrors
+     - Comparing centroids across a whole group fails a stack by a row pitch, and raw class counts fail a 1:5:5 mirror.
+     - medium
+     - Centroids are compared within a matched set, stack rows agree in x, and class counts are divided by the ratio.
+     - Not built yet (``pieplace:check:layout``).
+   * - 7
+     - Dummies classified backwards
+     - With dummies taken as fingers without a schematic device, every correct end finger fails and a stray finger passes.
+     - medium
+     - Dummies are schematic devices named on their group's match line, gate on the off rail. The writer draws a dummy only for such a device, at the row end whose net it carries.
+     - ``tests/test_intent.py::test_dummies_are_declared_schematic_devices``, ``test_undeclared_dummy_is_refused`` and ``test_dummy_on_the_wrong_net_is_refused``. The layout checker's side is not built yet (``pieplace:check:layout``).
+   * - 8
+     - Faults stopped by the library's checker
+     - A build that runs the checkers first stops on the narrowed M2, so signoff never sees it.
+     - medium
+     - ``make views`` builds without checking. ``make check`` is a target of its own.
+     - The Makefile's ``views`` target runs no checker. The faults are not built yet (``pieplace:fault:*``).
+   * - 9
+     - Hand-analysis windows too wide
+     - A 2x window passes gd3 + gd4 for gd3 and pi for 2 pi, and a magnitude check misses INP and INN swapped.
+     - medium
+     - Gain and pole within 1.4x, the unity-gain frequency within 1.3x, and the low-frequency phase checked.
+     - Not built yet (``pieplace:analysis:hand``, ``pieplace:fault:hand_analysis``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 6 38 30
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A guard ring tied to its rail only through the substrate
+     - A closed p+ ring with its Metal1 strap left out passes a loop test, and LVS joins it to VSS through the substrate.
+     - high
+     - The layout checker must follow contacts and Metal1 from the ring to the rail's labelled port, with substrate and wells not conducting, and a missing-strap fault must fail it.
+     - Not built yet (``pieplace:check:ring_tie``, ``pieplace:fault:ring_strap``). The writer draws contacts on all four sides and Metal1 closed all round.
+   * - R2
+     - The oscillator can power up stuck
+     - A latch in its discharge state with the capacitor at 0 V is never toggled by a comparator that sees no crossing.
+     - high
+     - The latch is set and reset by level: below the low threshold it always charges, above the high one it always discharges. Start-up runs begin from both latch states with the capacitor at each rail.
+     - Not built yet (``pieplace:oscillator:start_up``).
+   * - R3
+     - The oscillator's frequency reference is undefined
+     - A current set by VDD/R with thresholds from VDD cancels the supply, but a resistor 15% high gives 8.7 MHz.
+     - high
+     - The oscillator's ports and the source of its current and thresholds are defined with its schematic. If a resistor sets the frequency, the clock bench also runs at the kit's resistor corners against 9 to 11 MHz.
+     - Not built yet (``pieplace:oscillator:reference``).

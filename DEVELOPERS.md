@@ -1,0 +1,15 @@
+# Developers' notes
+
+## Locked files
+
+The specification is locked. Its files are copied unchanged from the shared lock folder, which sits beside the project's root, with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and the copies are committed and never edited. `signoff lock` compares them. The locked pending list is not copied: the project's `signoff/pending` may drop or narrow its rows and adds only rows of its own or rows whose reason starts with 'tool:'.
+
+## Work
+
+Every figure not met and every part of the plan not built yet stands in `signoff/pending`, a row each, with its reason. A row is removed once nothing under it fails. A check that can't run fails. Faults are patches under `tests/faults/` whose first lines say that they are deliberate test bugs. Test inputs written here are in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+
+`make views` builds without checking, so that a fault aimed at a sign-off check reaches `signoff`. `make check` will run the library's own checkers once they exist.

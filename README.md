@@ -1,0 +1,49 @@
+# pieplace
+
+pieplace is a Python library for matched analog layout on IHP SG13G2. It carries the matching intent of a block from a Jinja2 SPICE template to the drawn cell: the template writes one match line per matched group into the rendered netlist, and the layout writer draws each group from those lines as a Magic subcell with dummies, a common centroid and a closed guard ring. Its first block is a folded-cascode op-amp on the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) at CL = 2 pF.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the project's root:
+
+    make views      # virtual environment from PyPI, then every view: SPICE, Magic Tcl, .mag, GDS, LEF
+    make test       # pytest, then signoff run on every configuration, then signoff/pending
+
+`make views` writes `build/spice/CELL.spice`, `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell of `cells/primitives.yaml`. Nothing under `build/` is committed.
+
+The project needs these tools on the machine, besides the Python packages that `make views` installs:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC in the kit's KLayout deck, LVS, extraction and the benches on the extracted netlist at every corner |
+| Magic | draws the cells from the written Tcl, writes GDS and LEF |
+| ngspice, netgen, KLayout | run by `signoff` |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | rules, models and Magic technology |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each figure not met and each part of the plan not built yet.
+
+## Cells
+
+| cell | group | devices | pattern | ring |
+|---|---|---|---|---|
+| pair_nmos | input_pair | M1 (INP, drain A), M2 (INN, drain B), sg13_hv_nmos | ABBA over BAAB | p+ substrate tie, VSS |
+| pair_pmos | p_sources | M10 (drain A), M11 (drain B), sg13_hv_pmos, L = 2 um | ABBA | n+ well tie, VDD |
+| array_nmos | tail | M9, sg13_hv_nmos, L = 2 um | one device | p+ substrate tie, VSS |
+
+Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own row: the sigma of the input pair's gate-source voltage difference over 40 mismatch samples must stay within 1.05 mV at every corner, the pair's share of the op-amp's offset budget.
+
+## Sizing files
+
+A sizing file names the kit and its cells. Each cell names a template, its ports and one group with its primitive, model, finger width and length in um, fingers per unit of ratio, pattern rows, ring net and devices. A mistake stops the run with the file, the key and the reason, and leaves earlier output in place:
+
+    cells/primitives.yaml: cells.pair_nmos.groups.input_pair.length: 0.452 um is off the 5 nm grid
+
+## Match lines
+
+Each group is written into the rendered SPICE as one comment line, which ngspice, netgen and Magic ignore:
+
+    * pieplace:match group=input_pair primitive=common_centroid_pair set=M1:1,M2:1 pattern=ABBA/BAAB dummies=MD1,MD2,MD3,MD4 ring=VSS
+
+`set` repeats for every matched set of the group, as DEVICE:RATIO. Pattern letters name the members in order (A is the first member of the first set). Dummies are devices of the schematic, listed row by row, left end first. The parser is strict: an unknown or repeated key, a malformed member, a stray `pieplace:` comment or a device named in two groups is an error with the file and line.
+
+The developers' notes are in DEVELOPERS.md, and the design review table in doc/design_review.rst.
