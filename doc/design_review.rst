@@ -29,7 +29,7 @@ Plan review
      - An M5 finger beside an M6 finger in one row shares a diffusion, which shorts C to OUT.
      - high
      - The row planner shares a diffusion only where both fingers put the same net there. Elsewhere the row gets a break, drawn as two diffusions.
-     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` and ``tests/test_layout.py`` for the drawn break. The stack cells alone in LVS are not built yet (``pieplace:primitive:stack``), nor is the checker case with one diffusion on two nets (``pieplace:check:layout``).
+     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` for the plan of the row, and ``tests/test_layout.py::test_unlike_neighbours_break_the_diffusion`` for the drawn break. The stack cells alone in LVS are not built yet (``pieplace:primitive:stack``), nor is the checker case with one diffusion on two nets (``pieplace:check:layout``).
    * - 3
      - One length per group
      - One length for a whole stack gives 43 to 48 deg of phase margin at 2 um, or too much offset at 1 um.
@@ -59,7 +59,7 @@ Plan review
      - With dummies taken as fingers without a schematic device, every correct end finger fails and a stray finger passes.
      - medium
      - Dummies are schematic devices named on their group's match line, gate on the off rail. The writer draws a dummy only for such a device, at the row end whose net it carries.
-     - ``tests/test_intent.py::test_dummies_are_declared_schematic_devices``, ``test_undeclared_dummy_is_refused`` and ``test_dummy_on_the_wrong_net_is_refused``. The layout checker's side is not built yet (``pieplace:check:layout``).
+     - ``tests/test_intent.py::test_dummies_are_declared_schematic_devices``, ``test_undeclared_dummy_is_refused`` and ``test_dummy_on_the_wrong_net_is_refused``, and ``tests/test_layout.py::test_declared_dummies_are_the_only_ones``. LVS in ``signoff run signoff/primitives.toml`` compares the dummies, merged where they are parallel. The layout checker's side is not built yet (``pieplace:check:layout``).
    * - 8
      - Faults stopped by the library's checker
      - A build that runs the checkers first stops on the narrowed M2, so signoff never sees it.

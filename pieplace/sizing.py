@@ -9,14 +9,16 @@ from pathlib import Path
 import yaml
 
 from .intent import NAME, NET, PRIMITIVES
+from .layout import rules
 
-GRID_UM = 0.005
+GRID_UM = rules.GRID
 KITS = ("ihp-sg13g2",)
 
-# finger limits per model: the model card's valid range, Gat.a3 and Gat.a4 for length
+# a finger must hold one contact, and the model cards are valid up to 10 um of finger width
+CONTACTED = round(rules.CNT_A + 2 * rules.CNT_C, 6)
 MODELS = {
-    "sg13_hv_nmos": {"min_length": 0.45, "min_width": 0.30, "max_width": 10.0},
-    "sg13_hv_pmos": {"min_length": 0.40, "min_width": 0.30, "max_width": 10.0},
+    "sg13_hv_nmos": {"min_length": rules.GAT_A3, "min_width": CONTACTED, "max_width": 10.0},
+    "sg13_hv_pmos": {"min_length": rules.GAT_A4, "min_width": CONTACTED, "max_width": 10.0},
 }
 
 TEMPLATES = {"pair": "common_centroid_pair", "array": "array"}

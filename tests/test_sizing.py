@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import pytest
+import yaml
 
 from pieplace import sizing
 
@@ -52,3 +53,29 @@ def test_garbled_yaml_fails_with_its_line(tmp_path):
 def test_project_sizing_file_reads():
     data = sizing.load(Path(__file__).parents[1] / "cells" / "primitives.yaml")
     assert set(data.cells) == {"pair_nmos", "pair_pmos", "array_nmos"}
+
+
+def _good_with(**changes):
+    data = yaml.safe_load((CASES / "sizing_good.yaml").read_text())
+    data["cells"]["small_pair"]["groups"]["input_pair"].update(changes)
+    return data
+
+
+@pytest.mark.parametrize("changes, passes", [
+    ({"length": 0.45}, True),
+    ({"length": 0.445}, False),
+    ({"finger_width": 0.30}, True),
+    ({"finger_width": 0.295}, False),
+    ({"finger_width": 10.0}, True),
+    ({"finger_width": 10.005}, False),
+    ({"length": 2.005}, True),
+    ({"length": 2.004}, False),
+    ({"model": "sg13_hv_pmos", "length": 0.40}, True),
+    ({"model": "sg13_hv_pmos", "length": 0.395}, False),
+])
+def test_limits_just_inside_and_just_past(changes, passes):
+    if passes:
+        sizing.parse(_good_with(**changes), "case")
+    else:
+        with pytest.raises(sizing.SizingError):
+            sizing.parse(_good_with(**changes), "case")

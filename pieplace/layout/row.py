@@ -1,0 +1,152 @@
+"""One row of unit fingers: diffusions, gates, contact columns, gate straps and source/drain buses."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+from .rules import (ACT_B, ACT_C, CNT_A, CNT_C, CNT_D, CNT_E, CNT_F, GAT_C, GRID, M1_C1, M1_D, M1_E, MN_C, MN_E,
+                    TGO_A, TGO_F, V1_A, V1_C, V1_C1, nm)
+from .shapes import Box, LayoutError, Shape
+
+STEP = round(GRID * 1000)
+
+# derived sizes
+END = nm(max(CNT_C + CNT_A + CNT_F, ACT_C))
+SHARED = nm(CNT_F + CNT_A + CNT_F)
+BREAK = nm(ACT_B)
+CONTACT = nm(CNT_A)
+COLUMN = nm(V1_A + 2 * V1_C)
+STRAP = nm(CNT_A + 2 * M1_C1)
+NARROWEST = nm(max(CNT_A + 2 * CNT_C, TGO_F - 2 * TGO_A))
+
+# Magic draws a via as its cut grown by the upper metal's enclosure, and cuts it back when it writes GDS.
+VIA1 = nm(V1_A + 2 * MN_C)
+
+
+def snap_down(value):
+    return STEP * math.floor(value / STEP)
+
+
+def snap_up(value):
+    return STEP * math.ceil(value / STEP)
+
+
+@dataclass
+class RowDrawing:
+    """A row in its own coordinates: diffusion from y = 0 to the finger width, gate straps below it."""
+
+    shapes: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    straps: dict = field(default_factory=dict)
+    buses: dict = field(default_factory=dict)
+    width: int = 0
+    extent: int = 0
+
+    def paint(self, layer, box, net=""):
+        self.shapes.append(Shape(layer, box, net))
+        return box
+
+    def mapped(self, change):
+        return replace(self, shapes=[Shape(s.layer, change(s.box), s.net) for s in self.shapes],
+                       gates=[change(box) for box in self.gates],
+                       straps={net: change(box) for net, box in self.straps.items()},
+                       buses={net: change(box) for net, box in self.buses.items()})
+
+
+def finger_positions(count, length, breaks):
+    """x of each gate's left edge and the diffusion spans, from x = 0 at the left diffusion edge."""
+    gates, spans = [], []
+    start = x = 0
+    for index in range(count):
+        if index == 0:
+            x += END
+        elif index in breaks:
+            x += END
+            spans.append((start, x))
+            start = x = x + BREAK
+            x += END
+        else:
+            x += SHARED
+        gates.append(x)
+        x += length
+    x += END
+    spans.append((start, x))
+    return gates, spans
+
+
+def strap_span(level):
+    """y span of the gate strap on a level, counted from the diffusion outwards."""
+    top = nm(CNT_C - M1_C1 - M1_E) - level * (STRAP + nm(M1_E))
+    return top - STRAP, top
+
+
+def bus_band(width, count):
+    """y span that holds the row's buses; it grows past the diffusion when the fingers are too narrow."""
+    low = nm(CNT_C)
+    need = count * VIA1 + (count - 1) * nm(MN_E)
+    shortest = snap_up(round(M1_D * 1e6) / COLUMN) - 2 * nm(M1_C1)
+    return low, max(width - nm(CNT_C), low + need, low + shortest)
+
+
+def source_drain_strips(row, gates, length, breaks):
+    """x of each source or drain contact column, left to right, with the net of its diffusion."""
+    strips = []
+    last = len(row.fingers) - 1
+    for index, (finger, x) in enumerate(zip(row.fingers, gates)):
+        if index == 0 or index in breaks:
+            strips.append((x - nm(CNT_F) - CONTACT, finger.left))
+        if index == last or index + 1 in breaks:
+            strips.append((x + length + nm(CNT_F), finger.right))
+        else:
+            strips.append((x + length + (SHARED - CONTACT) // 2, finger.right))
+    return strips
+
+
+def draw_row(row, polarity, levels, bus_order, breaks):
+    """levels maps each gate net to its strap level; bus_order orders the source and drain buses."""
+    length, width = nm(row.length), nm(row.finger_width)
+    if width < NARROWEST:
+        raise LayoutError(f"row {row.index}: fingers of {row.finger_width} um are narrower than "
+                          f"{NARROWEST / 1000} um, which a contact and the thick-oxide width need")
+    gates, spans = finger_positions(len(row.fingers), length, breaks)
+    drawing = RowDrawing(width=width, extent=spans[-1][1])
+    for x0, x1 in spans:
+        drawing.paint(polarity.diffusion, Box(x0, 0, x1, width))
+    left, right = spans[0][0], spans[-1][1]
+
+    # buses over the diffusion
+    strips = source_drain_strips(row, gates, length, breaks)
+    nets = [net for net in bus_order if any(net == strip_net for _, strip_net in strips)]
+    low, high = bus_band(width, len(nets))
+    height = snap_down((high - low - (len(nets) - 1) * nm(MN_E)) // len(nets))
+    for number, net in enumerate(nets):
+        y0 = low + number * (height + nm(MN_E))
+        drawing.buses[net] = drawing.paint("m2", Box(left, y0, right, y0 + height), net)
+
+    # contact columns, each with Via1 up to its own bus
+    grow = (COLUMN - CONTACT) // 2
+    inset = (COLUMN - VIA1) // 2
+    cap = nm(max(M1_C1, V1_C1))
+    for x, net in strips:
+        drawing.paint(polarity.contact, Box(x, nm(CNT_C), x + CONTACT, width - nm(CNT_C)), net)
+        column = drawing.paint("m1", Box(x - grow, low - cap, x + CONTACT + grow, high + cap), net)
+        bus = drawing.buses[net]
+        drawing.paint("via1", Box(column.x0 + inset, bus.y0, column.x1 - inset, bus.y1), net)
+
+    # gates, each down to a poly contact on its net's strap
+    offset = snap_down((length - CONTACT) // 2)
+    for finger, x in zip(row.fingers, gates):
+        y0, y1 = strap_span(levels[finger.gate])
+        middle = (y0 + y1) // 2
+        contact = Box(x + offset, middle - CONTACT // 2, x + offset + CONTACT, middle + CONTACT // 2)
+        if contact.y1 > -nm(CNT_E):
+            raise LayoutError(f"row {row.index}: a poly contact lies nearer the diffusion than Cnt.e allows")
+        pad = contact.grown(nm(CNT_D))
+        drawing.paint("poly", Box(x, pad.y0, x + length, width + nm(GAT_C)), finger.gate)
+        drawing.paint("poly", Box(min(pad.x0, x), pad.y0, max(pad.x1, x + length), pad.y1), finger.gate)
+        drawing.paint("pc", contact, finger.gate)
+        drawing.gates.append(Box(x, 0, x + length, width))
+    for net, level in levels.items():
+        if any(finger.gate == net for finger in row.fingers):
+            y0, y1 = strap_span(level)
+            drawing.straps[net] = drawing.paint("m1", Box(left, y0, right, y1), net)
+    return drawing
