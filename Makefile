@@ -5,15 +5,15 @@ SIZING := cells/primitives.yaml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CELLS = $(shell $(PYTHON) -m pieplace cells $(SIZING))
 LIBRARY := $(wildcard pieplace/*.py pieplace/templates/*.j2)
 WRITER := $(wildcard pieplace/layout/*.py)
 
 .PHONY: views test clean
 .SECONDARY:
 
+# the cell list comes from the sizing file, so a file that can't be read stops the build here
 views: $(VENV)/.installed
-	$(MAKE) $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+	cells=$$($(PYTHON) -m pieplace cells $(SIZING)) && $(MAKE) $$(printf 'build/gds/%s.gds ' $$cells)
 
 $(VENV)/.installed: pyproject.toml
 	test -x $(PYTHON) || python3 -m venv $(VENV)

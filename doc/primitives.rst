@@ -1,0 +1,104 @@
+Primitive cells
+===============
+
+The op-amp's matched devices are drawn from primitives. Three cells exist so far, each holding one matched group at the op-amp's sizes, and each is signed off alone by ``signoff run signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Group
+     - Devices
+     - Fingers
+     - Pattern
+     - Ring
+   * - pair_nmos
+     - input_pair
+     - M1 (INP, drain A) and M2 (INN, drain B), source TAIL
+     - 24 of 10 um by 1 um each
+     - ABBA over BAAB
+     - p+ substrate tie on VSS
+   * - pair_pmos
+     - p_sources
+     - M10 (drain A) and M11 (drain B), gate PB, source VDD
+     - 12 of 10 um by 2 um each
+     - ABBA
+     - n+ well tie on VDD
+   * - array_nmos
+     - tail
+     - M9, drain TAIL, gate NB, source VSS
+     - 8 of 5 um by 2 um
+     - one device
+     - p+ substrate tie on VSS
+
+Every device's bulk is its group's ring net, and every dummy's gate is on that net too, which holds an NMOS dummy off on VSS and a PMOS dummy off on VDD.
+
+Drawing
+-------
+
+The layout writer reads the rendered netlist, never the sizing file. For each group it plans the rows from the match line: the pattern rows are repeated until every device has its fingers, and each finger is turned so that neighbours share a diffusion wherever both put the same net there. Where no turn gives a common net the row gets a diffusion break, drawn as two diffusions at the Act.b space. The declared dummies are then placed at the row ends, and a dummy whose drain and source are not on the net of the diffusion it shares is an error.
+
+Each row has its own Metal2 buses for source and drain over the diffusion, and Metal3 risers beside the rows join like nets across rows. Gates are contacted finger by finger and reach their nets through Metal2. The guard ring is a closed tie diffusion with contacts on all four sides and Metal1 closed all round, joined to the ring net's label on metal. The group is a Magic subcell named CELL_GROUP, and the top cell labels every net of the schematic on metal, with the ports in the schematic's order.
+
+Sign-off
+--------
+
+``signoff run signoff/primitives.toml`` on the commit that added this page ended in SIGNOFF PASS. It found no DRC violation in the kit's deck, matched every device and port in LVS, and gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - pair_nmos
+     - 38.28 by 24.4
+     - 968.2
+     - 219.0
+   * - pair_pmos
+     - 64.48 by 13.44
+     - 866.6
+     - 147.0
+   * - array_nmos
+     - 25.16 by 7.2
+     - 198.9
+     - 30.3
+
+Input pair offset
+-----------------
+
+The bench ``benches/pair_vos.sp`` holds the pair at the op-amp's bias: common mode at VDD/2, 250 uA in the tail, drains 0.6 V below VDD. A loop of testbench sources moves INN until the two drain currents are equal, and the bench prints the gate voltage of M2 minus that of M1 as ``vos_mv``. The project's row holds the sigma of 40 mismatch samples to 1.05 mV at every corner, the input pair's share of the op-amp's offset budget.
+
+On the extracted netlist the sigma was 0.660 to 0.661 mV over the five corners in the same sign-off run. The Pelgrom estimate from the kit's mismatch parameters is 0.698 mV at tt, of which 0.452 mV per device comes from the threshold and 0.198 mV from the current factor. A loop of 1000 seeds on the schematic gave 0.684 mV at tt. The schematic draws one length and width deviation per device, while the extracted netlist draws one per finger, so the extracted sigma sits a little lower.
+
+Note that the 40 seeds that sign-off draws are one fixed sample. On the schematic they gave 0.48 mV at tt, the lowest of 25 blocks of 40 seeds, so a figure near the row's limit says little about the true sigma.
+
+At the bench's bias on the schematic without mismatch, M1 has these operating points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - gm/Id (1/V)
+     - Vgs (V)
+     - Vdsat (V)
+     - Vds (V)
+     - Cgg (fF)
+   * - tt
+     - 1.902
+     - 15.2
+     - 0.877
+     - 0.139
+     - 1.927
+     - 531
+   * - ss_hot
+     - 1.540
+     - 12.3
+     - 0.870
+     - 0.175
+     - 1.920
+     - 492
+
+A gm of 1.54 mS at ss_hot is about twice the 0.82 mS that a unity-gain frequency of 65 MHz needs at 2 pF, which leaves room for the fold nodes' capacitance.
