@@ -27,12 +27,11 @@ build/spice/%.spice: $(SIZING) $(LIBRARY) $(VENV)/.installed
 build/tcl/%.tcl: build/spice/%.spice $(WRITER)
 	$(PYTHON) -m pieplace.layout $< $@
 
-# magic exits 0 after a Tcl error, so the GDS is the proof of a finished run
+# magic exits 0 after a Tcl error, so a GDS and a LEF newer than the script are the proof of a finished run
 build/gds/%.gds: build/tcl/%.tcl
 	@mkdir -p build/log build/mag build/gds build/lef
-	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.log 2>&1 < /dev/null
-	@test -s $@ && test -s build/lef/$*.lef || { tail -n 20 build/log/$*.magic.log; echo "magic did not write $@"; exit 1; }
+	@test $@ -nt $< && test build/lef/$*.lef -nt $< || { tail -n 20 build/log/$*.magic.log; echo "magic did not write $@ and build/lef/$*.lef"; exit 1; }
 
 test: views
 	$(PYTHON) -m pytest -q

@@ -21,9 +21,16 @@ ITAIL TAIL VSS {itail}
 * the tanh holds INN within vswing of the common mode. Without it the loop can settle at the cold corners with INN at thousands of volts.
 BLOOP INN 0 V={vcm}+{vswing}*tanh({rloop}/{vswing}*(i(VB)-i(VA)))
 
+* a loop held at its clamp has not balanced the currents, so the run prints no figure and fails
+.csparam vswing={vswing}
+
 * vos_mv > 0 when M2 needs the higher gate voltage to carry the same current
 .control
 op
 let vos_mv = 1000*(v(inn)-v(inp))
-print vos_mv
+if abs(v(inn)-v(inp)) < vswing/2
+  print vos_mv
+else
+  echo "error: the equal-current loop sits at its clamp, INN - INP = $&vos_mv mV"
+end
 .endc

@@ -41,7 +41,7 @@ Plan review
      - Pair, sources and mirror each near 1.3 mV give 2.3 mV, and a 40-sample set near the limit fails at random.
      - high
      - Target sigma of 1.4 mV at most. The input pair gets 1.05 mV, the sources and the mirror 0.6 mV each at L of 2 um or more.
-     - The project's row ``primitives:spec:pair_offset_sigma`` holds the input pair to 1.05 mV over 40 samples at every corner on the extracted netlist. The 500-sample run (``pieplace:study:offset_500``) and the op-amp's rows are not built yet.
+     - The project's rows ``pair_offset_sigma`` and ``pair_offset_3sigma`` in ``signoff/primitives.toml`` hold the input pair to 1.05 mV sigma and a mean +- 3 sigma within +-3.15 mV over 40 samples at every corner on the extracted netlist. ``tests/test_pair_bench.py::test_hand_sigma_against_samples`` compares 200 samples with the estimate from the kit's mismatch parameters. The 500-sample run (``pieplace:study:offset_500``) and the op-amp's rows are not built yet.
    * - 5
      - A schematic-only variant can never pass
      - A variant without layout fails its rows for ever, and LVS has nothing to judge.
@@ -59,7 +59,7 @@ Plan review
      - With dummies taken as fingers without a schematic device, every correct end finger fails and a stray finger passes.
      - medium
      - Dummies are schematic devices named on their group's match line, gate on the off rail. The writer draws a dummy only for such a device, at the row end whose net it carries.
-     - ``tests/test_intent.py::test_dummies_are_declared_schematic_devices``, ``test_undeclared_dummy_is_refused`` and ``test_dummy_on_the_wrong_net_is_refused``, and ``tests/test_layout.py::test_declared_dummies_are_the_only_ones``. LVS in ``signoff run signoff/primitives.toml`` compares the dummies, merged where they are parallel. The layout checker's side is not built yet (``pieplace:check:layout``).
+     - ``tests/test_intent.py::test_dummies_are_declared_schematic_devices``, ``test_undeclared_dummy_is_refused`` and ``test_dummy_on_the_wrong_net_is_refused``, and ``tests/test_layout.py::test_declared_dummies_are_the_only_ones``. A probe that deleted MD1 from the rendered pair_nmos netlist made LVS in ``signoff run signoff/primitives.toml`` fail on the width of the parallel dummies MD1 and MD2, so LVS sees a missing dummy. The layout checker's side is not built yet (``pieplace:check:layout``).
    * - 8
      - Faults stopped by the library's checker
      - A build that runs the checkers first stops on the narrowed M2, so signoff never sees it.

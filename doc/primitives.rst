@@ -68,11 +68,11 @@ Sign-off
 Input pair offset
 -----------------
 
-The bench ``benches/pair_vos.sp`` holds the pair at the op-amp's bias: common mode at VDD/2, 250 uA in the tail, drains 0.6 V below VDD. A loop of testbench sources moves INN until the two drain currents are equal, and the bench prints the gate voltage of M2 minus that of M1 as ``vos_mv``. The project's row holds the sigma of 40 mismatch samples to 1.05 mV at every corner, the input pair's share of the op-amp's offset budget.
+The bench ``benches/pair_vos.sp`` holds the pair at the op-amp's bias: common mode at VDD/2, 250 uA in the tail, drains 0.6 V below VDD. A loop of testbench sources moves INN until the two drain currents are equal, and the bench prints the gate voltage of M2 minus that of M1 as ``vos_mv``. The project's rows hold the sigma of 40 mismatch samples to 1.05 mV at every corner, the input pair's share of the op-amp's offset budget, and the mean +- 3 sigma of the same samples within +-3.15 mV, so that a systematic offset fails too. A run whose loop cannot balance the currents prints no figure and fails.
 
-On the extracted netlist the sigma was 0.660 to 0.661 mV over the five corners in the same sign-off run. The Pelgrom estimate from the kit's mismatch parameters, computed by ``pieplace.analysis.pair.pelgrom_sigma_mv`` at the gm/Id of the tt run in ``tests/test_pair_bench.py``, is 0.698 mV, of which 0.452 mV per device comes from the threshold and 0.198 mV from the current factor. The same bench run on the schematic at tt over seeds 1 to 1000, through ``pieplace.analysis.pair.run``, gave 0.684 mV. The schematic draws one length and width deviation per device, while the extracted netlist draws one per finger, so the extracted sigma sits a little lower.
+On the extracted netlist the sigma was 0.660 to 0.661 mV over the five corners in the same sign-off run. The Pelgrom estimate from the kit's mismatch parameters, computed by ``pieplace.analysis.pair.pelgrom_sigma_mv`` at the gm/Id of the tt run in ``tests/test_pair_bench.py``, is 0.698 mV, of which 0.452 mV per device comes from the threshold and 0.198 mV from the current factor. The same bench on the schematic at tt over seeds 1 to 200, run by that test, gave 0.645 mV with a mean of 0.025 mV. The schematic draws one length and width deviation per device, while the extracted netlist draws one per finger, so the extracted sigma sits a little lower.
 
-Note that the 40 seeds that sign-off draws are one fixed sample. On the schematic they gave 0.48 mV at tt, the lowest of 25 blocks of 40 seeds, so a figure near the row's limit says little about the true sigma.
+Note that the 40 seeds that sign-off draws are one fixed sample. On the schematic, seeds 1 to 40 of the same run gave 0.48 mV, well under the 200-sample figure, so a 40-sample figure near the row's limit says little about the true sigma.
 
 An operating-point run of the bench on the schematic without mismatch, at tt and ss_hot, gave these figures for M1:
 
@@ -101,4 +101,4 @@ An operating-point run of the bench on the schematic without mismatch, at tt and
      - 1.920
      - 492
 
-A gm of 1.54 mS at ss_hot is about twice the 0.82 mS that a unity-gain frequency of 65 MHz needs at 2 pF, which leaves room for the fold nodes' capacitance.
+A gm of 1.54 mS at ss_hot is about twice the 0.82 mS that a unity-gain frequency of 65 MHz needs at 2 pF. The pair's drain capacitance loads the fold nodes, and the op-amp's loop bench has not been run with it yet.

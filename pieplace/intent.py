@@ -1,5 +1,3 @@
-"""Matching intent: devices, matched sets, groups and their match lines."""
-
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -83,6 +81,7 @@ class Cell:
     ports: tuple
     devices: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    source: str = "<netlist>"
 
     def group(self, name):
         return next(group for group in self.groups if group.name == name)
@@ -213,7 +212,7 @@ def parse_cell(text, path="<netlist>"):
                 raise IntentError(where, "one cell per file, and this is a second .subckt")
             if len(words) < 2:
                 raise IntentError(where, ".subckt has no name")
-            cell = Cell(words[1], tuple(words[2:]))
+            cell = Cell(words[1], tuple(words[2:]), source=str(path))
         elif keyword == ".ends":
             if cell is None:
                 raise IntentError(where, ".ends without .subckt")
@@ -254,15 +253,16 @@ def _parse_device(words, where):
     return Device(words[0][1:], *terminals[:4], terminals[4], round(width, 6), round(length, 6), int(fingers))
 
 
-def plan_rows(group, devices):
+def plan_rows(group, devices, source="<netlist>"):
     """The group's rows of active fingers, in pattern order, with each finger turned to share diffusion where it can."""
+    where = f"{source}: group {group.name}"
     letters = group.letters
     set_of = {name: index for index, matched in enumerate(group.sets) for name in matched.devices}
     row_sets = []
     for number, row in enumerate(group.pattern):
         owners = {set_of[letters[letter]] for letter in row}
         if len(owners) != 1:
-            raise IntentError(f"group {group.name}", f"pattern row {number} ({row}) mixes matched sets")
+            raise IntentError(where, f"pattern row {number} ({row}) mixes matched sets")
         row_sets.append(owners.pop())
     repeats = {}
     for index, matched in enumerate(group.sets):
@@ -271,13 +271,18 @@ def plan_rows(group, devices):
             count = text.count(next(letter for letter, member in letters.items() if member == name))
             device = devices.get(name)
             if device is None:
-                raise IntentError(f"group {group.name}", f"member {name} is not a device of the cell")
+                raise IntentError(where, f"member {name} is not a device of the cell")
             if count == 0 or device.fingers % count:
-                raise IntentError(f"group {group.name}", f"{name} has {device.fingers} fingers, not a whole number of "
+                raise IntentError(where, f"{name} has {device.fingers} fingers, not a whole number of "
                                   f"pattern repeats of {count}")
             repeats.setdefault(index, set()).add(device.fingers // count)
         if len(repeats.get(index, ())) != 1:
-            raise IntentError(f"group {group.name}", f"the fingers of set {index} do not fill its pattern equally")
+            raise IntentError(where, f"the fingers of set {index} do not fill its pattern equally")
+        kinds = {(devices[name].model, devices[name].length, devices[name].finger_width) for name in matched.devices}
+        if len(kinds) > 1:
+            described = "; ".join(f"{name} {devices[name].model} L={devices[name].length:g} um, "
+                                  f"finger W={devices[name].finger_width:g} um" for name in matched.devices)
+            raise IntentError(where, f"set {index} mixes models, lengths or finger widths ({described})")
     rows = []
     for number, (row, owner) in enumerate(zip(group.pattern, row_sets)):
         names = [letters[letter] for letter in row * next(iter(repeats[owner]))]
@@ -312,9 +317,10 @@ def _turn(row):
 
 def plan_group(cell, group):
     """Rows with the declared dummies placed at their ends; a dummy that does not fit its end is an error."""
-    rows = plan_rows(group, cell.devices)
+    where = f"{cell.source}: group {group.name}"
+    rows = plan_rows(group, cell.devices, cell.source)
     if len(group.dummies) != 2 * len(rows):
-        raise IntentError(f"group {group.name}", f"{len(group.dummies)} dummies declared for {len(rows)} rows; "
+        raise IntentError(where, f"{len(group.dummies)} dummies declared for {len(rows)} rows; "
                           "each row needs one at each end")
     placed = []
     for row in rows:
@@ -323,19 +329,29 @@ def plan_group(cell, group):
             name = group.dummies[2 * row.index + (side == "right")]
             dummy = cell.devices.get(name)
             if dummy is None:
-                raise IntentError(f"group {group.name}", f"dummy {name} is not a device of the cell")
+                raise IntentError(where, f"dummy {name} is not a device of the cell")
             wanted = (net, group.ring, net, group.ring)
             if dummy.nets != wanted:
-                raise IntentError(f"group {group.name}", f"dummy {name} at the {side} end of row {row.index} must be "
+                raise IntentError(where, f"dummy {name} at the {side} end of row {row.index} must be "
                                   f"d={net} g={group.ring} s={net} b={group.ring}, not "
                                   f"d={dummy.drain} g={dummy.gate} s={dummy.source} b={dummy.bulk}")
             if (dummy.length, dummy.finger_width) != (row.length, row.finger_width):
-                raise IntentError(f"group {group.name}", f"dummy {name} is not drawn at its row's length and finger width")
+                raise IntentError(where, f"dummy {name} is not drawn at its row's length and finger width")
             pad.append([Finger(name, group.ring, net, net, True, True)] * dummy.fingers)
         placed.append(Row(row.index, row.set_index, row.length, row.finger_width, (*pad[0], *row.fingers, *pad[1])))
     return placed
 
 
-def dummy_nets(group, devices):
-    """The diffusion net at each row end, in the order dummies are declared: row 0 left, row 0 right, row 1 left ..."""
-    return [net for row in plan_rows(group, devices) for net in (row.fingers[0].left, row.fingers[-1].right)]
+def dummy_nets(group, devices, source="<netlist>"):
+    """The diffusion net at each row end, in the order dummies are declared (row 0 left, row 0 right, row 1 left)."""
+    return [net for row in plan_rows(group, devices, source) for net in (row.fingers[0].left, row.fingers[-1].right)]
+
+
+def centroid_offsets(pattern, letters):
+    """Per letter, the centroid of its places in the pattern less the centroid of all places, in finger pitches and rows."""
+    places = {letter: [] for letter in letters}
+    for y, row in enumerate(pattern):
+        for x, letter in enumerate(row):
+            places.setdefault(letter, []).append((2 * x + 1 - len(row), 2 * y + 1 - len(pattern)))
+    return {letter: (sum(x for x, _ in spots) / (2 * len(spots)), sum(y for _, y in spots) / (2 * len(spots)))
+            for letter, spots in places.items() if spots}

@@ -1,5 +1,3 @@
-"""Rendering of the cell templates into SPICE with match lines."""
-
 import os
 import tempfile
 from pathlib import Path
@@ -18,8 +16,9 @@ def _environment():
     return environment
 
 
-def devices_of(spec, group):
+def devices_of(path, cell, group):
     """The group's members and its row-end dummies as schematic devices, dummies named MD1, MD2 ..."""
+    key = f"cells.{cell}.groups.{group.name}"
     members = {}
     for device in group.devices:
         fingers = group.fingers * device.ratio
@@ -27,21 +26,25 @@ def devices_of(spec, group):
                                              group.model, round(group.finger_width * fingers, 6), group.length, fingers)
     matched = intent.MatchedSet(tuple((device.name, device.ratio) for device in group.devices))
     draft = intent.Group(group.name, group.primitive, (matched,), group.pattern, (), group.ring)
+    try:
+        nets = intent.dummy_nets(draft, members, path)
+    except intent.IntentError as error:
+        raise sizing.SizingError(path, f"{key}.pattern", error.reason) from None
     dummies = {}
-    for number, net in enumerate(intent.dummy_nets(draft, members), 1):
+    for number, net in enumerate(nets, 1):
         name = f"MD{number}"
         if name in members:
-            raise sizing.SizingError(spec, f"groups.{group.name}.devices.{name}", "the name is kept for a dummy")
+            raise sizing.SizingError(path, f"{key}.devices.{name}", "the name is kept for a dummy")
         dummies[name] = intent.Device(name, net, group.ring, net, group.ring, group.model, group.finger_width,
                                       group.length, 1)
     final = intent.Group(group.name, group.primitive, (matched,), group.pattern, tuple(dummies), group.ring)
     return final, members, dummies
 
 
-def render_cell(spec):
+def render_cell(spec, path="<sizing>"):
     groups = []
     for group in spec.groups:
-        final, members, dummies = devices_of(spec.name, group)
+        final, members, dummies = devices_of(path, spec.name, group)
         groups.append({"intent": final, "members": list(members.values()), "dummies": list(dummies.values()),
                        "spec": group})
     text = _environment().get_template(f"{spec.template}.spice.j2").render(cell=spec, groups=groups)
@@ -58,7 +61,7 @@ def write_cells(sizing_path, folder, names=None):
     for name in names:
         if name not in data.cells:
             raise sizing.SizingError(sizing_path, f"cells.{name}", "no such cell")
-    rendered = {name: render_cell(data.cells[name]) for name in names}
+    rendered = {name: render_cell(data.cells[name], sizing_path) for name in names}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

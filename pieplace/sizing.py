@@ -1,5 +1,3 @@
-"""Reading and validating the YAML sizing files."""
-
 import math
 import os
 import re
@@ -8,18 +6,20 @@ from pathlib import Path
 
 import yaml
 
-from .intent import NAME, NET, PRIMITIVES
+from .intent import NAME, NET, PRIMITIVES, centroid_offsets
 from .layout import rules
 
 GRID_UM = rules.GRID
 KITS = ("ihp-sg13g2",)
 
-# a finger must hold one contact, and the model cards are valid up to 10 um of finger width
-CONTACTED = round(rules.CNT_A + 2 * rules.CNT_C, 6)
+# A finger must hold one contact, and ThickGateOx grows only TGO.a round it, which must still reach TGO.f.
+# The model cards are valid up to 10 um of finger width.
+NARROWEST = round(max(rules.CNT_A + 2 * rules.CNT_C, rules.TGO_F - 2 * rules.TGO_A), 6)
 MODELS = {
-    "sg13_hv_nmos": {"min_length": rules.GAT_A3, "min_width": CONTACTED, "max_width": 10.0},
-    "sg13_hv_pmos": {"min_length": rules.GAT_A4, "min_width": CONTACTED, "max_width": 10.0},
+    "sg13_hv_nmos": {"min_length": rules.GAT_A3, "min_width": NARROWEST, "max_width": 10.0},
+    "sg13_hv_pmos": {"min_length": rules.GAT_A4, "min_width": NARROWEST, "max_width": 10.0},
 }
+CENTRED = ("common_centroid_pair", "mirror")
 
 TEMPLATES = {"pair": "common_centroid_pair", "array": "array"}
 
@@ -130,6 +130,24 @@ def _kind(value):
             dict: "a mapping", type(None): "empty"}.get(type(value), type(value).__name__)
 
 
+class _Repeated(Exception):
+    def __init__(self, key, first, second):
+        self.key, self.first, self.second = key, first, second
+
+
+class _StrictLoader(yaml.SafeLoader):
+    """Refuses a key given twice in one mapping, which PyYAML would let the last one win."""
+
+    def construct_mapping(self, node, deep=False):
+        seen = {}
+        for key_node, _ in node.value:
+            key = self.construct_object(key_node, deep=True)
+            if key in seen:
+                raise _Repeated(key, seen[key], key_node.start_mark.line + 1)
+            seen[key] = key_node.start_mark.line + 1
+        return super().construct_mapping(node, deep)
+
+
 def kit_root(kit):
     root = os.environ.get("PDK_ROOT")
     return Path(root, kit) if root else None
@@ -142,7 +160,9 @@ def load(path):
     except OSError as error:
         raise SizingError(path, "", f"can't be read ({error.strerror})") from None
     try:
-        data = yaml.safe_load(text)
+        data = yaml.load(text, Loader=_StrictLoader)
+    except _Repeated as error:
+        raise SizingError(path, error.key, f"is given twice (lines {error.first} and {error.second})") from None
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
         place = f" at line {mark.line + 1}" if mark else ""
@@ -246,4 +266,11 @@ def _group(reader, name, entry, key):
             reader.fail(f"{key}.pattern", f"device {spec.name} ({letter}) has no finger in the pattern")
     if primitive == "common_centroid_pair" and (len(specs) != 2 or any(spec.ratio != 1 for spec in specs)):
         reader.fail(f"{key}.devices", "a common-centroid pair is two devices of ratio 1")
+    if primitive in CENTRED:
+        if len({len(row) for row in pattern}) != 1:
+            reader.fail(f"{key}.pattern", "rows of a common centroid must be of one length")
+        offsets = centroid_offsets(pattern, letters)
+        if len(set(offsets.values())) != 1:
+            where = ", ".join(f"{spec.name} at ({x:+g}, {y:+g})" for spec, (x, y) in zip(specs, offsets.values()))
+            reader.fail(f"{key}.pattern", f"the devices' centroids differ, in finger pitches and rows from the middle: {where}")
     return GroupSpec(name, primitive, model, width, length, fingers, tuple(pattern), ring, tuple(specs))

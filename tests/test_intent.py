@@ -119,3 +119,22 @@ def test_failed_render_keeps_earlier_output(tmp_path):
         render.write_cells(CASES / "sizing_off_grid.yaml", tmp_path)
     assert kept.read_text() == "earlier\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["small_pair.spice"]
+
+
+def test_fingers_that_do_not_fill_the_pattern_name_file_and_key():
+    path = CASES / "sizing_unfilled.yaml"
+    with pytest.raises(sizing.SizingError) as caught:
+        render.write_cells(path, CASES / "never_written")
+    assert caught.value.key == "cells.small_pair.groups.input_pair.pattern"
+    assert "M1 has 3 fingers, not a whole number of pattern repeats of 2" in str(caught.value)
+    assert str(path) in str(caught.value)
+    assert not (CASES / "never_written").exists()
+
+
+@pytest.mark.parametrize("longer", ["M1", "M2"])
+def test_set_of_unlike_lengths_is_refused(longer):
+    text = render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"])
+    lines = [line.replace("l=0.5u", "l=0.6u") if line.startswith(f"X{longer} ") else line for line in text.split("\n")]
+    cell = intent.parse_cell("\n".join(lines), "case.spice")
+    with pytest.raises(intent.IntentError, match=rf"case.spice: group input_pair: set 0 mixes models, lengths"):
+        intent.plan_group(cell, cell.groups[0])

@@ -1,4 +1,5 @@
 import re
+import statistics
 from pathlib import Path
 
 import pytest
@@ -10,15 +11,14 @@ BENCH = ROOT / "benches" / "pair_vos.sp"
 CASES = ROOT / "tests" / "cases"
 WIDTH, NARROW, LENGTH = 240.0, 192.0, 1.0
 
-# sigma at tt on pair_matched.spice, from signoff sim (seeds 1 to 40) and from pair.run over seeds 1 to 1000
-SIGMA_SIGNOFF_MV = 0.4835
-SIGMA_1000_MV = 0.684
+SEEDS = range(1, 201)
 
 PROBES = ("let gm1 = @n.x1.xm1.nsg13_hv_nmos[gm]", "let id1 = @n.x1.xm1.nsg13_hv_nmos[ids]", "print gm1 id1")
 
 
-def offset(case, folder, probes=()):
-    text = pair.deck(BENCH, CASES / f"pair_{case}.spice", pair.header("tt", 27), probes)
+def offset(case, folder, probes=(), seed=None):
+    head = pair.header("tt", 27) if seed is None else pair.header("tt", 27, mismatch=True, seed=seed)
+    text = pair.deck(BENCH, CASES / f"pair_{case}.spice", head, probes)
     return pair.run(text, folder)
 
 
@@ -42,13 +42,14 @@ def test_width_skew_follows_square_law(matched, tmp_path, case, width_m1, width_
     assert simulated == pytest.approx(hand, rel=0.25)
 
 
-def test_hand_sigma_against_samples(matched):
+def test_hand_sigma_against_samples(matched, tmp_path):
     hand = pair.pelgrom_sigma_mv(WIDTH, LENGTH, matched["gm1"] / matched["id1"])
-    assert hand < 0.9
-    assert SIGMA_1000_MV == pytest.approx(hand, rel=0.1)
+    samples = [offset("matched", tmp_path / str(seed), seed=seed)["vos_mv"] for seed in SEEDS]
+    sigma = statistics.stdev(samples)
 
-    # a sigma of 40 samples lies within 0.66 to 1.34 of the true one in 99.8% of draws
-    assert 0.66 * hand < SIGMA_SIGNOFF_MV < 1.34 * hand
+    # 200 samples put the estimate within 10% of the true sigma in 95% of draws
+    assert hand < 0.9
+    assert sigma == pytest.approx(hand, rel=0.2)
 
 
 def test_bench_leaves_models_to_signoff():
@@ -58,3 +59,20 @@ def test_bench_leaves_models_to_signoff():
 def test_failed_run_raises(tmp_path):
     with pytest.raises(pair.BenchError):
         offset("garbled", tmp_path)
+
+
+def test_loop_at_its_clamp_prints_no_figure(tmp_path):
+    with pytest.raises(pair.BenchError, match="sits at its clamp"):
+        offset("dead_gate", tmp_path)
+
+
+def test_run_without_a_figure_fails(tmp_path):
+    text = pair.deck(BENCH, CASES / "pair_matched.spice", pair.header("tt", 27)).replace("print vos_mv", "")
+    with pytest.raises(pair.BenchError, match="no vos_mv"):
+        pair.run(text, tmp_path)
+
+
+def test_run_past_its_time_fails(tmp_path):
+    text = pair.deck(BENCH, CASES / "pair_matched.spice", pair.header("tt", 27))
+    with pytest.raises(pair.BenchError, match="ran past"):
+        pair.run(text, tmp_path, minutes=1e-5)

@@ -26,7 +26,10 @@ def test_good_file_reads_into_typed_objects():
     ("ratio", "cells.small_pair.groups.input_pair.devices.M1.ratio", "must be a whole number, not 1.5"),
     ("off_grid", "cells.small_pair.groups.input_pair.finger_width", "2.003 um is off the 5 nm grid"),
     ("under_minimum", "cells.small_pair.groups.input_pair.length", "0.4 um is under the kit's minimum length of 0.45 um"),
-    ("narrow", "cells.small_pair.groups.input_pair.finger_width", "under the kit's minimum finger width of 0.3 um"),
+    ("narrow", "cells.small_pair.groups.input_pair.finger_width", "under the kit's minimum finger width of 0.32 um"),
+    ("repeated_key", "length", "is given twice (lines 11 and 12)"),
+    ("off_centroid", "cells.small_pair.groups.input_pair.pattern", "M1 at (-0.5, +0), M2 at (+0.5, +0)"),
+    ("ragged_rows", "cells.small_pair.groups.input_pair.pattern", "rows of a common centroid must be of one length"),
 ])
 def test_bad_file_names_file_key_and_reason(case, key, reason):
     path = CASES / f"sizing_{case}.yaml"
@@ -64,8 +67,8 @@ def _good_with(**changes):
 @pytest.mark.parametrize("changes, passes", [
     ({"length": 0.45}, True),
     ({"length": 0.445}, False),
-    ({"finger_width": 0.30}, True),
-    ({"finger_width": 0.295}, False),
+    ({"finger_width": 0.32}, True),
+    ({"finger_width": 0.315}, False),
     ({"finger_width": 10.0}, True),
     ({"finger_width": 10.005}, False),
     ({"length": 2.005}, True),
@@ -79,3 +82,23 @@ def test_limits_just_inside_and_just_past(changes, passes):
     else:
         with pytest.raises(sizing.SizingError):
             sizing.parse(_good_with(**changes), "case")
+
+
+@pytest.mark.parametrize("pattern, passes", [
+    (["ABBA"], True),
+    (["ABBA", "BAAB"], True),
+    (["AB", "BA"], True),
+    (["AB"], False),
+    (["BA"], False),
+    (["ABAB"], False),
+    (["BABA"], False),
+    (["ABBA", "ABBA"], True),
+    (["AABB", "BBAA"], True),
+    (["AABB", "AABB"], False),
+])
+def test_pair_pattern_must_share_a_centroid(pattern, passes):
+    if passes:
+        sizing.parse(_good_with(pattern=pattern), "case")
+    else:
+        with pytest.raises(sizing.SizingError, match="centroids differ"):
+            sizing.parse(_good_with(pattern=pattern), "case")

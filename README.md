@@ -4,7 +4,7 @@ pieplace is a Python library for matched analog layout on IHP SG13G2. It carries
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine, from the project's root:
+Two commands do all the set-up on a fresh machine, from the project's root (`.ci/run` also installs make, patch, rsync, git and python3-venv from Debian's packages where they are missing):
 
     make views      # virtual environment from PyPI, then every view: SPICE, Magic Tcl, .mag, GDS, LEF
     make test       # pytest, then signoff run on every configuration, then signoff/pending
@@ -30,7 +30,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | pair_pmos | p_sources | M10 (drain A), M11 (drain B), sg13_hv_pmos, L = 2 um | ABBA | n+ well tie, VDD |
 | array_nmos | tail | M9, sg13_hv_nmos, L = 2 um | one device | p+ substrate tie, VSS |
 
-Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own row: the sigma of the input pair's gate-source voltage difference over 40 mismatch samples must stay within 1.05 mV at every corner, the pair's share of the op-amp's offset budget.
+Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV.
 
 ## Sizing files
 
@@ -46,4 +46,4 @@ Each group is written into the rendered SPICE as one comment line, which ngspice
 
 `set` repeats for every matched set of the group, as DEVICE:RATIO. Pattern letters name the members in order (A is the first member of the first set). Dummies are devices of the schematic, listed row by row, left end first. The parser is strict: an unknown or repeated key, a malformed member, a stray `pieplace:` comment or a device named in two groups is an error with the file and line.
 
-The developers' notes are in DEVELOPERS.md, and the design review table in doc/design_review.rst.
+The reference manual in `doc/` holds the primitive cells and the design review table. The notes for developers cover the locked files and the pending list.
