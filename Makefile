@@ -30,12 +30,13 @@ build/tcl/%.tcl: build/spice/%.spice $(WRITER)
 # magic exits 0 after a Tcl error, so a GDS and a LEF newer than the script are the proof of a finished run
 build/gds/%.gds: build/tcl/%.tcl
 	@mkdir -p build/log build/mag build/gds build/lef
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.log 2>&1 < /dev/null
-	@test $@ -nt $< && test build/lef/$*.lef -nt $< || { tail -n 20 build/log/$*.magic.log; echo "magic did not write $@ and build/lef/$*.lef"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.log 2>&1 < /dev/null \
+	  && test $@ -nt $< && test build/lef/$*.lef -nt $< \
+	  || { tail -n 20 build/log/$*.magic.log; echo "magic did not write $@ and build/lef/$*.lef"; exit 1; }
 
 test: views
-	$(PYTHON) -m pytest -q
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; $(PYTHON) -m pytest -q || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -3,7 +3,7 @@ pair_vos: input pair gate-source offset at the op-amp bias
 * bias
 .param vcm={vdd/2}
 .param itail=250u
-* the fold nodes sit 0.6 V below the supply, about 0.4 V of Vdsat for M10 and M11 at L = 2 um plus 0.2 V to keep them saturated
+* fold nodes 0.6 V below the supply, room for the saturation voltage of M10 and M11 at L = 2 um
 .param vfold={vdd-0.6}
 .param rloop=1e7
 .param vswing=0.3

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the op-amp and its primitives was read by three reviewers, on ordinary operation, on limits and errors, and on budgets. A second reading of the plan and the specification added three cases. Each finding is kept here with the case that shows it, the fix, and the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
+The pieplace architecture, which plans the op-amp and its primitives, was read by three reviewers, on ordinary operation, on limits and errors, and on budgets. A second reading of the architecture and the specification added three cases. Each finding is kept here with the case that shows it, the fix, and the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
 
 Severity is high where the clean design fails sign-off or a limit, and medium where a check passes a fault or fails a correct layout.
 

@@ -47,9 +47,6 @@ class MatchedSet:
     def devices(self):
         return tuple(name for name, _ in self.members)
 
-    def ratio(self, device):
-        return dict(self.members)[device]
-
 
 @dataclass(frozen=True)
 class Group:

@@ -13,11 +13,11 @@ GRID_UM = rules.GRID
 KITS = ("ihp-sg13g2",)
 
 # A finger must hold one contact, and ThickGateOx grows only TGO.a round it, which must still reach TGO.f.
-# The model cards are valid up to 10 um of finger width.
+# The model cards are valid up to 10 um of length and of finger width.
 NARROWEST = round(max(rules.CNT_A + 2 * rules.CNT_C, rules.TGO_F - 2 * rules.TGO_A), 6)
 MODELS = {
-    "sg13_hv_nmos": {"min_length": rules.GAT_A3, "min_width": NARROWEST, "max_width": 10.0},
-    "sg13_hv_pmos": {"min_length": rules.GAT_A4, "min_width": NARROWEST, "max_width": 10.0},
+    "sg13_hv_nmos": {"min_length": rules.GAT_A3, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
+    "sg13_hv_pmos": {"min_length": rules.GAT_A4, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
 }
 CENTRED = ("common_centroid_pair", "mirror")
 
@@ -229,7 +229,7 @@ def _group(reader, name, entry, key):
         reader.fail(f"{key}.model", f"unknown device model {model!r}; known are {', '.join(MODELS)}")
     limits = MODELS[model]
     width = reader.size(entry["finger_width"], f"{key}.finger_width", limits["min_width"], limits["max_width"], "finger width")
-    length = reader.size(entry["length"], f"{key}.length", limits["min_length"], None, "length")
+    length = reader.size(entry["length"], f"{key}.length", limits["min_length"], limits["max_length"], "length")
     fingers = reader.typed(entry["fingers"], "integer", f"{key}.fingers")
     if fingers < 1:
         reader.fail(f"{key}.fingers", "must be 1 or more")

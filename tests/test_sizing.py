@@ -102,3 +102,12 @@ def test_pair_pattern_must_share_a_centroid(pattern, passes):
     else:
         with pytest.raises(sizing.SizingError, match="centroids differ"):
             sizing.parse(_good_with(pattern=pattern), "case")
+
+
+@pytest.mark.parametrize("length, passes", [(10.0, True), (10.005, False)])
+def test_longest_length(length, passes):
+    if passes:
+        sizing.parse(_good_with(length=length), "case")
+    else:
+        with pytest.raises(sizing.SizingError, match="over the model's largest length of 10.0 um"):
+            sizing.parse(_good_with(length=length), "case")

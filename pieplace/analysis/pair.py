@@ -37,7 +37,7 @@ def deck(bench, cell, head, probes=()):
     return f"{title}\n{head}{Path(cell).read_text()}\n{body}\n.end\n"
 
 
-def run(text, folder, minutes=2):
+def run(text, folder, minutes=2, figure="vos_mv"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = (kit_models() / ".spiceinit").read_text()
@@ -61,8 +61,8 @@ def run(text, folder, minutes=2):
             values[name.lower()] = float(number)
         except ValueError:
             raise BenchError(f"{name} printed {number!r} in {folder}") from None
-    if "vos_mv" not in values or not math.isfinite(values["vos_mv"]):
-        raise BenchError(f"no vos_mv in {folder}/run.log")
+    if figure not in values or not math.isfinite(values[figure]):
+        raise BenchError(f"no {figure} in {folder}/run.log")
     return values
 
 

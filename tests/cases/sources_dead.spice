@@ -1,0 +1,7 @@
+* both gates on VDD, so no gate voltage on PB can turn the pair on
+.subckt pair_pmos A B PB VDD
+XM10 A VDD VDD VDD sg13_hv_pmos w=120u l=2u ng=12
+XM11 B VDD VDD VDD sg13_hv_pmos w=120u l=2u ng=12
+XMD1 A VDD A VDD sg13_hv_pmos w=10u l=2u ng=1
+XMD2 A VDD A VDD sg13_hv_pmos w=10u l=2u ng=1
+.ends pair_pmos

@@ -20,7 +20,7 @@ The project needs these tools on the machine, besides the Python packages that `
 | ngspice, netgen, KLayout | run by `signoff` |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rules, models and Magic technology |
 
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each figure not met and each part of the plan not built yet.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each figure not met and each part of the pieplace architecture not built yet.
 
 ## Cells
 
