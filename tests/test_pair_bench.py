@@ -17,9 +17,7 @@ PROBES = ("let gm1 = @n.x1.xm1.nsg13_hv_nmos[gm]", "let id1 = @n.x1.xm1.nsg13_hv
 
 
 def offset(case, folder, probes=(), seed=None):
-    head = pair.header("tt", 27) if seed is None else pair.header("tt", 27, mismatch=True, seed=seed)
-    text = pair.deck(BENCH, CASES / f"pair_{case}.spice", head, probes)
-    return pair.run(text, folder)
+    return pair.simulate(BENCH, CASES / f"pair_{case}.spice", folder, "vos_mv", probes, seed)
 
 
 @pytest.fixture(scope="module")

@@ -15,9 +15,7 @@ PROBES = ("let gm10 = @n.x1.xm10.nsg13_hv_pmos[gm]", "let id10 = @n.x1.xm10.nsg1
 
 
 def mismatch(case, folder, probes=(), seed=None):
-    head = pair.header("tt", 27) if seed is None else pair.header("tt", 27, mismatch=True, seed=seed)
-    text = pair.deck(BENCH, CASES / f"sources_{case}.spice", head, probes)
-    return pair.run(text, folder, figure="mismatch_pct")
+    return pair.simulate(BENCH, CASES / f"sources_{case}.spice", folder, "mismatch_pct", probes, seed)
 
 
 @pytest.fixture(scope="module")

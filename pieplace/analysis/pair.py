@@ -66,6 +66,12 @@ def run(text, folder, minutes=2, figure="vos_mv"):
     return values
 
 
+def simulate(bench, cell, folder, figure, probes=(), seed=None):
+    """One run of a bench on a stand-in cell at tt and 27 C, with one mismatch sample where a seed is given."""
+    head = header() if seed is None else header(mismatch=True, seed=seed)
+    return run(deck(bench, cell, head, probes), folder, figure=figure)
+
+
 def square_law_vos_mv(vov, width_m1, width_m2, width_ref):
     return 1e3 * vov * (math.sqrt(width_ref / width_m2) - math.sqrt(width_ref / width_m1))
 
