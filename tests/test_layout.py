@@ -10,6 +10,7 @@ from pieplace.intent import IntentError, plan_group, read_cell
 from pieplace.layout import cell_tcl, draw_cell
 from pieplace.layout.__main__ import main
 from pieplace.layout.rules import ACT_B
+from pieplace.layout.row import STRAP
 
 CASES = Path(__file__).parent / "cases"
 
@@ -22,6 +23,58 @@ def painted(tcl, layer):
 
 def nets_of(cell):
     return {net for device in cell.devices.values() for net in device.nets}
+
+
+def touching(a, b):
+    """Boxes that overlap or share a stretch of edge."""
+    across, up = min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1])
+    return across >= 0 and up >= 0 and across + up > 0
+
+
+def subcell_metal(tcl, subcell):
+    """Metal of the group subcell, each box with the net of its label in the top cell, by connectivity."""
+    lines = [line.split() for line in tcl.splitlines()]
+    start = lines.index(["load", subcell, "-silent"])
+    body = lines[start:lines.index(["save", subcell])]
+    boxes = [(words[1], tuple(round(float(word), 3) for word in words[2:])) for words in body
+             if words[:1] == ["p"] and words[1] in ("m1", "m2", "m3", "via1", "via2")]
+    parent = list(range(len(boxes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    joins = {("m1", "m1"), ("m2", "m2"), ("m3", "m3"), ("via1", "m1"), ("via1", "m2"), ("via2", "m2"), ("via2", "m3")}
+    for i, (layer, box) in enumerate(boxes):
+        for j, (other, found) in enumerate(boxes[:i]):
+            if ((layer, other) in joins or (other, layer) in joins) and touching(box, found):
+                parent[root(i)] = root(j)
+
+    named = {}
+    for words, after in zip(lines, lines[1:]):
+        if words[:1] == ["box"] and after[:1] == ["label"]:
+            label = tuple(round(float(word.removesuffix("um")), 3) for word in words[1:])
+            place = next(i for i, (layer, box) in enumerate(boxes) if layer == after[3] and touching(box, label))
+            named[root(place)] = after[1]
+    return [(layer, box, named.get(root(i), "")) for i, (layer, box) in enumerate(boxes)]
+
+
+def strap_profile(metal, net, partner, ring):
+    """Each horizontal Metal1 piece of a gate net: its length and the nearest other Metal1 above and below."""
+    kind = {partner: "partner", ring: "ring"}
+    pieces = [(box, owner) for layer, box, owner in metal if layer == "m1"]
+    profile = []
+    for box, owner in pieces:
+        if owner != net or box[2] - box[0] <= box[3] - box[1]:
+            continue
+        across = [(found, kind.get(other, "other")) for found, other in pieces
+                  if other != net and found[0] < box[2] and box[0] < found[2]]
+        below = min((round(box[1] - found[3], 3), name) for found, name in across if found[3] <= box[1])
+        above = min((round(found[1] - box[3], 3), name) for found, name in across if found[1] >= box[3])
+        profile.append((round(box[2] - box[0], 3), *sorted([below, above])))
+    return sorted(profile)
 
 
 def test_unlike_neighbours_break_the_diffusion():
@@ -101,3 +154,28 @@ def test_magic_writes_the_subcell_and_labels(tmp_path):
     texts = {shape.text_string for layer in layout.layer_indexes()
              for shape in top.shapes(layer).each(db.Shapes.STexts)}
     assert texts == nets_of(read_cell(CASES / "layout_pair.spice"))
+
+
+def test_partners_have_mirrored_straps_and_equal_wiring():
+    cell = read_cell(CASES / "layout_pair.spice")
+    group = cell.groups[0]
+    first, second = (cell.devices[name] for name in group.sets[0].devices)
+    metal = subcell_metal(cell_tcl(CASES / "layout_pair.spice"), "layout_pair_input_pair")
+    straps = [strap_profile(metal, gate, partner, group.ring)
+              for gate, partner in ((first.gate, second.gate), (second.gate, first.gate))]
+    assert straps[0] == straps[1]
+    assert len([piece for piece in straps[0] if piece[0] > 10 * STRAP / 1000]) == 2
+    assert {kind for piece in straps[0] for _, kind in piece[1:]} >= {"partner", "ring"}
+    for pair in ((first.gate, second.gate), (first.drain, second.drain)):
+        for layer in ("m1", "m2", "m3"):
+            areas = [round(sum((box[2] - box[0]) * (box[3] - box[1]) for drawn, box, owner in metal
+                               if (drawn, owner) == (layer, net)), 4) for net in pair]
+            assert areas[0] == areas[1], (layer, pair, areas)
+
+
+def test_one_row_pair_keeps_each_drain_bus_between_shared_buses():
+    cell = read_cell(CASES / "layout_row_pair.spice")
+    subcell = draw_cell(cell)[0]
+    buses = sorted((shape.box.y0, shape.net) for shape in subcell.shapes
+                   if shape.layer == "m2" and shape.box.width > 10 * shape.box.height)
+    assert [net for _, net in buses] == ["VDD", "A", "VDD", "B", "VDD"]

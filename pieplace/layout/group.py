@@ -97,6 +97,20 @@ def first_seen(values):
     return list(dict.fromkeys(values))
 
 
+def mirrored(values, row):
+    """Every second row takes the order backwards, so that partners trade places from row to row."""
+    return list(reversed(values)) if row.index % 2 else list(values)
+
+
+def paired_sides(nets):
+    """Side and distance out of each riser: the first net on the left faces the last on the right, and so on."""
+    sides = {}
+    for step in range((len(nets) + 1) // 2):
+        sides[nets[step]] = ("left", step)
+        sides.setdefault(nets[-1 - step], ("right", step))
+    return sides
+
+
 class GroupLayout:
     """The drawn group, and a piece of each net's metal where the top cell can label it."""
 
@@ -107,11 +121,11 @@ class GroupLayout:
         self.drawing = Drawing(f"{cell.name}_{group.name}")
         fingers = [finger for row in self.rows for finger in row.fingers]
         self.gate_nets = first_seen(finger.gate for finger in fingers if finger.gate != group.ring)
-        self.levels = {net: level for level, net in enumerate(self.gate_nets)} | {group.ring: len(self.gate_nets)}
         self.bus_nets = first_seen(net for finger in fingers for net in (finger.left, finger.right))
         self.placed = self.place_rows()
-        self.left = min(box.x0 for row in self.placed for box in row.buses.values())
-        self.right = max(box.x1 for row in self.placed for box in row.buses.values())
+        buses = [box for row in self.placed for boxes in row.buses.values() for box in boxes]
+        self.left = min(box.x0 for box in buses)
+        self.right = max(box.x1 for box in buses)
         self.links = []
         self.draw_links()
         self.draw_gate_risers()
@@ -140,11 +154,36 @@ class GroupLayout:
                 found[name] = (min(low, shape.box.y0), max(high, shape.box.y1))
         return found
 
+    def levels(self, row):
+        """Gate strap levels of a row, members mirrored from row to row and the dummies' strap outermost."""
+        nets = mirrored([net for net in self.gate_nets if any(finger.gate == net for finger in row.fingers)], row)
+        return {net: level for level, net in enumerate(nets)} | {self.group.ring: len(nets)}
+
+    def bus_order(self, row):
+        """Source and drain buses of a row, mirrored like the straps.
+
+        A row that no other row mirrors has its straps on one side only, so there each member's own bus is
+        placed between buses of the net that the members share.
+        """
+        nets = mirrored(self.bus_nets, row)
+        unpaired = len(self.rows) % 2 and row.index == len(self.rows) - 1
+        if not unpaired:
+            return nets
+        members = first_seen(finger.device for finger in row.fingers if not finger.dummy)
+        touched = [{net for finger in row.fingers if finger.device == device for net in (finger.left, finger.right)}
+                   for device in members]
+        common = set.intersection(*touched)
+        if len(members) < 2 or len(common) != 1:
+            return nets
+        (shared,) = common
+        own = [net for net in nets if net != shared and any(net in found for found in touched)]
+        return [shared] + [net for private in own for net in (private, shared)]
+
     # rows bottom up, every second one upside down, so that neighbours face gate side to gate side or bus to bus
     def place_rows(self):
         local = []
         for row, breaks in zip(self.rows, aligned_breaks(self.rows)):
-            drawn = draw_row(row, self.polarity, self.levels, self.bus_nets, breaks)
+            drawn = draw_row(row, self.polarity, self.levels(row), self.bus_order(row), breaks)
             local.append(drawn.mapped(lambda box, axis=drawn.width: box.flipped(axis)) if row.index % 2 else drawn)
         widest = max(row.extent for row in local)
         placed, below = [], None
@@ -169,7 +208,7 @@ class GroupLayout:
                     continue
                 target = min((abs(other - number), other) for other, found in enumerate(self.placed)
                              if net in found.buses)[1]
-                bus = self.placed[target].buses[net]
+                bus = min(self.placed[target].buses[net], key=lambda box: abs(box.y0 - row.straps[net].y0))
                 places = [snap_down((gate.x0 + gate.x1) // 2) for gate in row.gates]
                 places = [x for x in places if bus.x0 + nm(MN_C1) + VIA2 // 2 <= x <= bus.x1 - nm(MN_C1) - VIA2 // 2]
                 self.draw_link(net, row.straps[net], bus, sorted(places, key=lambda x: (abs(x - middle), x)))
@@ -193,12 +232,12 @@ class GroupLayout:
         self.paint("m3", Box(via2.x0, low, via2.x1, high), net)
         self.links.append(pad)
 
-    # a gate net in several rows joins in a Metal2 riser beside the rows, alternately left and right
+    # a gate net in several rows joins in a Metal2 riser beside the rows, partners on opposite sides
     def draw_gate_risers(self):
         shared = [net for net in self.gate_nets if sum(net in row.straps for row in self.placed) > 1]
-        for number, net in enumerate(shared):
-            step = (number // 2) * (GATE_RISER + nm(MN_E))
-            if number % 2 == 0:
+        for net, (side, number) in paired_sides(shared).items():
+            step = number * (GATE_RISER + nm(MN_E))
+            if side == "left":
                 x1 = self.left - nm(MN_E) - step
                 x0 = x1 - GATE_RISER
             else:
@@ -209,7 +248,7 @@ class GroupLayout:
                 middle = (strap.y0 + strap.y1) // 2
                 vias.append(self.paint("via1", Box(x0 + nm(MN_C1), middle - VIA1 // 2, x1 - nm(MN_C1),
                                                    middle + VIA1 // 2), net))
-                if number % 2 == 0:
+                if side == "left":
                     self.paint("m1", Box(x0, strap.y0, strap.x0, strap.y1), net)
                 else:
                     self.paint("m1", Box(strap.x1, strap.y0, x1, strap.y1), net)
@@ -267,13 +306,15 @@ class GroupLayout:
             self.paint("m1", Box(strap.x1, strap.y0, self.ring_metal["right"].x1, strap.y1), net)
 
     # bus nets in several rows, and the ring net, rise in Metal3 near both ends of the rows
+    # the right end takes the shared nets in reverse, so that partners trade neighbours between the ends
     def draw_bus_risers(self):
         ring = self.group.ring
         shared = [net for net in self.bus_nets if net != ring and sum(net in row.buses for row in self.placed) > 1]
-        nets = ([ring] if ring in self.bus_nets else []) + shared
+        first = [ring] if ring in self.bus_nets else []
+        nets = first + shared
         if not nets:
             return
-        buses = [row.buses[net] for net in nets for row in self.placed if net in row.buses]
+        buses = [bus for net in nets for row in self.placed for bus in row.buses.get(net, [])]
         left = max(bus.x0 for bus in buses) + nm(MN_C1)
         right = min(bus.x1 for bus in buses) - nm(MN_C1)
         links = [(box.x0, box.x1) for box in self.links]
@@ -286,10 +327,10 @@ class GroupLayout:
         if ends and nets[0] == ring and ends[0] - LANDING < starts[0] + SD_RISER + LANDING + nm(MN_E):
             ends = None
         places = [("left", x, net) for x, net in zip(starts, nets)]
-        places += [("right", x, net) for x, net in zip(ends or [], nets)]
+        places += [("right", x, net) for x, net in zip(ends or [], first + shared[::-1])]
         for side, x0, net in places:
             x1 = x0 + SD_RISER
-            crossed = [row.buses[net] for row in self.placed if net in row.buses]
+            crossed = [bus for row in self.placed for bus in row.buses.get(net, [])]
             for bus in crossed:
                 self.paint("via2", Box(x0, bus.y0, x1, bus.y1), net)
             low = min(bus.y0 for bus in crossed) - nm(MN_C1)
@@ -323,7 +364,7 @@ class GroupLayout:
         middle = snap_down((ring.x0 + ring.x1) // 2)
         spots = {self.group.ring: ("m1", Box(middle - RING_METAL // 2, ring.y0, middle + RING_METAL // 2, ring.y1))}
         for row in self.placed:
-            for net, bus in row.buses.items():
+            for net, (bus, *_) in row.buses.items():
                 spots.setdefault(net, ("m2", Box(bus.x0, bus.y0, bus.x0 + bus.height, bus.y1)))
             for net, strap in row.straps.items():
                 spots.setdefault(net, ("m1", Box(strap.x0, strap.y0, strap.x0 + STRAP, strap.y1)))

@@ -49,7 +49,7 @@ class RowDrawing:
         return replace(self, shapes=[Shape(s.layer, change(s.box), s.net) for s in self.shapes],
                        gates=[change(box) for box in self.gates],
                        straps={net: change(box) for net, box in self.straps.items()},
-                       buses={net: change(box) for net, box in self.buses.items()})
+                       buses={net: [change(box) for box in boxes] for net, boxes in self.buses.items()})
 
 
 def finger_positions(count, length, breaks):
@@ -102,7 +102,8 @@ def source_drain_strips(row, gates, length, breaks):
 
 
 def draw_row(row, polarity, levels, bus_order, breaks):
-    """levels maps each gate net to its strap level; bus_order orders the source and drain buses."""
+    """levels maps each gate net to its strap level; bus_order orders the source and drain buses, and a net
+    named twice in it gets a bus at each place."""
     length, width = nm(row.length), nm(row.finger_width)
     if width < NARROWEST:
         raise LayoutError(f"row {row.index}: fingers of {row.finger_width} um are narrower than "
@@ -120,17 +121,17 @@ def draw_row(row, polarity, levels, bus_order, breaks):
     height = snap_down((high - low - (len(nets) - 1) * nm(MN_E)) // len(nets))
     for number, net in enumerate(nets):
         y0 = low + number * (height + nm(MN_E))
-        drawing.buses[net] = drawing.paint("m2", Box(left, y0, right, y0 + height), net)
+        drawing.buses.setdefault(net, []).append(drawing.paint("m2", Box(left, y0, right, y0 + height), net))
 
-    # contact columns, each with Via1 up to its own bus
+    # contact columns, each with Via1 up to the buses of its net
     grow = (COLUMN - CONTACT) // 2
     inset = (COLUMN - VIA1) // 2
     cap = nm(max(M1_C1, V1_C1))
     for x, net in strips:
         drawing.paint(polarity.contact, Box(x, nm(CNT_C), x + CONTACT, width - nm(CNT_C)), net)
         column = drawing.paint("m1", Box(x - grow, low - cap, x + CONTACT + grow, high + cap), net)
-        bus = drawing.buses[net]
-        drawing.paint("via1", Box(column.x0 + inset, bus.y0, column.x1 - inset, bus.y1), net)
+        for bus in drawing.buses[net]:
+            drawing.paint("via1", Box(column.x0 + inset, bus.y0, column.x1 - inset, bus.y1), net)
 
     # gates, each down to a poly contact on its net's strap
     offset = snap_down((length - CONTACT) // 2)
