@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -9,8 +10,10 @@ import pytest
 from pieplace.intent import IntentError, plan_group, read_cell
 from pieplace.layout import cell_tcl, draw_cell
 from pieplace.layout.__main__ import main
+from pieplace.layout.group import MODELS, GroupLayout
 from pieplace.layout.rules import ACT_B
 from pieplace.layout.row import STRAP
+from pieplace.layout.shapes import Box, LayoutError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -179,3 +182,20 @@ def test_one_row_pair_keeps_each_drain_bus_between_shared_buses():
     buses = sorted((shape.box.y0, shape.net) for shape in subcell.shapes
                    if shape.layer == "m2" and shape.box.width > 10 * shape.box.height)
     assert [net for _, net in buses] == ["VDD", "A", "VDD", "B", "VDD"]
+
+
+def test_missing_netlist_fails_with_its_name(capsys, tmp_path):
+    assert main([str(tmp_path / "absent.spice"), str(tmp_path / "absent.tcl")]) == 1
+    assert "absent.spice: can't be read" in capsys.readouterr().err
+    assert not (tmp_path / "absent.tcl").exists()
+
+
+@pytest.mark.parametrize("side_nm, passes", [(40000, True), (40010, False)])
+def test_middle_of_a_group_against_the_latchup_distance(side_nm, passes):
+    group = SimpleNamespace(inner=Box(0, 0, side_nm, side_nm + 5000), polarity=MODELS["sg13_hv_nmos"],
+                            group=SimpleNamespace(name="wide"))
+    if passes:
+        GroupLayout.check_latchup(group)
+    else:
+        with pytest.raises(LayoutError, match="over the 20.0 um of LU.a and LU.b"):
+            GroupLayout.check_latchup(group)

@@ -14,8 +14,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         text = cell_tcl(arguments.spice)
-    except (IntentError, LayoutError) as error:
+    except IntentError as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except LayoutError as error:
+        print(f"error: {arguments.spice}: {error}", file=sys.stderr)
         return 1
     path = Path(arguments.tcl)
     path.parent.mkdir(parents=True, exist_ok=True)

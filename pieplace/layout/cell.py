@@ -1,5 +1,3 @@
-"""A rendered cell as Magic cells: one subcell per matched group, placed and labelled in the top cell."""
-
 from ..intent import read_cell
 from .group import GroupLayout
 from .shapes import Drawing, Label, LayoutError

@@ -1,5 +1,3 @@
-"""A matched group as one Magic cell: its rows, their wiring and the guard ring around them."""
-
 from dataclasses import dataclass
 
 from ..intent import plan_group

@@ -1,5 +1,3 @@
-"""One row of unit fingers: diffusions, gates, contact columns, gate straps and source/drain buses."""
-
 import math
 from dataclasses import dataclass, field, replace
 

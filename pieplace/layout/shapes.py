@@ -1,5 +1,3 @@
-"""Rectangles in whole nanometres, and the cells that hold them before they become Tcl."""
-
 from dataclasses import dataclass, field
 
 

@@ -1,5 +1,3 @@
-"""Magic Tcl that paints the drawn cells and writes their .mag, GDS and LEF."""
-
 from .rules import GRID
 
 MAG, GDS, LEF = "build/mag", "build/gds", "build/lef"
