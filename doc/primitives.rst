@@ -43,7 +43,7 @@ Each row has its own Metal2 buses for source and drain over the diffusion, and M
 Sign-off
 --------
 
-``signoff run signoff/primitives.toml`` on the commit that added this page ended in SIGNOFF PASS. It found no DRC violation in the kit's deck, matched every device and port in LVS, and gave these figures:
+``signoff run signoff/primitives.toml`` on commit 574954c ended in SIGNOFF PASS. It found no DRC violation in the kit's deck, matched every device and port in LVS, and gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -55,22 +55,65 @@ Sign-off
    * - pair_nmos
      - 38.28 by 24.4
      - 968.2
-     - 219.0
+     - 221.3
    * - pair_pmos
      - 64.48 by 13.44
      - 866.6
-     - 147.0
+     - 163.7
    * - array_nmos
      - 25.16 by 7.2
      - 198.9
      - 30.3
+
+Wiring
+------
+
+Partners are wired alike. Every second row takes the gate straps and the source and drain buses in reverse order, the dummies' strap stays outermost, and the Metal3 risers at the right end take the shared nets in reverse, so that pair_nmos maps onto itself under a half turn that swaps INP with INN and A with B. A one-row pair puts each drain bus between two buses of the common source. The extracted netlists of the same run give these couplings (fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets
+     - First member
+     - Second member
+   * - pair_nmos
+     - gate to VSS (INP, INN)
+     - 33.91
+     - 33.91
+   * - pair_nmos
+     - drain to VSS (A, B)
+     - 4.44
+     - 4.44
+   * - pair_nmos
+     - gate to own drain (INP to A, INN to B)
+     - 11.74
+     - 11.74
+   * - pair_nmos
+     - gate to TAIL
+     - 10.73
+     - 10.73
+   * - pair_nmos
+     - drain to TAIL
+     - 32.84
+     - 32.84
+   * - pair_pmos
+     - drain to PB (A, B)
+     - 7.27
+     - 7.03
+   * - pair_pmos
+     - drain to VDD (A, B)
+     - 35.40
+     - 30.56
+
+In one row of ABBA both row ends belong to M10, so both end dummies share the diffusion of fold node A, and A carries 4.8 fF more to VDD than B. The two-row pattern of pair_nmos puts one row's dummies on A and the other's on B, which balances them.
 
 Input pair offset
 -----------------
 
 The bench ``benches/pair_vos.sp`` holds the pair at the op-amp's bias: common mode at VDD/2, 250 uA in the tail, drains 0.6 V below VDD. A loop of testbench sources moves INN until the two drain currents are equal, and the bench prints the gate voltage of M2 minus that of M1 as ``vos_mv``. The project's rows hold the sigma of 40 mismatch samples to 1.05 mV at every corner, the input pair's share of the op-amp's offset budget, and the mean +- 3 sigma of the same samples within +-3.15 mV, so that a systematic offset fails too. A run whose loop cannot balance the currents prints no figure and fails.
 
-On the extracted netlist the sigma was 0.660 to 0.661 mV over the five corners in the same sign-off run. The Pelgrom estimate from the kit's mismatch parameters, computed by ``pieplace.analysis.pair.pelgrom_sigma_mv`` at the gm/Id of the tt run in ``tests/test_pair_bench.py``, is 0.698 mV, of which 0.452 mV per device comes from the threshold and 0.198 mV from the current factor. The same bench on the schematic at tt over seeds 1 to 200, run by that test, gave 0.645 mV with a mean of 0.025 mV. The schematic draws one length and width deviation per device, while the extracted netlist draws one per finger, so the extracted sigma sits a little lower.
+On the extracted netlist the sigma was 0.660 to 0.661 mV over the five corners in the same sign-off run, and the mean +- 3 sigma reached 2.04 mV at ff_hot. The Pelgrom estimate from the kit's mismatch parameters, computed by ``pieplace.analysis.pair.pelgrom_sigma_mv`` at the gm/Id of the tt run in ``tests/test_pair_bench.py``, is 0.698 mV, of which 0.452 mV per device comes from the threshold and 0.198 mV from the current factor. The same bench on the schematic at tt over seeds 1 to 200, run by that test, gave 0.645 mV with a mean of 0.025 mV. The schematic draws one length and width deviation per device, while the extracted netlist draws one per finger, so the extracted sigma sits a little lower.
 
 Note that the 40 seeds that sign-off draws are one fixed sample. On the schematic, seeds 1 to 40 of the same run gave 0.48 mV, well under the 200-sample figure, so a 40-sample figure near the row's limit says little about the true sigma.
 
@@ -102,3 +145,10 @@ An operating-point run of the bench on the schematic without mismatch, at tt and
      - 492
 
 A gm of 1.54 mS at ss_hot is about twice the 0.82 mS that a unity-gain frequency of 65 MHz needs at 2 pF. The pair's drain capacitance loads the fold nodes, and the op-amp's loop bench has not been run with it yet.
+
+Source pair mismatch
+--------------------
+
+The bench ``benches/sources_mismatch.sp`` holds the drains of pair_pmos at the fold-node voltage and moves the common gate PB until the pair carries 225 uA a device, the current the op-amp's PMOS sources will carry. It prints the current mismatch of M10 against M11 as ``mismatch_pct``. The sources' share of the offset budget is 0.6 mV at the input, which at 225 uA and the input pair's gm of 1.54 mS at ss_hot is 0.41% of current. The rows hold the sigma to 0.4% and the mean +- 3 sigma within +-1.2%.
+
+In the same sign-off run the sigma on the extracted netlist was 0.168 to 0.224% over the corners, and the mean +- 3 sigma reached 0.680% at ff_cold. ``tests/test_sources_bench.py`` compares 200 samples on the schematic at tt with the estimate from the kit's mismatch parameters within 20%.
