@@ -76,6 +76,8 @@ Plan review
 Second reading
 --------------
 
+The three cases of the second reading concern the layout checker and the oscillator, which are not built yet, so none of them was simulated. Each holds for the plan as written, and each stands in ``signoff/pending`` with its rule.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 6 38 30

@@ -30,7 +30,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | pair_pmos | p_sources | M10 (drain A), M11 (drain B), sg13_hv_pmos, L = 2 um | ABBA | n+ well tie, VDD |
 | array_nmos | tail | M9, sg13_hv_nmos, L = 2 um | one device | p+ substrate tie, VSS |
 
-Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV.
+Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget.
 
 ## Sizing files
 
