@@ -35,7 +35,7 @@ build/gds/%.gds: build/tcl/%.tcl
 	  || { tail -n 20 build/log/$*.magic.log; echo "magic did not write $@ and build/lef/$*.lef"; exit 1; }
 
 test: views
-	status=0; $(PYTHON) -m pytest -q || status=1; \
+	status=0; $(PYTHON) -m pytest -q -rxX || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -106,3 +106,19 @@ The three cases of the second reading concern the layout checker and the oscilla
      - high
      - The oscillator's ports and the source of its current and thresholds are defined with its schematic. If a resistor sets the frequency, the clock bench also runs at the kit's resistor corners against 9 to 11 MHz.
      - Not built yet (``pieplace:oscillator:reference``).
+
+Listed misses
+-------------
+
+These cases of the project's own fail today. They stay in the tests, marked as expected failures, and pytest lists them in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Test
+     - Miss
+   * - ``tests/test_layout.py::test_partners_have_mirrored_straps_and_equal_wiring[layout_row_two_gates]``
+     - In a one-row pair with a gate net for each member, both gate straps lie on the same side of the row, so only the outer strap neighbours the ring. No cell of this release has such a row.
+   * - ``tests/test_intent.py::test_end_dummies_load_both_partners_alike[pair_pmos]``
+     - One row of ABBA ends on M10 at both ends, so both end dummies share fold node A's diffusion, and A carries 4.8 fF more to VDD than B in the extracted pair_pmos.

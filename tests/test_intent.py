@@ -138,3 +138,17 @@ def test_set_of_unlike_lengths_is_refused(longer):
     cell = intent.parse_cell("\n".join(lines), "case.spice")
     with pytest.raises(intent.IntentError, match=rf"case.spice: group input_pair: set 0 mixes models, lengths"):
         intent.plan_group(cell, cell.groups[0])
+
+
+@pytest.mark.parametrize("cell", [
+    "pair_nmos",
+    pytest.param("pair_pmos", marks=pytest.mark.xfail(
+        reason="listed miss: one row of ABBA ends on M10 at both ends, so both dummies load fold node A", strict=False)),
+])
+def test_end_dummies_load_both_partners_alike(cell):
+    spec = sizing.load(ROOT / "cells" / "primitives.yaml").cells[cell]
+    rendered = intent.parse_cell(render.render_cell(spec))
+    group = rendered.groups[0]
+    drains = [rendered.devices[name].drain for name in group.sets[0].devices]
+    ends = [rendered.devices[name].drain for name in group.dummies]
+    assert [ends.count(drain) for drain in drains] == [len(ends) // 2] * 2

@@ -159,11 +159,17 @@ def test_magic_writes_the_subcell_and_labels(tmp_path):
     assert texts == nets_of(read_cell(CASES / "layout_pair.spice"))
 
 
-def test_partners_have_mirrored_straps_and_equal_wiring():
-    cell = read_cell(CASES / "layout_pair.spice")
+@pytest.mark.parametrize("case", [
+    "layout_pair",
+    pytest.param("layout_row_two_gates", marks=pytest.mark.xfail(
+        reason="listed miss: in one row both gate straps lie on one side, so the outer one alone neighbours the ring",
+        strict=False)),
+])
+def test_partners_have_mirrored_straps_and_equal_wiring(case):
+    cell = read_cell(CASES / f"{case}.spice")
     group = cell.groups[0]
     first, second = (cell.devices[name] for name in group.sets[0].devices)
-    metal = subcell_metal(cell_tcl(CASES / "layout_pair.spice"), "layout_pair_input_pair")
+    metal = subcell_metal(cell_tcl(CASES / f"{case}.spice"), f"{case}_input_pair")
     straps = [strap_profile(metal, gate, partner, group.ring)
               for gate, partner in ((first.gate, second.gate), (second.gate, first.gate))]
     assert straps[0] == straps[1]
