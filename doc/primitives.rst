@@ -108,6 +108,11 @@ Partners are wired alike. Every second row takes the gate straps and the source 
 
 In one row of ABBA both row ends belong to M10, so both end dummies share the diffusion of fold node A, and A carries 4.8 fF more to VDD than B. The two-row pattern of pair_nmos puts one row's dummies on A and the other's on B, which balances them.
 
+Junction areas in the extracted netlist
+---------------------------------------
+
+In the extracted pair_nmos of the same run, the source terminals of two end dummies (one on A, one on B) carry as = 31.4 um2 and ps = 305 um, where the diffusion each shares is 3.8 um2. The junction area of net A then sums to 82.3 um2 over all terminals, against 56.2 um2 of drawn A diffusion (13 shared strips of 3.8 um2 and two end strips of 3.4 um2), and its perimeter to 585 um against about 311 um. The fold nodes of an op-amp judged on such a netlist carry more junction capacitance than drawn, which errs on the safe side for phase margin. The offset and mismatch rows are DC figures and do not see it.
+
 Input pair offset
 -----------------
 
