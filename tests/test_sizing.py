@@ -75,6 +75,8 @@ def _good_with(**changes):
     ({"length": 2.004}, False),
     ({"model": "sg13_hv_pmos", "length": 0.40}, True),
     ({"model": "sg13_hv_pmos", "length": 0.395}, False),
+    ({"length": 10.0}, True),
+    ({"length": 10.005}, False),
 ])
 def test_limits_just_inside_and_just_past(changes, passes):
     if passes:
@@ -103,11 +105,3 @@ def test_pair_pattern_must_share_a_centroid(pattern, passes):
         with pytest.raises(sizing.SizingError, match="centroids differ"):
             sizing.parse(_good_with(pattern=pattern), "case")
 
-
-@pytest.mark.parametrize("length, passes", [(10.0, True), (10.005, False)])
-def test_longest_length(length, passes):
-    if passes:
-        sizing.parse(_good_with(length=length), "case")
-    else:
-        with pytest.raises(sizing.SizingError, match="over the model's largest length of 10.0 um"):
-            sizing.parse(_good_with(length=length), "case")
