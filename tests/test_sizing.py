@@ -104,4 +104,3 @@ def test_pair_pattern_must_share_a_centroid(pattern, passes):
     else:
         with pytest.raises(sizing.SizingError, match="centroids differ"):
             sizing.parse(_good_with(pattern=pattern), "case")
-
