@@ -27,7 +27,7 @@ build/spice/%.spice: $(SIZING) $(LIBRARY) $(VENV)/.installed
 build/tcl/%.tcl: build/spice/%.spice $(WRITER)
 	$(PYTHON) -m pieplace.layout $< $@
 
-# magic exits 0 after a Tcl error, so a GDS and a LEF newer than the script are the proof of a finished run
+# a GDS and a LEF newer than the script are the proof of a finished run, whatever magic's exit code
 build/gds/%.gds: build/tcl/%.tcl
 	@mkdir -p build/log build/mag build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.log 2>&1 < /dev/null \

@@ -12,9 +12,8 @@ from .layout import rules
 GRID_UM = rules.GRID
 KITS = ("ihp-sg13g2",)
 
-# A finger must hold one contact, and ThickGateOx grows only TGO.a round it, which must still reach TGO.f.
-# The model cards are valid up to 10 um of length and of finger width.
-NARROWEST = round(max(rules.CNT_A + 2 * rules.CNT_C, rules.TGO_F - 2 * rules.TGO_A), 6)
+# the model cards are valid up to 10 um of length and of finger width
+NARROWEST = rules.HV_ACTIVE
 MODELS = {
     "sg13_hv_nmos": {"min_length": rules.GAT_A3, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
     "sg13_hv_pmos": {"min_length": rules.GAT_A4, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},

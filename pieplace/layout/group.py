@@ -2,9 +2,8 @@ from dataclasses import dataclass
 
 from ..intent import plan_group
 from .row import CONTACT, STRAP, VIA1, draw_row, snap_down
-from .rules import (ACT_B, CNT_A, CNT_B, CNT_C, CNT_E, GAT_A3, GAT_A4, GAT_B, GAT_D, LU_A, LU_B, M1_C1, M1_E,
-                    MN_C1, MN_E, NW_E1, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, TGO_A, TGO_F, VN_A, VN_B,
-                    VN_C, nm)
+from .rules import (ACT_B, CNT_A, CNT_B, CNT_E, GAT_A3, GAT_A4, GAT_B, GAT_D, HV_ACTIVE, LU_A, LU_B, M1_C1, M1_E,
+                    MN_C1, MN_E, NW_E1, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, VN_A, VN_B, VN_C, nm)
 from .shapes import Box, Drawing, LayoutError
 
 
@@ -29,8 +28,8 @@ MODELS = {
 }
 
 # derived sizes
-# Magic grows ThickGateOx by exactly TGO.a round hv diffusion, so the tie is drawn wide enough for TGO.f alone.
-RING = nm(max(CNT_A + 2 * CNT_C, TGO_F - 2 * TGO_A))
+# Magic grows ThickGateOx by exactly TGO.a round hv diffusion, so the tie is as wide as the narrowest finger.
+RING = nm(HV_ACTIVE)
 RING_METAL = nm(CNT_A + 2 * M1_C1)
 RING_INSET = (RING - RING_METAL) // 2
 GATE_RISER = VIA1 + 2 * nm(MN_C1)

@@ -1,8 +1,8 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from .rules import (ACT_B, ACT_C, CNT_A, CNT_C, CNT_D, CNT_E, CNT_F, GAT_C, GRID, M1_C1, M1_D, M1_E, MN_C, MN_E,
-                    TGO_A, TGO_F, V1_A, V1_C, V1_C1, nm)
+from .rules import (ACT_B, ACT_C, CNT_A, CNT_C, CNT_D, CNT_E, CNT_F, GAT_C, GRID, HV_ACTIVE, M1_C1, M1_D, M1_E, MN_C,
+                    MN_E, V1_A, V1_C, V1_C1, nm)
 from .shapes import Box, LayoutError, Shape
 
 STEP = round(GRID * 1000)
@@ -14,7 +14,7 @@ BREAK = nm(ACT_B)
 CONTACT = nm(CNT_A)
 COLUMN = nm(V1_A + 2 * V1_C)
 STRAP = nm(CNT_A + 2 * M1_C1)
-NARROWEST = nm(max(CNT_A + 2 * CNT_C, TGO_F - 2 * TGO_A))
+NARROWEST = nm(HV_ACTIVE)
 
 # Magic draws a via as its cut grown by the upper metal's enclosure, and cuts it back when it writes GDS.
 VIA1 = nm(V1_A + 2 * MN_C)
