@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import yaml
 
 from .intent import NAME, NET, PRIMITIVES, centroid_offsets
+from .kit import kit_root
 from .layout import rules
 
 GRID_UM = rules.GRID
@@ -145,11 +145,6 @@ class _StrictLoader(yaml.SafeLoader):
                 raise _Repeated(key, seen[key], key_node.start_mark.line + 1)
             seen[key] = key_node.start_mark.line + 1
         return super().construct_mapping(node, deep)
-
-
-def kit_root(kit):
-    root = os.environ.get("PDK_ROOT")
-    return Path(root, kit) if root else None
 
 
 def load(path):
