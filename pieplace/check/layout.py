@@ -1,0 +1,299 @@
+from collections import Counter
+from itertools import combinations
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import intent
+from . import Outcome
+from .extract import ExtractionError, extract
+
+INVARIANTS = ("groups", "centroid", "dummies", "ring", "fingers")
+TIES = {"sg13_hv_nmos": "ptap", "sg13_lv_nmos": "ptap", "sg13_hv_pmos": "ntap", "sg13_lv_pmos": "ntap"}
+
+
+@dataclass(frozen=True)
+class Placed:
+    """A finger mapped to its schematic device, or to the declared dummies it could be."""
+
+    finger: object
+    group: str
+    devices: tuple
+    dummy: bool
+
+    @property
+    def device(self):
+        return self.devices[0]
+
+
+def check_layout(spice, gds):
+    """The four invariants of every group, read from the GDS and held to the rendered netlist."""
+    try:
+        cell = intent.read_cell(spice)
+    except intent.IntentError as error:
+        return [Outcome(Path(spice).stem, "layout", failures=[str(error)])]
+    try:
+        found = extract(gds, cell.name)
+    except ExtractionError as error:
+        return [Outcome(cell.name, "layout", failures=[str(error)])]
+
+    where = Path(gds).name
+    reading = Outcome(cell.name, "layout", note=f"{len(found.fingers)} fingers")
+    if not found.fingers:
+        reading.failures.append(f"{where}: no MOS device found in cell {cell.name}")
+    placed = map_fingers(cell, found, where, reading.failures)
+    outcomes = [reading, check_groups(cell, found, where)]
+    for group in cell.groups:
+        mine = [finger for finger in placed if finger.group == group.name]
+        outcomes += [check_centroid(cell, group, mine, found.dbu), check_dummies(cell, group, mine, found.dbu),
+                     check_ring(cell, group, mine, found), check_fingers(cell, group, mine)]
+    return outcomes
+
+
+def _at(finger, dbu):
+    x, y = finger.centre
+    return f"({x * dbu:.3f}, {y * dbu:.3f}) um"
+
+
+def map_fingers(cell, found, where, failures):
+    """Each finger to the schematic device of its model, gate net and diffusion nets."""
+    group_of = {name: group.name for group in cell.groups for name in group.members + group.dummies}
+    dummies = {name for group in cell.groups for name in group.dummies}
+    placed = []
+    for finger in found.fingers:
+        at = f"finger at {_at(finger, found.dbu)} in {finger.subcell}"
+        terminals = [finger.gate] + [terminal.names for terminal in finger.diffusion]
+        if any(not names for names in terminals):
+            failures.append(f"{where}: {at} touches a net that no label names")
+            continue
+        joined = [names for names in terminals if len(names) > 1]
+        if joined:
+            failures.append(f"{where}: {at} touches one net labelled with several schematic nets "
+                            f"({', '.join(joined[0])})")
+            continue
+        gate, one, two = (names[0] for names in terminals)
+        candidates = sorted(name for name, device in cell.devices.items()
+                            if device.model == finger.model and device.gate == gate
+                            and sorted((device.drain, device.source)) == sorted((one, two)))
+        described = f"{at} ({finger.model}, gate {gate}, diffusion {one} and {two})"
+        if not candidates:
+            failures.append(f"{where}: {described} maps to no schematic device")
+            continue
+        groups = {group_of.get(name, "") for name in candidates}
+        if len(candidates) > 1 and not (set(candidates) <= dummies and len(groups) == 1):
+            failures.append(f"{where}: {described} could be any of {', '.join(candidates)}")
+            continue
+        group = groups.pop()
+        if not group:
+            failures.append(f"{where}: {described} maps to {candidates[0]}, which is in no matched group")
+            continue
+        if finger.subcell != f"{cell.name}_{group}":
+            failures.append(f"{where}: {described} maps to {', '.join(candidates)} of group {group}, "
+                            f"but lies outside the subcell {cell.name}_{group}")
+            continue
+        placed.append(Placed(finger, group, tuple(candidates), candidates[0] in dummies))
+    return placed
+
+
+def check_groups(cell, found, where):
+    outcome = Outcome(cell.name, "groups", note=", ".join(group.name for group in cell.groups))
+    drawn = {name[len(cell.name) + 1:] for name in found.subcells if name.startswith(cell.name + "_")}
+    named = {group.name for group in cell.groups}
+    for name in sorted(named - drawn):
+        outcome.failures.append(f"{where}: group {name} of the netlist has no subcell {cell.name}_{name}")
+    for name in sorted(drawn - named):
+        outcome.failures.append(f"{where}: subcell {cell.name}_{name} is no group of the netlist")
+    return outcome
+
+
+def centroid(fingers):
+    """Mean gate centre, exact, in database units."""
+    count = len(fingers)
+    return (sum(Fraction(finger.box[0] + finger.box[2], 2) for finger in fingers) / count,
+            sum(Fraction(finger.box[1] + finger.box[3], 2) for finger in fingers) / count)
+
+
+def check_centroid(cell, group, placed, dbu):
+    outcome = Outcome(cell.name, "centroid", group.name)
+    centres = []
+    for number, matched in enumerate(group.sets):
+        spots = {}
+        for name in matched.devices:
+            fingers = [item.finger for item in placed if not item.dummy and item.device == name]
+            if not fingers:
+                outcome.failures.append(f"set {number}: {name} has no finger in the layout")
+                continue
+            spots[name] = centroid(fingers)
+        for first, second in combinations(spots, 2):
+            dx, dy = (spots[second][axis] - spots[first][axis] for axis in (0, 1))
+            if abs(dx) >= 1 or abs(dy) >= 1:
+                outcome.failures.append(
+                    f"set {number}: {first} at ({float(spots[first][0]):.1f}, {float(spots[first][1]):.1f}) and "
+                    f"{second} at ({float(spots[second][0]):.1f}, {float(spots[second][1]):.1f}) database units "
+                    f"differ by ({float(dx):.1f}, {float(dy):.1f})")
+        fingers = [item.finger for item in placed if not item.dummy and item.device in matched.devices]
+        if fingers:
+            centres.append((number, centroid(fingers)))
+    if group.primitive == "cascode_stack":
+        for (first, one), (second, two) in zip(centres, centres[1:]):
+            if abs(two[0] - one[0]) >= 1:
+                outcome.failures.append(f"rows of set {first} and set {second} are centred at x = "
+                                        f"{float(one[0]):.1f} and {float(two[0]):.1f} database units")
+    if centres and outcome.passed:
+        x, y = centres[0][1]
+        outcome.note = f"at ({float(x) * dbu:.4f}, {float(y) * dbu:.4f}) um"
+    return outcome
+
+
+def rows_of(placed):
+    """Fingers side by side along their rows, rows in order across them."""
+    rows = []
+    for vertical in (True, False):
+        fingers = sorted((item for item in placed if item.finger.vertical == vertical),
+                         key=lambda item: _span(item.finger, vertical))
+        for item in fingers:
+            low, high = _span(item.finger, vertical)
+            if rows and rows[-1][0] == vertical and low < rows[-1][2]:
+                rows[-1][2] = max(rows[-1][2], high)
+                rows[-1][3].append(item)
+            else:
+                rows.append([vertical, low, high, [item]])
+    return [sorted(items, key=lambda item: item.finger.centre[0 if vertical else 1])
+            for vertical, _, _, items in rows]
+
+
+def _span(finger, vertical):
+    x0, y0, x1, y1 = finger.box
+    return (y0, y1) if vertical else (x0, x1)
+
+
+def check_dummies(cell, group, placed, dbu):
+    outcome = Outcome(cell.name, "dummies", group.name)
+    rows = rows_of(placed)
+    if not rows:
+        outcome.failures.append("no finger of the group was found in the layout")
+    for number, row in enumerate(rows):
+        ends = [("first", row[0], row[1:2]), ("last", row[-1], row[-2:-1])]
+        for side, item, inner in ends:
+            if not item.dummy:
+                outcome.failures.append(f"row {number}: the {side} finger, at {_at(item.finger, dbu)}, "
+                                        f"is {item.device}, not a dummy")
+            elif item.finger.gate[0] != group.ring:
+                outcome.failures.append(f"row {number}: the {side} finger, dummy {item.device}, has its gate on "
+                                        f"{item.finger.gate[0]}, not on the off rail {group.ring}")
+            elif inner and not _share(item.finger, inner[0].finger):
+                outcome.failures.append(f"row {number}: the {side} finger, dummy {item.device}, shares no "
+                                        f"diffusion with its neighbour {inner[0].device}")
+    outcome.note = f"{len(rows)} row{'s' if len(rows) > 1 else ''}"
+    return outcome
+
+
+def _share(one, two):
+    """Two fingers on one piece of diffusion between them."""
+    return any(a.box == b.box for a in one.diffusion for b in two.diffusion)
+
+
+def check_ring(cell, group, placed, found):
+    outcome = Outcome(cell.name, "ring", group.name)
+    members = [item for item in placed if not item.dummy]
+    models = {cell.devices[item.device].model for item in members}
+    kinds = {TIES[model] for model in models if model in TIES}
+    if len(kinds) != 1:
+        outcome.failures.append(f"no single tie kind for the models {', '.join(sorted(models)) or 'none'}")
+        return outcome
+    kind = kinds.pop()
+    word = "substrate tie" if kind == "ptap" else "well tie"
+    ties = [tie for tie in found.taps.get(f"{cell.name}_{group.name}", []) if tie.kind == kind]
+    if not ties:
+        outcome.failures.append(f"no {word} in subcell {cell.name}_{group.name}")
+        return outcome
+    gates = db.Region()
+    for item in placed:
+        gates.insert(db.Box(*item.finger.box))
+    diffusion, metal = db.Region(), db.Region()
+    for tie in ties:
+        diffusion += tie.shapes
+        metal += tie.metal
+    diffusion.merge()
+
+    # the ring's Metal1 is the part that lies over the tie, which leaves out straps that cross the group
+    for layer, region in ((word, diffusion), (f"Metal1 over the {word}", metal & diffusion)):
+        if not encircling(region, gates):
+            outcome.failures.append(f"the {layer} does not close a loop around every gate of the group")
+    for tie in ties:
+        if tie.names != (group.ring,):
+            text = ", ".join(tie.names) if tie.names else "no labelled net"
+            outcome.failures.append(f"a piece of the {word} reaches {text} through contacts and metal, "
+                                    f"not the ring net {group.ring}")
+            break
+    return outcome
+
+
+def encircling(region, gates):
+    """A hole of the merged region holds every gate."""
+    for polygon in region.merged().each():
+        for hole in range(polygon.holes()):
+            if gates.not_inside(db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty():
+                return True
+    return False
+
+
+def orientation(item, device):
+    """Gate direction and the side of the source, or 'both' where source and drain are one net."""
+    finger = item.finger
+    direction = "vertical" if finger.vertical else "horizontal"
+    if device.source == device.drain:
+        return direction, "both"
+    terminal = next(terminal for terminal in finger.diffusion if terminal.names == (device.source,))
+    axis = 0 if finger.vertical else 1
+    middle = finger.box[axis] + finger.box[axis + 2]
+    before = terminal.box[axis] + terminal.box[axis + 2] < middle
+    return direction, ("left" if before else "right") if finger.vertical else ("below" if before else "above")
+
+
+def check_fingers(cell, group, placed):
+    outcome = Outcome(cell.name, "fingers", group.name)
+
+    # each device, or each like set of dummies, has its schematic finger count
+    drawn = Counter(item.devices for item in placed)
+    expected = Counter()
+    for item in set(item.devices for item in placed):
+        expected[item] = sum(cell.devices[name].fingers for name in item)
+    pooled = {name for devices in expected for name in devices}
+    for name in group.members + group.dummies:
+        if name in cell.devices and name not in pooled:
+            expected[(name,)] = cell.devices[name].fingers
+    for devices in sorted(expected):
+        if drawn[devices] != expected[devices]:
+            outcome.failures.append(f"{' or '.join(devices)}: {drawn[devices]} fingers drawn, "
+                                    f"{expected[devices]} in the schematic")
+
+    for number, matched in enumerate(group.sets):
+        members = [(name, ratio) for name, ratio in matched.members if name in cell.devices]
+        counts = {name: drawn[(name,)] for name, _ in members}
+        units = {name: Fraction(counts[name], ratio) for name, ratio in members}
+        if len(set(units.values())) > 1:
+            found = ", ".join(f"{name} {counts[name]} for ratio {ratio}" for name, ratio in members)
+            outcome.failures.append(f"set {number}: drawn finger counts are not in the stated ratio ({found})")
+        classes = {}
+        for name, ratio in members:
+            tally = Counter(orientation(item, cell.devices[name]) for item in placed
+                            if not item.dummy and item.device == name)
+            classes[name] = {key: Fraction(value, ratio) for key, value in tally.items()}
+        names = list(classes)
+        for first, second in zip(names, names[1:]):
+            if classes[first] != classes[second]:
+                outcome.failures.append(f"set {number}: orientation classes differ after dividing by the ratio "
+                                        f"({first} {_classes(classes[first])}; {second} {_classes(classes[second])})")
+        shapes = {(item.finger.length, item.finger.width) for item in placed
+                  if not item.dummy and item.device in matched.devices}
+        if len(shapes) > 1:
+            found = ", ".join(f"{length:g} by {width:g} um" for length, width in sorted(shapes))
+            outcome.failures.append(f"set {number}: fingers of more than one length or width ({found})")
+    return outcome
+
+
+def _classes(tally):
+    return ", ".join(f"{direction} source {side} {float(count):g}" for (direction, side), count in sorted(tally.items()))
