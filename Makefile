@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIBRARY := $(wildcard pieplace/*.py pieplace/templates/*.j2)
 WRITER := $(wildcard pieplace/layout/*.py)
 
-.PHONY: views test clean
+.PHONY: views check fault-draw test clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
@@ -34,8 +34,17 @@ build/gds/%.gds: build/tcl/%.tcl
 	  && test $@ -nt $< && test build/lef/$*.lef -nt $< \
 	  || { tail -n 20 build/log/$*.magic.log; echo "magic did not write $@ and build/lef/$*.lef"; exit 1; }
 
+# the library's own checkers, on the rendered netlist and the drawn GDS of every cell
+check: views
+	$(PYTHON) -m pieplace.check $$($(PYTHON) -m pieplace cells $(SIZING))
+
+# a score, run at review: random faults planted in a copy, and how many the checkers catch
+fault-draw: views
+	$(PYTHON) tests/faults/draw.py --seed "$(SEED)" --count "$(COUNT)" $$($(PYTHON) -m pieplace cells $(SIZING))
+
 test: views
 	status=0; $(PYTHON) -m pytest -q -rxX || status=1; \
+	$(MAKE) --no-print-directory check || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
