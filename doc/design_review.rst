@@ -23,13 +23,13 @@ Plan review
      - M10 and M11 listed in two groups are drawn twice or once, so LVS or the checker fails the clean design.
      - high
      - Every device is in exactly one group. The match-line parser refuses a device named in two groups, with the file and line.
-     - ``tests/test_intent.py::test_device_in_two_groups_fails`` on ``tests/cases/match_two_groups.spice``. The op-amp's LVS run with M10 and M11 at their schematic widths is not built yet (``opamp:spec:*``).
+     - ``tests/test_intent.py::test_device_in_two_groups_fails`` on ``tests/cases/match_two_groups.spice``, and ``tests/test_check.py::test_device_in_two_groups_fails_the_schematic_checker`` for the schematic checker. The op-amp's LVS run with M10 and M11 at their schematic widths is not built yet (``opamp:spec:*``).
    * - 2
      - Unlike nets shorted by shared diffusion
      - An M5 finger beside an M6 finger in one row shares a diffusion, which shorts C to OUT.
      - high
      - The row planner shares a diffusion only where both fingers put the same net there. Elsewhere the row gets a break, drawn as two diffusions.
-     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` for the plan of the row, and ``tests/test_layout.py::test_unlike_neighbours_break_the_diffusion`` for the drawn break. The stack cells alone in LVS are not built yet (``pieplace:primitive:stack``), nor is the checker case with one diffusion on two nets (``pieplace:check:layout``).
+     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` for the plan of the row, ``tests/test_layout.py::test_unlike_neighbours_break_the_diffusion`` for the drawn break, and ``tests/test_check.py::test_shared_diffusion_on_two_schematic_nets_fails`` for the layout checker. The stack cells alone in LVS are not built yet (``pieplace:primitive:stack``).
    * - 3
      - One length per group
      - One length for a whole stack gives 43 to 48 deg of phase margin at 2 um, or too much offset at 1 um.
@@ -53,19 +53,19 @@ Plan review
      - Comparing centroids across a whole group fails a stack by a row pitch, and raw class counts fail a 1:5:5 mirror.
      - medium
      - Centroids are compared within a matched set, stack rows agree in x, and class counts are divided by the ratio.
-     - Not built yet (``pieplace:check:layout``).
+     - ``tests/test_check.py``: ``test_stack_rows_must_share_their_centre_in_x`` (a two-row stack with its rows centred in x passes, and the upper row moved by one database unit fails), ``test_three_member_set_compares_every_pair``, ``test_ratio_of_one_to_five_passes_and_one_to_four_fails`` for the schematic checker, and ``test_flipped_finger_fails_orientation``. The clean stack and 1:5:5 mirror cells, the swapped M5 and M6 fingers and the flipped M10 finger come with those cells (``pieplace:primitive:stack``, ``pieplace:primitive:mirror``).
    * - 7
      - Dummies classified backwards
      - With dummies taken as fingers without a schematic device, every correct end finger fails and a stray finger passes.
      - medium
      - Dummies are schematic devices named on their group's match line, gate on the off rail. The writer draws a dummy only for such a device, at the row end whose net it carries.
-     - ``tests/test_intent.py::test_dummies_are_declared_schematic_devices``, ``test_undeclared_dummy_is_refused`` and ``test_dummy_on_the_wrong_net_is_refused``, and ``tests/test_layout.py::test_declared_dummies_are_the_only_ones``. A probe that deleted MD1 from the rendered pair_nmos netlist made LVS in ``signoff run signoff/primitives.toml`` fail on the width of the parallel dummies MD1 and MD2, so LVS sees a missing dummy. The layout checker's side is not built yet (``pieplace:check:layout``).
+     - ``tests/test_intent.py::test_dummies_are_declared_schematic_devices``, ``test_undeclared_dummy_is_refused`` and ``test_dummy_on_the_wrong_net_is_refused``, and ``tests/test_layout.py::test_declared_dummies_are_the_only_ones``. The layout checker takes a dummy as a finger mapped to a declared dummy: ``tests/test_check.py::test_clean_pair_passes_every_check``, ``test_layout_only_finger_with_its_gate_on_vss_fails``, ``test_missing_end_dummy_fails`` and ``test_dummy_with_its_gate_off_the_rail_fails``, ``tests/test_invariants.py::test_dummies_and_ring`` over every built cell, and the fault ``dummy_removed`` in ``signoff run signoff/primitives.toml``. A probe that deleted MD1 from the rendered pair_nmos netlist made LVS in the same sign-off fail on the width of the parallel dummies MD1 and MD2, so LVS sees a missing dummy too.
    * - 8
      - Faults stopped by the library's checker
      - A build that runs the checkers first stops on the narrowed M2, so signoff never sees it.
      - medium
      - ``make views`` builds without checking. ``make check`` is a target of its own.
-     - The Makefile's ``views`` target runs no checker. The faults are not built yet (``pieplace:fault:*``).
+     - The Makefile's ``views`` target runs no checker, and ``check`` is a target of its own. ``signoff run signoff/primitives.toml --only faults -v`` builds the four layout faults with ``make views`` and reports each as caught by ``make check`` with its own text. The faults aimed at sign-off checks (M2 narrowed for the offset row, B shorted to OUT for LVS) belong to the op-amp and are not built yet (``pieplace:fault:narrow_m2``, ``pieplace:fault:short_b_out``).
    * - 9
      - Hand-analysis windows too wide
      - A 2x window passes gd3 + gd4 for gd3 and pi for 2 pi, and a magnitude check misses INP and INN swapped.
@@ -76,7 +76,7 @@ Plan review
 Second reading
 --------------
 
-The three cases of the second reading concern the layout checker and the oscillator, which are not built yet, so none of them was simulated. Each holds for the plan as written, and each stands in ``signoff/pending`` with its rule.
+The three cases of the second reading concern the layout checker and the oscillator. R1 is now checked. The oscillator is not built yet, so R2 and R3 were not simulated, and each stands in ``signoff/pending`` with its rule.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The three cases of the second reading concern the layout checker and the oscilla
      - A closed p+ ring with its Metal1 strap left out passes a loop test, and LVS joins it to VSS through the substrate.
      - high
      - The layout checker must follow contacts and Metal1 from the ring to the rail's labelled port, with substrate and wells not conducting, and a missing-strap fault must fail it.
-     - Not built yet (``pieplace:check:ring_tie``, ``pieplace:fault:ring_strap``). The writer draws contacts on all four sides and Metal1 closed all round.
+     - The layout checker extracts with substrate and wells not conducting and fails a tie that reaches any net but the ring net through contacts and metal: ``tests/test_check.py::test_ring_without_contacts_fails`` and ``test_ring_reaching_no_label_fails``, and the fault ``ring_strap`` (every ring drawn without contacts) in ``signoff run signoff/primitives.toml``. The writer labels the rail on the ring's own Metal1, so a ring without contacts is the missing strap of this layout.
    * - R2
      - The oscillator can power up stuck
      - A latch in its discharge state with the capacitor at 0 V is never toggled by a comparator that sees no crossing.

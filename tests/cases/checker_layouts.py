@@ -117,12 +117,10 @@ def draw_group(layout, top, cell, group, offset):
     for name, shape in shapes:
         cell.shapes(layout.layer(*layer(name))).insert(shape)
 
-    # each label sits on a piece of metal in the top cell, as the layout writer draws it
-    text, metal = layout.layer(*layer("Metal1.text")), layout.layer(*layer("Metal1.drawing"))
+    text = layout.layer(*layer("Metal1.text"))
     for net, x, y in labels:
         if net in group.unlabelled:
             continue
-        top.shapes(metal).insert(db.Box(x + offset - 50, y - 50, x + offset + 50, y + 50))
         for name in (net,) + tuple(group.extra_labels.get(net, ())):
             top.shapes(text).insert(db.Text(name, db.Trans(x + offset, y)))
     return outer

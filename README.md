@@ -7,9 +7,11 @@ pieplace is a Python library for matched analog layout on IHP SG13G2. It carries
 Two commands do all the set-up on a fresh machine, from the project's root (`.ci/run` also installs make, patch, rsync, git and python3-venv from Debian's packages where they are missing):
 
     make views      # virtual environment from PyPI, then every view: SPICE, Magic Tcl, .mag, GDS, LEF
-    make test       # pytest, then signoff run on every configuration, then signoff/pending
+    make test       # pytest, make check, then signoff run on every configuration, then signoff/pending
 
 `make views` writes `build/spice/CELL.spice`, `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell of `cells/primitives.yaml`. Nothing under `build/` is committed.
+
+`make check` runs the library's own checkers on every built cell: the schematic checker on the rendered netlist, and the layout checker, which extracts the GDS with KLayout and holds each group to a common centroid, dummies at both row ends, a closed guard ring tied to its rail, and finger counts and orientations in the stated ratio. `make fault-draw SEED=N COUNT=K` plants K random layout faults in a copy and prints how many the checkers caught; it is a score, not a gate.
 
 The project needs these tools on the machine, besides the Python packages that `make views` installs:
 
@@ -46,4 +48,4 @@ Each group is written into the rendered SPICE as one comment line, which ngspice
 
 `set` repeats for every matched set of the group, as DEVICE:RATIO. Pattern letters name the members in order (A is the first member of the first set). Dummies are devices of the schematic, listed row by row, left end first. The parser is strict: an unknown or repeated key, a malformed member, a stray `pieplace:` comment or a device named in two groups is an error with the file and line.
 
-The reference manual in `doc/` holds the primitive cells and the design review table. The notes for developers cover the locked files and the pending list.
+The reference manual in `doc/` holds the primitive cells, the checkers and the design review table. The notes for developers cover the locked files and the pending list.
