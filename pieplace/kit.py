@@ -20,13 +20,16 @@ def kit_root(kit):
     return Path(root, kit) if root else None
 
 
-@lru_cache(maxsize=None)
 def layer_map(kit="ihp-sg13g2"):
     """GDS layer and datatype of each named layer, such as 'Activ.drawing': (1, 0)."""
     root = kit_root(kit)
     if root is None:
         raise KitError(LAYER_FILE, "PDK_ROOT is not set, so the kit's layer map can't be found")
-    path = root / LAYER_FILE
+    return _read_layers(root / LAYER_FILE)
+
+
+@lru_cache(maxsize=None)
+def _read_layers(path):
     try:
         tree = ElementTree.parse(path)
     except OSError as error:

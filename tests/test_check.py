@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pieplace import intent
+from pieplace import intent, kit
 from pieplace.check.__main__ import main
 from pieplace.check.extract import Finger, Terminal, extract
 from pieplace.check.layout import Placed, centroid, check_centroid, check_layout, map_fingers
@@ -98,15 +98,14 @@ def test_end_dummy_beyond_a_diffusion_break_fails(tmp_path):
     # both ends of A_OUT ... A_IN face A, so a dummy on S stands on a diffusion of its own
     outcomes = layout(tmp_path, "check_ends_s", pair([[DUMMY_S, A_OUT, B_IN, B_OUT, A_IN, DUMMY_S]]))
     found = failures(outcomes, "dummies")
-    assert "the first finger, dummy MD1 or MD2" not in found
-    assert "shares no diffusion with its neighbour M1" in found
-    assert found.count("shares no diffusion") == 2
+    assert "row 0: the first finger, dummy MD1 or MD2, shares no diffusion with its neighbour M1" in found
+    assert "row 0: the last finger, dummy MD1 or MD2, shares no diffusion with its neighbour M1" in found
 
 
 def test_dummy_with_its_gate_off_the_rail_fails(tmp_path):
     row = ABBA[:-1] + [("INN", "A", "A")]
     outcomes = layout(tmp_path, "check_live_dummy", pair([row]))
-    assert "dummy MD2, has its gate on INN, not on the off rail VSS" in failures(outcomes, "dummies")
+    assert "the last finger, dummy MD2, has its gate on INN, not on the off rail VSS" in failures(outcomes, "dummies")
 
 
 def test_layout_only_finger_with_its_gate_on_vss_fails(tmp_path):
@@ -335,3 +334,21 @@ def test_import_reader_sees_a_writer_import(tmp_path, line):
     probe = tmp_path / "probe.py"
     probe.write_text(line + "\n")
     assert any(name.startswith("pieplace.layout") for name in imported_modules(probe, "pieplace.check.probe"))
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "can't be read"),
+    ("<layer-properties><properties><name>Activ.drawing", "is not valid XML"),
+    ("<layer-properties></layer-properties>", "names no layer"),
+    ("<layer-properties><properties><name>Activ.drawing</name><source>1/0</source></properties></layer-properties>",
+     "has no layer GatPoly.drawing"),
+])
+def test_unusable_kit_layer_map_fails(tmp_path, monkeypatch, text, reason):
+    gds = draw(tmp_path / "check_pair.gds", "check_pair", pair([ABBA]))
+    layers = tmp_path / "kit" / "ihp-sg13g2" / kit.LAYER_FILE
+    layers.parent.mkdir(parents=True)
+    if text is not None:
+        layers.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    (outcome,) = check_layout(CASES / "check_pair.spice", gds)
+    assert "the kit's layer map can't serve" in outcome.failures[0] and reason in outcome.failures[0]

@@ -1,7 +1,7 @@
 from collections import Counter
-from itertools import combinations
 from dataclasses import dataclass
 from fractions import Fraction
+from itertools import combinations
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +10,6 @@ from .. import intent
 from . import Outcome
 from .extract import ExtractionError, extract
 
-INVARIANTS = ("groups", "centroid", "dummies", "ring", "fingers")
 TIES = {"sg13_hv_nmos": "ptap", "sg13_lv_nmos": "ptap", "sg13_hv_pmos": "ntap", "sg13_lv_pmos": "ntap"}
 
 
@@ -26,6 +25,10 @@ class Placed:
     @property
     def device(self):
         return self.devices[0]
+
+    @property
+    def named(self):
+        return " or ".join(self.devices)
 
 
 def check_layout(spice, gds):
@@ -181,10 +184,10 @@ def check_dummies(cell, group, placed, dbu):
                 outcome.failures.append(f"row {number}: the {side} finger, at {_at(item.finger, dbu)}, "
                                         f"is {item.device}, not a dummy")
             elif item.finger.gate[0] != group.ring:
-                outcome.failures.append(f"row {number}: the {side} finger, dummy {item.device}, has its gate on "
+                outcome.failures.append(f"row {number}: the {side} finger, dummy {item.named}, has its gate on "
                                         f"{item.finger.gate[0]}, not on the off rail {group.ring}")
             elif inner and not _share(item.finger, inner[0].finger):
-                outcome.failures.append(f"row {number}: the {side} finger, dummy {item.device}, shares no "
+                outcome.failures.append(f"row {number}: the {side} finger, dummy {item.named}, shares no "
                                         f"diffusion with its neighbour {inner[0].device}")
     outcome.note = f"{len(rows)} row{'s' if len(rows) > 1 else ''}"
     return outcome
@@ -259,8 +262,8 @@ def check_fingers(cell, group, placed):
     # each device, or each like set of dummies, has its schematic finger count
     drawn = Counter(item.devices for item in placed)
     expected = Counter()
-    for item in set(item.devices for item in placed):
-        expected[item] = sum(cell.devices[name].fingers for name in item)
+    for devices in drawn:
+        expected[devices] = sum(cell.devices[name].fingers for name in devices)
     pooled = {name for devices in expected for name in devices}
     for name in group.members + group.dummies:
         if name in cell.devices and name not in pooled:
