@@ -122,3 +122,5 @@ These cases of the project's own fail today. They stay in the tests, marked as e
      - In a one-row pair with a gate net for each member, both gate straps lie on the same side of the row, so only the outer strap neighbours the ring. No cell of this release has such a row.
    * - ``tests/test_intent.py::test_end_dummies_load_both_partners_alike[pair_pmos]``
      - One row of ABBA ends on M10 at both ends, so both end dummies share fold node A's diffusion, and A carries 4.8 fF more to VDD than B in the extracted pair_pmos.
+   * - ``tests/test_check.py::test_ring_contacted_at_one_place_fails``
+     - The layout checker holds the tie and the Metal1 over it to closed loops on the ring net, but counts no contacts, so a ring whose tie is contacted at one place passes. The writer contacts every side of every ring.

@@ -133,8 +133,15 @@ def test_ring_metal_with_a_gap_fails(tmp_path):
 
 
 def test_ring_without_contacts_fails(tmp_path):
-    outcomes = layout(tmp_path, "check_pair", pair([ABBA], ring_contacts=False))
+    outcomes = layout(tmp_path, "check_pair", pair([ABBA], ring_contacts=0))
     assert "a piece of the substrate tie reaches no labelled net" in failures(outcomes, "ring")
+
+
+@pytest.mark.xfail(reason="listed miss: the ring check counts no contacts, so a tie contacted at one place passes",
+                   strict=False)
+def test_ring_contacted_at_one_place_fails(tmp_path):
+    outcomes = layout(tmp_path, "check_pair", pair([ABBA], ring_contacts=1))
+    assert not outcomes[("input_pair", "ring")].passed
 
 
 def test_ring_reaching_no_label_fails(tmp_path):

@@ -30,7 +30,7 @@ class GroupDrawing:
     width: int = 2000
     ring_gap: bool = False
     ring_label: bool = True
-    ring_contacts: bool = True
+    ring_contacts: int = 4
     metal_gap: bool = False
     unlabelled: tuple = ()
     extra_labels: dict = field(default_factory=dict)
@@ -101,10 +101,10 @@ def draw_group(layout, top, cell, group, offset):
         metal -= db.Region(db.Box(inner.right - 10, middle - 200, outer.right + 10, middle + 200))
     shapes += [("Metal1.drawing", polygon) for polygon in metal.each()]
     middle = outer.center()
-    for x, y in ((outer.left + RING // 2, middle.y), (outer.right - RING // 2, middle.y + 600),
-                 (middle.x, outer.bottom + RING // 2), (middle.x + 600, outer.top - RING // 2)):
-        if group.ring_contacts:
-            _contact(shapes, x, y)
+    spots = ((outer.left + RING // 2, middle.y), (outer.right - RING // 2, middle.y + 600),
+             (middle.x, outer.bottom + RING // 2), (middle.x + 600, outer.top - RING // 2))
+    for x, y in spots[:group.ring_contacts]:
+        _contact(shapes, x, y)
     if group.ring_label:
         labels.append((group.ring, outer.left + RING // 2, middle.y))
 
