@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import PlacedError
+
 PRIMITIVES = ("array", "common_centroid_pair", "mirror", "cascode_stack")
 MATCH_PREFIX = "* pieplace:match "
 MATCH_KEYS = ("group", "primitive", "set", "pattern", "dummies", "ring")
@@ -10,12 +12,8 @@ NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-class IntentError(ValueError):
+class IntentError(PlacedError):
     """A rendered netlist or match line that cannot be read, with its place."""
-
-    def __init__(self, where, reason):
-        self.where, self.reason = str(where), reason
-        super().__init__(f"{where}: {reason}")
 
 
 @dataclass(frozen=True)

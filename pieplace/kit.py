@@ -3,16 +3,14 @@ import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
 
+from .errors import PlacedError
+
 # the kit's KLayout layer properties name every GDS layer as LAYER.PURPOSE
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 
 
-class KitError(ValueError):
+class KitError(PlacedError):
     """A kit or kit file that can't be used, with the file and the reason."""
-
-    def __init__(self, where, reason):
-        self.where, self.reason = str(where), reason
-        super().__init__(f"{where}: {reason}")
 
 
 def kit_root(kit):

@@ -3,18 +3,15 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..errors import PlacedError
 from ..kit import KitError, layer
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 
-class ExtractionError(ValueError):
+class ExtractionError(PlacedError):
     """A layout that can't be extracted, with the file and the reason."""
-
-    def __init__(self, where, reason):
-        self.where, self.reason = str(where), reason
-        super().__init__(f"{where}: {reason}")
 
 
 @dataclass(frozen=True)
