@@ -58,7 +58,6 @@ class Tie:
 
 @dataclass
 class Extraction:
-    top: str
     dbu: float
     fingers: list = field(default_factory=list)
     taps: dict = field(default_factory=dict)
@@ -100,7 +99,7 @@ def extract(path, top_name):
 
     netlist = l2n.netlist()
     circuit = netlist.circuit_by_name(top_name)
-    result = Extraction(top_name, layout.dbu)
+    result = Extraction(layout.dbu)
     result.subcells = sorted({layout.cell(index).name for index in top.called_cells()})
     if circuit is None:
         return result
