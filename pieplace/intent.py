@@ -337,11 +337,6 @@ def plan_group(cell, group):
     return placed
 
 
-def dummy_nets(group, devices, source="<netlist>"):
-    """The diffusion net at each row end, in the order dummies are declared (row 0 left, row 0 right, row 1 left)."""
-    return [net for row in plan_rows(group, devices, source) for net in (row.fingers[0].left, row.fingers[-1].right)]
-
-
 def centroid_offsets(pattern, letters):
     """Per letter, the centroid of its places in the pattern less the centroid of all places, in finger pitches and rows."""
     places = {letter: [] for letter in letters}

@@ -16,28 +16,46 @@ def _environment():
     return environment
 
 
+def global_pattern(group):
+    """Pattern rows of every set, with each set's own letters moved on past the letters of the sets before it."""
+    rows, first = [], 0
+    for matched in group.sets:
+        rows += ["".join(chr(ord(letter) + first) for letter in row) for row in matched.pattern]
+        first += len(matched.devices)
+    return tuple(rows)
+
+
 def devices_of(path, cell, group):
     """The group's members and its row-end dummies as schematic devices, dummies named MD1, MD2 ..."""
     key = f"cells.{cell}.groups.{group.name}"
     members = {}
-    for device in group.devices:
-        fingers = group.fingers * device.ratio
-        members[device.name] = intent.Device(device.name, device.drain, device.gate, device.source, group.ring,
-                                             group.model, round(group.finger_width * fingers, 6), group.length, fingers)
-    matched = intent.MatchedSet(tuple((device.name, device.ratio) for device in group.devices))
-    draft = intent.Group(group.name, group.primitive, (matched,), group.pattern, (), group.ring)
-    try:
-        nets = intent.dummy_nets(draft, members, path)
-    except intent.IntentError as error:
-        raise sizing.SizingError(path, f"{key}.pattern", error.reason) from None
+    for matched in group.sets:
+        for device in matched.devices:
+            fingers = matched.fingers * device.ratio
+            members[device.name] = intent.Device(device.name, device.drain, device.gate, device.source, group.ring,
+                                                 group.model, round(matched.finger_width * fingers, 6),
+                                                 matched.length, fingers)
+    sets = tuple(intent.MatchedSet(tuple((device.name, device.ratio) for device in matched.devices))
+                 for matched in group.sets)
+    pattern = global_pattern(group)
+    for index, (matched, names) in enumerate(zip(sets, ("pattern", "cascode_pattern"))):
+        own = intent.Group(group.name, group.primitive, (matched,), group.sets[index].pattern, (), group.ring)
+        try:
+            intent.plan_rows(own, members, path)
+        except intent.IntentError as error:
+            raise sizing.SizingError(path, f"{key}.{names}", error.reason) from None
+    draft = intent.Group(group.name, group.primitive, sets, pattern, (), group.ring)
+    rows = intent.plan_rows(draft, members, path)
     dummies = {}
-    for number, net in enumerate(nets, 1):
-        name = f"MD{number}"
-        if name in members:
-            raise sizing.SizingError(path, f"{key}.devices.{name}", "the name is kept for a dummy")
-        dummies[name] = intent.Device(name, net, group.ring, net, group.ring, group.model, group.finger_width,
-                                      group.length, 1)
-    final = intent.Group(group.name, group.primitive, (matched,), group.pattern, tuple(dummies), group.ring)
+    for row in rows:
+        for net in (row.fingers[0].left, row.fingers[-1].right):
+            name = f"MD{len(dummies) + 1}"
+            if name in members:
+                where = "cascodes" if len(group.sets) > 1 and name in sets[1].devices else "devices"
+                raise sizing.SizingError(path, f"{key}.{where}.{name}", "the name is kept for a dummy")
+            dummies[name] = intent.Device(name, net, group.ring, net, group.ring, group.model, row.finger_width,
+                                          row.length, 1)
+    final = intent.Group(group.name, group.primitive, sets, pattern, tuple(dummies), group.ring)
     return final, members, dummies
 
 
@@ -45,8 +63,9 @@ def render_cell(spec, path="<sizing>"):
     groups = []
     for group in spec.groups:
         final, members, dummies = devices_of(path, spec.name, group)
+        rows = [[members[device.name] for device in matched.devices] for matched in group.sets]
         groups.append({"intent": final, "members": list(members.values()), "dummies": list(dummies.values()),
-                       "spec": group})
+                       "rows": rows, "spec": group})
     text = _environment().get_template(f"{spec.template}.spice.j2").render(cell=spec, groups=groups)
     cell = intent.parse_cell(text, f"{spec.name} as rendered")
     for group in cell.groups:

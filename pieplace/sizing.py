@@ -18,9 +18,11 @@ MODELS = {
     "sg13_hv_nmos": {"min_length": rules.GAT_A3, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
     "sg13_hv_pmos": {"min_length": rules.GAT_A4, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
 }
-CENTRED = ("common_centroid_pair", "mirror")
+CENTRED = ("common_centroid_pair", "mirror", "cascode_stack")
 
-TEMPLATES = {"pair": "common_centroid_pair", "array": "array"}
+TEMPLATES = {"pair": "common_centroid_pair", "array": "array", "mirror": "mirror", "stack": "cascode_stack"}
+GROUP_KEYS = ("primitive", "model", "finger_width", "length", "fingers", "pattern", "ring", "devices")
+CASCODE_KEYS = ("cascode_length", "cascode_fingers", "cascode_pattern", "cascodes")
 
 
 class SizingError(ValueError):
@@ -41,16 +43,43 @@ class DeviceSpec:
 
 
 @dataclass(frozen=True)
+class SetSpec:
+    """One matched set: its devices share a length and a finger width, and fingers is the count at ratio 1."""
+
+    length: float
+    finger_width: float
+    fingers: int
+    pattern: tuple
+    devices: tuple
+
+
+@dataclass(frozen=True)
 class GroupSpec:
     name: str
     primitive: str
     model: str
-    finger_width: float
-    length: float
-    fingers: int
-    pattern: tuple
     ring: str
-    devices: tuple
+    sets: tuple
+
+    @property
+    def devices(self):
+        return tuple(device for matched in self.sets for device in matched.devices)
+
+    @property
+    def length(self):
+        return self.sets[0].length
+
+    @property
+    def finger_width(self):
+        return self.sets[0].finger_width
+
+    @property
+    def fingers(self):
+        return self.sets[0].fingers
+
+    @property
+    def pattern(self):
+        return self.sets[0].pattern
 
 
 @dataclass(frozen=True)
@@ -60,6 +89,7 @@ class CellSpec:
     about: str
     ports: tuple
     groups: tuple
+    nets: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -187,7 +217,7 @@ def parse(data, path="<sizing>"):
 
 
 def _cell(reader, name, entry, key):
-    reader.table(entry, key, ("template", "ports", "groups"), ("about",))
+    reader.table(entry, key, ("template", "ports", "groups"), ("about", "nets"))
     template = reader.typed(entry["template"], "string", f"{key}.template")
     if template not in TEMPLATES:
         reader.fail(f"{key}.template", f"unknown template {template!r}; known are {', '.join(TEMPLATES)}")
@@ -198,6 +228,12 @@ def _cell(reader, name, entry, key):
             reader.fail(f"{key}.ports[{index}]", f"{port!r} is not a plain net name")
     if len(set(ports)) != len(ports):
         reader.fail(f"{key}.ports", "names a port twice")
+    inner = reader.typed(entry.get("nets", []), "list", f"{key}.nets")
+    for index, net in enumerate(inner):
+        if not isinstance(net, str) or not NET.match(net):
+            reader.fail(f"{key}.nets[{index}]", f"{net!r} is not a plain net name")
+        if net in ports or inner.index(net) != index:
+            reader.fail(f"{key}.nets[{index}]", f"net {net} is named twice among the ports and inner nets")
     groups = reader.typed(entry["groups"], "mapping", f"{key}.groups")
     if len(groups) != 1:
         reader.fail(f"{key}.groups", f"the {template} template draws one group, not {len(groups)}")
@@ -207,38 +243,63 @@ def _cell(reader, name, entry, key):
             reader.fail(f"{key}.groups.{group.name}.primitive",
                         f"the {template} template draws a {TEMPLATES[template]}, not a {group.primitive}")
         nets = {group.ring} | {net for device in group.devices for net in (device.drain, device.gate, device.source)}
-        for net in sorted(nets - set(ports)):
-            reader.fail(f"{key}.ports", f"net {net} of group {group.name} is not a port of the cell")
-    return CellSpec(name, template, about, tuple(ports), specs)
+        for net in sorted(nets - set(ports) - set(inner)):
+            reader.fail(f"{key}.ports", f"net {net} of group {group.name} is neither a port nor an inner net of the cell")
+        for index, net in enumerate(inner):
+            if net not in nets:
+                reader.fail(f"{key}.nets[{index}]", f"inner net {net} reaches no device of group {group.name}")
+    return CellSpec(name, template, about, tuple(ports), specs, tuple(inner))
 
 
 def _group(reader, name, entry, key):
     reader.name(name, key, "group name")
-    reader.table(entry, key, ("primitive", "model", "finger_width", "length", "fingers", "pattern", "ring", "devices"))
+    primitive = entry.get("primitive") if isinstance(entry, dict) else None
+    stacked = primitive == "cascode_stack"
+    reader.table(entry, key, GROUP_KEYS + (CASCODE_KEYS if stacked else ()),
+                 ("cascode_finger_width",) if stacked else ())
     primitive = reader.typed(entry["primitive"], "string", f"{key}.primitive")
     if primitive not in PRIMITIVES:
         reader.fail(f"{key}.primitive", f"unknown primitive {primitive!r}; known are {', '.join(PRIMITIVES)}")
     model = reader.typed(entry["model"], "string", f"{key}.model")
     if model not in MODELS:
         reader.fail(f"{key}.model", f"unknown device model {model!r}; known are {', '.join(MODELS)}")
+    ring = reader.name(entry["ring"], f"{key}.ring", "net name")
+    sets = [_set(reader, primitive, model, key, entry["length"], entry["finger_width"], entry["fingers"],
+                 entry["pattern"], entry["devices"], ("length", "finger_width", "fingers", "pattern", "devices"))]
+    if stacked:
+        names = ("cascode_length", "cascode_finger_width", "cascode_fingers", "cascode_pattern", "cascodes")
+        sets.append(_set(reader, primitive, model, key, entry["cascode_length"],
+                         entry.get("cascode_finger_width", entry["finger_width"]), entry["cascode_fingers"],
+                         entry["cascode_pattern"], entry["cascodes"], names))
+        shared = {device.name for device in sets[0].devices} & {device.name for device in sets[1].devices}
+        if shared:
+            reader.fail(f"{key}.cascodes", f"{', '.join(sorted(shared))} is named in both rows of the stack")
+    if primitive == "common_centroid_pair" and (len(sets[0].devices) != 2 or any(spec.ratio != 1 for spec in sets[0].devices)):
+        reader.fail(f"{key}.devices", "a common-centroid pair is two devices of ratio 1")
+    return GroupSpec(name, primitive, model, ring, tuple(sets))
+
+
+def _set(reader, primitive, model, key, length, width, fingers, pattern, devices, names):
+    """One matched set, read from the keys that names gives for its length, width, fingers, pattern and devices."""
+    length_key, width_key, fingers_key, pattern_key, devices_key = (f"{key}.{name}" for name in names)
     limits = MODELS[model]
-    width = reader.size(entry["finger_width"], f"{key}.finger_width", limits["min_width"], limits["max_width"], "finger width")
-    length = reader.size(entry["length"], f"{key}.length", limits["min_length"], limits["max_length"], "length")
-    fingers = reader.typed(entry["fingers"], "integer", f"{key}.fingers")
+    width = reader.size(width, width_key, limits["min_width"], limits["max_width"], "finger width")
+    length = reader.size(length, length_key, limits["min_length"], limits["max_length"], "length")
+    fingers = reader.typed(fingers, "integer", fingers_key)
     if fingers < 1:
-        reader.fail(f"{key}.fingers", "must be 1 or more")
-    pattern = entry["pattern"]
-    pattern = [pattern] if isinstance(pattern, str) else reader.typed(pattern, "list", f"{key}.pattern")
+        reader.fail(fingers_key, "must be 1 or more")
+    pattern = [pattern] if isinstance(pattern, str) else reader.typed(pattern, "list", pattern_key)
+    if not pattern:
+        reader.fail(pattern_key, "names no row")
     for index, row in enumerate(pattern):
         if not isinstance(row, str) or not re.fullmatch("[A-Z]+", row):
-            reader.fail(f"{key}.pattern[{index}]", f"{row!r} is not a row of capital letters, one per device")
-    ring = reader.name(entry["ring"], f"{key}.ring", "net name")
-    devices = reader.typed(entry["devices"], "mapping", f"{key}.devices")
+            reader.fail(f"{pattern_key}[{index}]", f"{row!r} is not a row of capital letters, one per device")
+    devices = reader.typed(devices, "mapping", devices_key)
     if not devices:
-        reader.fail(f"{key}.devices", "names no device")
+        reader.fail(devices_key, "names no device")
     specs = []
     for device, value in devices.items():
-        where = f"{key}.devices.{device}"
+        where = f"{devices_key}.{device}"
         reader.name(device, where, "device name")
         reader.table(value, where, ("drain", "gate", "source"), ("ratio",))
         nets = [reader.name(value[terminal], f"{where}.{terminal}", "net name") for terminal in ("drain", "gate", "source")]
@@ -253,18 +314,16 @@ def _group(reader, name, entry, key):
     for index, row in enumerate(pattern):
         stray = sorted(set(row) - set(letters))
         if stray:
-            reader.fail(f"{key}.pattern[{index}]", f"letter {stray[0]} names no device (A..{letters[-1]} are "
+            reader.fail(f"{pattern_key}[{index}]", f"letter {stray[0]} names no device (A..{letters[-1]} are "
                         f"{', '.join(spec.name for spec in specs)})")
     for letter, spec in zip(letters, specs):
         if not any(letter in row for row in pattern):
-            reader.fail(f"{key}.pattern", f"device {spec.name} ({letter}) has no finger in the pattern")
-    if primitive == "common_centroid_pair" and (len(specs) != 2 or any(spec.ratio != 1 for spec in specs)):
-        reader.fail(f"{key}.devices", "a common-centroid pair is two devices of ratio 1")
-    if primitive in CENTRED:
+            reader.fail(pattern_key, f"device {spec.name} ({letter}) has no finger in the pattern")
+    if primitive in CENTRED and len(specs) > 1:
         if len({len(row) for row in pattern}) != 1:
-            reader.fail(f"{key}.pattern", "rows of a common centroid must be of one length")
+            reader.fail(pattern_key, "rows of a common centroid must be of one length")
         offsets = centroid_offsets(pattern, letters)
         if len(set(offsets.values())) != 1:
             where = ", ".join(f"{spec.name} at ({x:+g}, {y:+g})" for spec, (x, y) in zip(specs, offsets.values()))
-            reader.fail(f"{key}.pattern", f"the devices' centroids differ, in finger pitches and rows from the middle: {where}")
-    return GroupSpec(name, primitive, model, width, length, fingers, tuple(pattern), ring, tuple(specs))
+            reader.fail(pattern_key, f"the devices' centroids differ, in finger pitches and rows from the middle: {where}")
+    return SetSpec(length, width, fingers, tuple(pattern), tuple(specs))

@@ -152,3 +152,51 @@ def test_end_dummies_load_both_partners_alike(cell):
     drains = [rendered.devices[name].drain for name in group.sets[0].devices]
     ends = [rendered.devices[name].drain for name in group.dummies]
     assert [ends.count(drain) for drain in drains] == [len(ends) // 2] * 2
+
+
+def rendered(name):
+    return intent.parse_cell(render.render_cell(sizing.load(CASES / "sizing_stack.yaml").cells[name]))
+
+
+def test_stack_renders_each_row_at_its_own_length_and_width():
+    cell = rendered("small_stack")
+    (group,) = cell.groups
+    assert [matched.devices for matched in group.sets] == [("M3", "M4"), ("M5", "M6")]
+    assert group.pattern == ("ABBABAAB", "CDDCDCCD")
+    sizes = {name: (cell.devices[name].length, cell.devices[name].finger_width, cell.devices[name].fingers)
+             for name in group.members}
+    assert sizes == {"M3": (2.0, 4.0, 4), "M4": (2.0, 4.0, 4), "M5": (0.7, 2.0, 4), "M6": (0.7, 2.0, 4)}
+    bottom, top = intent.plan_group(cell, group)
+    for row in (bottom, top):
+        for finger in (row.fingers[0], row.fingers[-1]):
+            dummy = cell.devices[finger.device]
+            assert finger.dummy and (dummy.length, dummy.finger_width) == (row.length, row.finger_width)
+    assert {"X3", "X4"} <= {net for device in cell.devices.values() for net in device.nets}
+    assert cell.ports == ("C", "OUT", "NC", "VSS")
+
+
+def test_mirror_renders_fingers_in_the_stated_ratio():
+    cell = rendered("small_mirror")
+    (group,) = cell.groups
+    assert group.sets[0].members == (("MA", 1), ("MB", 2), ("MC", 2))
+    assert [cell.devices[name].fingers for name in ("MA", "MB", "MC")] == [2, 4, 4]
+    assert [cell.devices[name].width for name in ("MA", "MB", "MC")] == [4.0, 8.0, 8.0]
+
+
+@pytest.mark.parametrize("fingers, pattern, key", [
+    (3, "cascode_pattern", "cascode_fingers"),
+    (5, "pattern", "fingers"),
+])
+def test_fingers_that_do_not_fill_a_stack_row_name_its_pattern(fingers, pattern, key):
+    spec = sizing.load(CASES / "sizing_stack.yaml").cells["small_stack"]
+    (group,) = spec.groups
+    index = 1 if key.startswith("cascode") else 0
+    changed = list(group.sets)
+    changed[index] = sizing.SetSpec(changed[index].length, changed[index].finger_width, fingers,
+                                    changed[index].pattern, changed[index].devices)
+    group = sizing.GroupSpec(group.name, group.primitive, group.model, group.ring, tuple(changed))
+    with pytest.raises(sizing.SizingError) as caught:
+        render.render_cell(sizing.CellSpec(spec.name, spec.template, spec.about, spec.ports, (group,), spec.nets),
+                           "stack.yaml")
+    assert caught.value.key == f"cells.small_stack.groups.n_stack.{pattern}"
+    assert f"has {fingers} fingers, not a whole number of pattern repeats of 4" in caught.value.reason

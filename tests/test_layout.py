@@ -7,6 +7,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
+from pieplace import render, sizing
 from pieplace.intent import IntentError, plan_group, read_cell
 from pieplace.layout import cell_tcl, draw_cell
 from pieplace.layout.__main__ import main
@@ -205,3 +206,26 @@ def test_middle_of_a_group_against_the_latchup_distance(side_nm, passes):
     else:
         with pytest.raises(LayoutError, match="over the 20.0 um of LU.a and LU.b"):
             GroupLayout.check_latchup(group)
+
+
+def test_stack_rows_share_one_ring_and_their_centre(tmp_path):
+    spec = sizing.load(CASES / "sizing_stack.yaml").cells["small_stack"]
+    path = tmp_path / "small_stack.spice"
+    path.write_text(render.render_cell(spec))
+    cell = read_cell(path)
+    layout = GroupLayout(cell, cell.groups[0])
+    bottom, top = layout.placed
+    assert layout.rows[0].length == 2.0 and layout.rows[1].length == 0.7
+
+    # every gate of both rows inside the one ring
+    gates = bottom.gates + top.gates
+    inner = layout.inner
+    assert all(inner.x0 < gate.x0 and gate.x1 < inner.x1 and inner.y0 < gate.y0 and gate.y1 < inner.y1 for gate in gates)
+    ties = [shape for shape in layout.drawing.shapes if shape.layer == "hvpsd"]
+    assert len(ties) == 4
+
+    # the members' gates of each row centred on one x
+    def middle(row, placed):
+        members = [gate for finger, gate in zip(row.fingers, placed.gates) if not finger.dummy]
+        return sum(gate.x0 + gate.x1 for gate in members) / (2 * len(members))
+    assert middle(layout.rows[0], bottom) == middle(layout.rows[1], top)

@@ -55,7 +55,7 @@ def test_garbled_yaml_fails_with_its_line(tmp_path):
 
 def test_project_sizing_file_reads():
     data = sizing.load(Path(__file__).parents[1] / "cells" / "primitives.yaml")
-    assert set(data.cells) == {"pair_nmos", "pair_pmos", "array_nmos"}
+    assert set(data.cells) == {"pair_nmos", "pair_pmos", "array_nmos", "n_bias", "n_stack", "p_stack"}
 
 
 def _good_with(**changes):
@@ -104,3 +104,73 @@ def test_pair_pattern_must_share_a_centroid(pattern, passes):
     else:
         with pytest.raises(sizing.SizingError, match="centroids differ"):
             sizing.parse(_good_with(pattern=pattern), "case")
+
+
+def stack_case(change):
+    """The good stack and mirror file, changed in place by change(cells), read as if from its own path."""
+    path = CASES / "sizing_stack.yaml"
+    data = yaml.safe_load(path.read_text())
+    change(data["cells"])
+    return lambda: sizing.parse(data, path)
+
+
+def test_stack_reads_one_set_per_row():
+    data = sizing.load(CASES / "sizing_stack.yaml")
+    group = data.cells["small_stack"].groups[0]
+    bottom, top = group.sets
+    assert (bottom.length, bottom.finger_width, bottom.fingers) == (2.0, 4.0, 4)
+    assert (top.length, top.finger_width, top.fingers) == (0.7, 2.0, 4)
+    assert [device.name for device in top.devices] == ["M5", "M6"]
+    assert data.cells["small_stack"].nets == ("X3", "X4")
+
+
+def test_cascode_finger_width_defaults_to_the_bottom_row():
+    def drop(cells):
+        del cells["small_stack"]["groups"]["n_stack"]["cascode_finger_width"]
+    group = stack_case(drop)().cells["small_stack"].groups[0]
+    assert group.sets[1].finger_width == 4.0
+
+
+STACK = "cells.small_stack.groups.n_stack"
+
+
+@pytest.mark.parametrize("change, key, reason", [
+    (lambda group: group.pop("cascode_length"), f"{STACK}.cascode_length", "missing key"),
+    (lambda group: group.update(cascode_length=0.4), f"{STACK}.cascode_length", "0.4 um is under the kit's minimum"),
+    (lambda group: group.update(cascode_pattern=["ABAB"]), f"{STACK}.cascode_pattern",
+     "M5 at (-0.5, +0), M6 at (+0.5, +0)"),
+    (lambda group: group.update(cascode_pattern=["ABBC"]), f"{STACK}.cascode_pattern[0]", "letter C names no device"),
+    (lambda group: group.update(cascodes={"M5": group["cascodes"]["M5"], "M3": group["cascodes"]["M6"]}),
+     f"{STACK}.cascodes", "M3 is named in both rows of the stack"),
+    (lambda group: group["cascodes"]["M6"].update(drain="Y"), "cells.small_stack.ports",
+     "net Y of group n_stack is neither a port nor an inner net"),
+])
+def test_bad_stack_names_file_key_and_reason(change, key, reason):
+    read = stack_case(lambda cells: change(cells["small_stack"]["groups"]["n_stack"]))
+    with pytest.raises(sizing.SizingError) as caught:
+        read()
+    assert (caught.value.path, caught.value.key) == (str(CASES / "sizing_stack.yaml"), key)
+    assert reason in caught.value.reason
+
+
+def test_cascode_keys_belong_to_a_stack_only():
+    read = stack_case(lambda cells: cells["small_mirror"]["groups"]["bias"].update(cascode_length=0.7))
+    with pytest.raises(sizing.SizingError) as caught:
+        read()
+    assert caught.value.key == "cells.small_mirror.groups.bias.cascode_length"
+    assert "unknown key" in caught.value.reason
+
+
+@pytest.mark.parametrize("nets, key, reason", [
+    (["X3", "X4", "X5"], "cells.small_stack.nets[2]", "inner net X5 reaches no device"),
+    (["X3", "X4", "C"], "cells.small_stack.nets[2]", "net C is named twice"),
+    (["X3", "X4", "X3"], "cells.small_stack.nets[2]", "net X3 is named twice"),
+    (["X3", "x-4"], "cells.small_stack.nets[1]", "'x-4' is not a plain net name"),
+    (["X3"], "cells.small_stack.ports", "net X4 of group n_stack is neither a port nor an inner net"),
+])
+def test_bad_inner_nets_name_file_key_and_reason(nets, key, reason):
+    read = stack_case(lambda cells: cells["small_stack"].update(nets=nets))
+    with pytest.raises(sizing.SizingError) as caught:
+        read()
+    assert caught.value.key == key
+    assert reason in caught.value.reason
