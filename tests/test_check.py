@@ -10,7 +10,7 @@ from pieplace.check.extract import Finger, Terminal, extract
 from pieplace.check.layout import Placed, centroid, check_centroid, check_layout, map_fingers
 from pieplace.check.schematic import check_schematic
 
-from cases.checker_layouts import (A_IN, A_OUT, ABBA, B_IN, B_OUT, DIFFUSION, DUMMY_A, LENGTH, PITCH,
+from cases.checker_layouts import (A_IN, A_OUT, ABBA, B_IN, B_OUT, BREAK, DIFFUSION, DUMMY_A, LENGTH, PITCH,
                                    GroupDrawing, draw, pair)
 
 CASES = Path(__file__).parent / "cases"
@@ -184,6 +184,119 @@ def test_stack_rows_must_share_their_centre_in_x(tmp_path, shift, passes):
         assert "rows of set 0 and set 1 are centred at x" in " ".join(outcome.failures)
 
 
+@pytest.mark.parametrize("first, second, moved, end", [(1, 2, -(PITCH + BREAK + DIFFUSION), "first"),
+                                                        (3, 4, PITCH + BREAK + DIFFUSION, "last")])
+def test_swapped_cascode_fingers_fail_the_centroid(tmp_path, first, second, moved, end):
+    # the swapped fingers keep their nets, which adds diffusion breaks and puts M6 beside a dummy on C.
+    # each M6 finger then stands one pitch and one break away from its M5 partner.
+    row = list(STACK[1])
+    row[first], row[second] = row[second], row[first]
+    outcomes = layout(tmp_path, "check_stack", [GroupDrawing("n_stack", [STACK[0], row])])
+    found = outcomes[("n_stack", "centroid")].failures
+    assert found[0].startswith("set 1: M5 at") and f"differ by ({float(moved):.1f}, 0.0)" in found[0]
+    assert not [failure for failure in found if failure.startswith("set 0")]
+    assert "rows of set 0 and set 1 are centred at x" in found[-1]
+    assert (f"row 1: the {end} finger, dummy MD3 or MD4, shares no diffusion with its neighbour M6"
+            in failures(outcomes, "dummies", "n_stack"))
+    assert outcomes[("n_stack", "fingers")].passed
+
+
+# pattern of the 1:5:5 netlists, with A, B and C the members of set 0 in order
+RATIO_ORDER = "CBCCBBCCBBAABBCCBBCCBC"
+LONG = 2000
+
+
+def alternating(order, gate, source, drains):
+    """Fingers with the source left on every other one, so that two like neighbours share their drain."""
+    return [(gate, source, drains[ord(letter) - ord("A")]) if index % 2 == 0
+            else (gate, drains[ord(letter) - ord("A")], source) for index, letter in enumerate(order)]
+
+
+MIRROR = [("VSS", "VSS", "VSS")] + alternating(RATIO_ORDER, "NB", "VSS", ("NB", "O1", "O2")) + [("VSS", "VSS", "VSS")]
+
+
+def mirror(rows):
+    return [GroupDrawing("n_bias", rows, row_length={0: LONG})]
+
+
+def test_clean_mirror_passes_every_check(tmp_path):
+    outcomes = layout(tmp_path, "check_mirror", mirror([MIRROR]))
+    assert all(outcome.passed for outcome in outcomes.values()), [o.failures for o in outcomes.values()]
+    assert outcomes[("n_bias", "centroid")].note == "at (29.7000, 1.0000) um"
+
+
+def test_mirror_centroid_against_hand_calculation(tmp_path):
+    gds = draw(tmp_path / "check_mirror.gds", "check_mirror", mirror([MIRROR]))
+    cell = intent.read_cell(CASES / "check_mirror.spice")
+    problems = []
+    placed = map_fingers(cell, extract(gds, "check_mirror"), "case", problems)
+    assert problems == []
+
+    # MN0 on gates 11 and 12 counting the dummy, past the one break of the left half
+    hand = DIFFUSION + LONG / 2 + (LONG + DIFFUSION) * (11 + 12) / 2 + BREAK + DIFFUSION
+    assert hand == 29700
+    for device in ("MN0", "MN1", "MN2"):
+        x, y = centroid([item.finger for item in placed if item.devices == (device,)])
+        assert (x, y) == (Fraction(hand), Fraction(1000))
+
+
+P_STACK = [
+    [("VDD", "VDD", "VDD")] + alternating(RATIO_ORDER, "PB", "VDD", ("PB", "A", "B")) + [("VDD", "VDD", "VDD")],
+    [("VDD", "C", "C"), ("PC", "C", "A"), ("PC", "B", "OUT"), ("PC", "OUT", "B"), ("PC", "A", "C"), ("VDD", "C", "C")],
+]
+
+
+def p_stack(rows):
+    return [GroupDrawing("p_stack", rows, model="sg13_hv_pmos", ring="VDD", row_length={0: LONG, 1: 700})]
+
+
+def test_clean_p_stack_passes_every_check(tmp_path):
+    outcomes = layout(tmp_path, "check_p_stack", p_stack(P_STACK))
+    assert all(outcome.passed for outcome in outcomes.values()), [o.failures for o in outcomes.values()]
+    lengths = {(finger.centre[1], finger.length) for finger in extract(tmp_path / "check_p_stack.gds",
+                                                                        "check_p_stack").fingers}
+    assert lengths == {(1000, 2.0), (5000, 0.7)}
+
+
+def test_flipped_m10_finger_fails_orientation(tmp_path):
+    row = list(P_STACK[0])
+    assert row[13] == ("PB", "VDD", "A")
+    row[13] = ("PB", "A", "VDD")
+    outcomes = layout(tmp_path, "check_p_stack", p_stack([row, P_STACK[1]]))
+    found = failures(outcomes, "fingers", "p_stack")
+    assert "set 0: orientation classes differ" in found
+    assert "MP0 vertical source left 1, vertical source right 1" in found
+    assert "M10 vertical source left 0.8, vertical source right 1.2" in found
+
+
+@pytest.mark.parametrize("longer", [(1,), (1, 4)], ids=["one M7 finger", "every M7 finger"])
+def test_cascode_at_another_length_fails(tmp_path, longer):
+    row = [finger + (0, 800) if index in longer else finger for index, finger in enumerate(P_STACK[1])]
+    outcomes = layout(tmp_path, "check_p_stack", p_stack([P_STACK[0], row]))
+    assert ("M7: fingers drawn 0.8 by 2 um, against 0.7 by 2 um in the schematic | set 1: fingers of more than one "
+            "length or width (0.7 by 2 um, 0.8 by 2 um)") == failures(outcomes, "fingers", "p_stack")
+
+    # lengthening both M7 fingers keeps the row symmetric, so only the length tells
+    if len(longer) == 2:
+        assert all(outcome.passed for outcome in outcomes.values() if outcome.check != "fingers")
+
+
+@pytest.mark.parametrize("length, passes", [(700, True), (705, False), (695, False)])
+def test_cascodes_drawn_alike_at_another_length_than_the_schematic_fail(tmp_path, length, passes):
+    rows = [P_STACK[0], [finger + (0, length) for finger in P_STACK[1]]]
+    outcome = layout(tmp_path, "check_p_stack", p_stack(rows))[("p_stack", "fingers")]
+    assert outcome.passed == passes
+    if not passes:
+        assert f"M7: fingers drawn {length / 1000:g} by 2 um, against 0.7 by 2 um in the schematic" in outcome.failures
+        assert f"M8: fingers drawn {length / 1000:g} by 2 um" in " | ".join(outcome.failures)
+
+
+def test_schematic_checker_refuses_cascodes_of_two_lengths(tmp_path):
+    text = (CASES / "check_p_stack.spice").read_text().replace("XM7 C PC A VDD sg13_hv_pmos w=4u l=0.7u",
+                                                                "XM7 C PC A VDD sg13_hv_pmos w=4u l=0.8u")
+    assert "group p_stack: set 1 (M7,M8) has more than one length (M7 0.8 um, M8 0.7 um)" in schematic(text, tmp_path)
+
+
 def finger_at(x, device):
     terminal = Terminal(("S",), (x - 10, 0, x, 10))
     return Placed(Finger("case_bias", "sg13_hv_nmos", (x, 0, x + 1, 10), ("IN",), (terminal, terminal), 1.0, 1.0),
@@ -241,7 +354,7 @@ def schematic(text, tmp_path):
 
 
 def test_clean_netlists_pass_the_schematic_checker():
-    for name in ("check_pair", "check_ends_s", "check_stack", "check_cascodes"):
+    for name in ("check_pair", "check_ends_s", "check_stack", "check_cascodes", "check_mirror", "check_p_stack"):
         outcomes = check_schematic(CASES / f"{name}.spice")
         assert all(outcome.passed for outcome in outcomes), (name, [outcome.failures for outcome in outcomes])
 

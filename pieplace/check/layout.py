@@ -273,6 +273,19 @@ def check_fingers(cell, group, placed):
             outcome.failures.append(f"{' or '.join(devices)}: {drawn[devices]} fingers drawn, "
                                     f"{expected[devices]} in the schematic")
 
+    # each finger at the length and finger width of its device, or of one of the dummies it could be
+    wrong_sizes = {}
+    for item in placed:
+        size = (round(item.finger.length, 4), round(item.finger.width, 4))
+        wanted = [(round(cell.devices[name].length, 4), round(cell.devices[name].finger_width, 4))
+                  for name in item.devices]
+        if size not in wanted:
+            wrong_sizes.setdefault((item.named, wanted[0]), set()).add(size)
+    for (named, wanted), sizes in sorted(wrong_sizes.items()):
+        found = ", ".join(f"{length:g} by {width:g} um" for length, width in sorted(sizes))
+        outcome.failures.append(f"{named}: fingers drawn {found}, against {wanted[0]:g} by {wanted[1]:g} um "
+                                "in the schematic")
+
     for number, matched in enumerate(group.sets):
         members = [(name, ratio) for name, ratio in matched.members if name in cell.devices]
         counts = {name: drawn[(name,)] for name, _ in members}

@@ -1,8 +1,9 @@
 """Generator of the layout checker's small GDS cases on the kit's layers; the tests write each GDS to a temporary folder.
 
-A finger is (gate, left net, right net) with an optional shift of its gate in database units, and neighbours
-whose facing nets differ get a diffusion break. A gate and its pad are two abutting boxes, as another tool may
-draw them, so the extractor must join touching shapes.
+A finger is (gate, left net, right net) with an optional shift of its gate and an optional gate length of its
+own, both in database units, and neighbours whose facing nets differ get a diffusion break. Fingers without a
+length take their row's (row_length, LENGTH by default). A gate and its pad are two abutting boxes, as another
+tool may draw them, so the extractor must join touching shapes.
 """
 from dataclasses import dataclass, field
 
@@ -35,6 +36,7 @@ class GroupDrawing:
     unlabelled: tuple = ()
     extra_labels: dict = field(default_factory=dict)
     row_shift: dict = field(default_factory=dict)
+    row_length: dict = field(default_factory=dict)
 
 
 def _contact(shapes, x, y):
@@ -43,14 +45,13 @@ def _contact(shapes, x, y):
     shapes.append(("Metal1.drawing", db.Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)))
 
 
-def draw_row(row, y0, y1):
+def draw_row(row, y0, y1, length=LENGTH):
     """Shapes and labels of one row, from x = 0, and its width."""
     shapes, labels = [], []
     x = start = 0
     previous = None
     for finger in row:
-        gate, left, right, *shift = finger
-        shift = shift[0] if shift else 0
+        gate, left, right, shift, own = tuple(finger) + (0, length)[len(finger) - 3:]
         if previous is None or previous != left:
             if previous is not None:
                 shapes.append(("Activ.drawing", db.Box(start, y0, x, y1)))
@@ -59,12 +60,12 @@ def draw_row(row, y0, y1):
             labels.append((left, x + DIFFUSION // 2, (y0 + y1) // 2))
             _contact(shapes, x + DIFFUSION // 2, (y0 + y1) // 2)
             x += DIFFUSION
-        poly = db.Box(x + shift, y0 - 300, x + shift + LENGTH, y1 + 180)
+        poly = db.Box(x + shift, y0 - 300, x + shift + own, y1 + 180)
         shapes.append(("GatPoly.drawing", poly))
         shapes.append(("GatPoly.drawing", db.Box(poly.left, y0 - 800, poly.right, y0 - 300)))
         _contact(shapes, poly.center().x, y0 - 550)
         labels.append((gate, poly.center().x, y0 - 550))
-        x += LENGTH
+        x += own
         labels.append((right, x + DIFFUSION // 2, (y0 + y1) // 2))
         _contact(shapes, x + DIFFUSION // 2, (y0 + y1) // 2)
         x += DIFFUSION
@@ -76,7 +77,8 @@ def draw_row(row, y0, y1):
 
 def draw_group(layout, top, cell, group, offset):
     """Rows bottom up from y = 0, each centred on the widest and then moved by its row_shift."""
-    drawn = [draw_row(row, number * (group.width + ROW_GAP), number * (group.width + ROW_GAP) + group.width)
+    drawn = [draw_row(row, number * (group.width + ROW_GAP), number * (group.width + ROW_GAP) + group.width,
+                      group.row_length.get(number, LENGTH))
              for number, row in enumerate(group.rows)]
     widest = max(width for _, _, width in drawn)
     shapes, labels = [], []
