@@ -30,11 +30,18 @@ def header(process="tt", temp=27, vdd=3.3, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def _read(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: the {what} can't be read ({error.strerror})") from None
+
+
 def deck(bench, cell, head, probes=()):
-    title, _, body = Path(bench).read_text().partition("\n")
+    title, _, body = _read(bench, "bench").partition("\n")
     if probes:
         body = body.replace(".endc", "\n".join([*probes, ".endc"]), 1)
-    return f"{title}\n{head}{Path(cell).read_text()}\n{body}\n.end\n"
+    return f"{title}\n{head}{_read(cell, 'cell netlist')}\n{body}\n.end\n"
 
 
 def run(text, folder, minutes=2, figure="vos_mv"):
