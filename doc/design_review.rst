@@ -23,19 +23,19 @@ Plan review
      - M10 and M11 listed in two groups are drawn twice or once, so LVS or the checker fails the clean design.
      - high
      - Every device is in exactly one group. The match-line parser refuses a device named in two groups, with the file and line.
-     - ``tests/test_intent.py::test_device_in_two_groups_fails`` on ``tests/cases/match_two_groups.spice``, and ``tests/test_check.py::test_device_in_two_groups_fails_the_schematic_checker`` for the schematic checker. The op-amp's LVS run with M10 and M11 at their schematic widths is not built yet (``opamp:spec:*``).
+     - ``tests/test_intent.py::test_device_in_two_groups_fails`` on ``tests/cases/match_two_groups.spice``, and ``tests/test_check.py::test_device_in_two_groups_fails_the_schematic_checker`` for the schematic checker. MP0, M10 and M11 are the bottom row of p_stack alone, and ``tests/test_sizing.py::test_bad_stack_names_file_key_and_reason`` refuses a device named in both rows of a stack. ``signoff run signoff/primitives.toml`` matches p_stack in LVS with M10 and M11 at 100 um by 2 um each, their schematic widths. The op-amp's own LVS run is not built yet (``opamp:spec:*``).
    * - 2
      - Unlike nets shorted by shared diffusion
      - An M5 finger beside an M6 finger in one row shares a diffusion, which shorts C to OUT.
      - high
      - The row planner shares a diffusion only where both fingers put the same net there. Elsewhere the row gets a break, drawn as two diffusions.
-     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` for the plan of the row, ``tests/test_layout.py::test_unlike_neighbours_break_the_diffusion`` for the drawn break, and ``tests/test_check.py::test_shared_diffusion_on_two_schematic_nets_fails`` for the layout checker. The stack cells alone in LVS are not built yet (``pieplace:primitive:stack``).
+     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` for the plan of the row, ``tests/test_layout.py::test_unlike_neighbours_break_the_diffusion`` for the drawn break, and ``tests/test_check.py::test_shared_diffusion_on_two_schematic_nets_fails`` for the layout checker. The cells n_stack and p_stack, whose top rows hold five breaks each between unlike cascodes, pass LVS alone in ``signoff run signoff/primitives.toml``.
    * - 3
      - One length per group
      - One length for a whole stack gives 43 to 48 deg of phase margin at 2 um, or too much offset at 1 um.
      - high
      - One length and finger width per matched set, with the cascode length as a key of its own.
-     - Not built yet: the stack template and its checker cases (``pieplace:primitive:stack``), and the loop bench (``opamp:spec:phase_margin``).
+     - The stack template renders each row at its own length and width (``tests/test_intent.py::test_stack_renders_each_row_at_its_own_length_and_width``), and n_stack and p_stack are drawn at 2 um below and 0.7 um above. ``tests/test_check.py::test_clean_p_stack_passes_every_check`` passes a stack whose rows differ in length, and ``test_cascode_at_another_length_fails`` and ``test_schematic_checker_refuses_cascodes_of_two_lengths`` fail M7 unlike M8. The loop bench is not built yet (``opamp:spec:phase_margin``).
    * - 4
      - Offset budget does not close at 2 mV
      - Pair, sources and mirror each near 1.3 mV give 2.3 mV, and a 40-sample set near the limit fails at random.
@@ -53,7 +53,7 @@ Plan review
      - Comparing centroids across a whole group fails a stack by a row pitch, and raw class counts fail a 1:5:5 mirror.
      - medium
      - Centroids are compared within a matched set, stack rows agree in x, and class counts are divided by the ratio.
-     - ``tests/test_check.py``: ``test_stack_rows_must_share_their_centre_in_x`` (a two-row stack with its rows centred in x passes, and the upper row moved by one database unit fails), ``test_three_member_set_compares_every_pair``, ``test_ratio_of_one_to_five_passes_and_one_to_four_fails`` for the schematic checker, and ``test_flipped_finger_fails_orientation``. The clean stack and 1:5:5 mirror cells, the swapped M5 and M6 fingers and the flipped M10 finger come with those cells (``pieplace:primitive:stack``, ``pieplace:primitive:mirror``).
+     - ``tests/test_check.py``: ``test_stack_rows_must_share_their_centre_in_x`` (a clean two-row stack passes, and the upper row moved by one database unit fails), ``test_clean_mirror_passes_every_check`` and ``test_mirror_centroid_against_hand_calculation`` (a 1:5:5 mirror), ``test_clean_p_stack_passes_every_check``, ``test_swapped_cascode_fingers_fail_the_centroid`` (one M5 finger swapped with an M6 finger), ``test_flipped_m10_finger_fails_orientation``, ``test_three_member_set_compares_every_pair`` and ``test_ratio_of_one_to_five_passes_and_one_to_four_fails`` for the schematic checker. The drawn cells n_bias (2:2:1) and p_stack (1:5:5 below) pass both checkers in ``tests/test_invariants.py``.
    * - 7
      - Dummies classified backwards
      - With dummies taken as fingers without a schematic device, every correct end finger fails and a stray finger passes.

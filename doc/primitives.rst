@@ -1,7 +1,7 @@
 Primitive cells
 ===============
 
-The op-amp's matched devices are drawn from primitives. Three cells exist so far, each holding one matched group at the op-amp's sizes, and each is signed off alone by ``signoff run signoff/primitives.toml``.
+The op-amp's matched devices are drawn from primitives. Six cells exist so far, each holding one matched group at the op-amp's sizes, and each is signed off alone by ``signoff run signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -30,20 +30,44 @@ The op-amp's matched devices are drawn from primitives. Three cells exist so far
      - 8 of 5 um by 2 um
      - one device
      - p+ substrate tie on VSS
+   * - n_bias
+     - n_bias
+     - MN0 (diode on NB), MN1 (drain PB) and MN2 (drain PC), gates NB, sources VSS, ratio 2:2:1
+     - 4, 4 and 2 of 5 um by 2 um
+     - AABBCCBBAA
+     - p+ substrate tie on VSS
+   * - n_stack
+     - n_stack
+     - bottom row M3 (drain X3) and M4 (drain X4), gates C, sources VSS; top row M5 (X3 to C) and M6 (X4 to OUT), gates NC
+     - bottom 4 each of 10 um by 2 um, top 4 each of 5 um by 0.7 um
+     - ABBABAAB in each row
+     - p+ substrate tie on VSS
+   * - p_stack
+     - p_stack
+     - bottom row MP0 (diode on PB), M10 (drain A) and M11 (drain B), sources VDD, ratio 1:5:5; top row M7 (A to C) and M8 (B to OUT), gates PC
+     - bottom 2, 10 and 10 of 10 um by 2 um, top 4 each of 10 um by 0.7 um
+     - BBCCBBCCBCAACBCCBBCCBB below, ABBABAAB above
+     - n+ well tie on VDD
 
 Every device's bulk is its group's ring net, and every dummy's gate is on that net too, which holds an NMOS dummy off on VSS and a PMOS dummy off on VDD.
+
+The currents are those of the folded-cascode op-amp with a 50 uA reference. MN0 takes the reference, MN1 draws 50 uA out of the diode MP0, and M10 and M11 copy it five times to 250 uA each. The input pair takes 125 uA of each, so the fold cascodes M7 and M8 and the mirror load M3 to M6 carry 125 uA. MN2 sinks 25 uA for the PMOS cascode bias on PC. The mirror load is a low-voltage cascode mirror, whose bottom devices have their gates on C, the drain of M5, while NC biases the cascodes.
+
+A cascode stack is one group of two matched sets. The sources or the mirror devices sit in the bottom row at 2 um, the cascodes in the top row at their own length (0.7 um), and the sizing file gives the cascode row its own keys (``cascode_length``, ``cascode_finger_width``, ``cascode_fingers``, ``cascode_pattern`` and ``cascodes``). Each set's pattern uses its own letters. The rendered match line continues the letters of the top row after those of the bottom row, so the line of n_stack reads ``set=M3:1,M4:1 set=M5:1,M6:1 pattern=ABBABAAB/CDDCDCCD``. Nets that are no port of the cell, such as X3 and X4 between the rows of n_stack, are listed under ``nets``.
 
 Drawing
 -------
 
 The layout writer reads the rendered netlist, never the sizing file. For each group it plans the rows from the match line: the pattern rows are repeated until every device has its fingers, and each finger is turned so that neighbours share a diffusion wherever both put the same net there. Where no turn gives a common net the row gets a diffusion break, drawn as two diffusions at the Act.b space. The declared dummies are then placed at the row ends, and a dummy whose drain and source are not on the net of the diffusion it shares is an error.
 
+Cascodes of a stack share no net, so every place where an M5 finger meets an M6 finger (or M7 meets M8) is a break, and the top rows of both stacks have five. The rows of a stack are centred on one x, which is exact because every pitch, break and row end is a whole number of 10 nm steps. One ring surrounds both rows.
+
 Each row has its own Metal2 buses for source and drain over the diffusion, and Metal3 risers beside the rows join like nets across rows. Gates are contacted finger by finger and reach their nets through Metal2. The guard ring is a closed tie diffusion with contacts on all four sides and Metal1 closed all round, joined to the ring net's label on metal. The group is a Magic subcell named CELL_GROUP, and the top cell labels every net of the schematic on metal, with the ports in the schematic's order.
 
 Sign-off
 --------
 
-``signoff run signoff/primitives.toml`` on commit 574954c ended in SIGNOFF PASS. It found no DRC violation in the kit's deck, matched every device and port in LVS, and gave these figures:
+``signoff run signoff/primitives.toml`` on commit 3342eb0 ended in SIGNOFF PASS. It found no DRC violation in the kit's deck, matched every device and port in LVS, and gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +88,20 @@ Sign-off
      - 25.16 by 7.2
      - 198.9
      - 30.3
+   * - n_bias
+     - 29.92 by 7.2
+     - 235.8
+     - 62.1
+   * - n_stack
+     - 25.67 by 18.44
+     - 497.5
+     - 94.9
+   * - p_stack
+     - 60.74 by 24.68
+     - 1499.1
+     - 193.4
+
+The top row of p_stack is less than a third as wide as the 24 fingers of the row below, and the ring encloses both, so about half of the cell's area holds no device.
 
 Wiring
 ------
@@ -107,6 +145,36 @@ Partners are wired alike. Every second row takes the gate straps and the source 
      - 30.56
 
 In one row of ABBA both row ends belong to M10, so both end dummies share the diffusion of fold node A, and A carries 4.8 fF more to VDD than B. The two-row pattern of pair_nmos puts one row's dummies on A and the other's on B, which balances them.
+
+The stacks are not yet wired alike. In the same run the extracted p_stack couples A and B to the bias and the supply as below. The totals of A and B agree within 3%, but A is held mostly by VDD and B by PB. Where the difference arises in the drawing has not been traced yet. In n_stack the inner nodes X3 and X4 carry 33.2 and 32.6 fF in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets
+     - First member
+     - Second member
+   * - p_stack
+     - fold node to VDD (A, B)
+     - 20.59
+     - 8.31
+   * - p_stack
+     - fold node to PB (A, B)
+     - 9.57
+     - 19.89
+   * - p_stack
+     - fold node to its cascode's drain (A to C, B to OUT)
+     - 2.36
+     - 2.37
+   * - n_stack
+     - inner node to VSS (X3, X4)
+     - 15.19
+     - 12.34
+   * - n_stack
+     - inner node to C (X3, X4)
+     - 5.75
+     - 7.82
 
 Junction areas in the extracted netlist
 ---------------------------------------
@@ -157,3 +225,43 @@ Source pair mismatch
 The bench ``benches/sources_mismatch.sp`` holds the drains of pair_pmos at the fold-node voltage and moves the common gate PB until the pair carries 225 uA a device, the current the op-amp's PMOS sources will carry. It prints the current mismatch of M10 against M11 as ``mismatch_pct``. The sources' share of the offset budget is 0.6 mV at the input, which at 225 uA and the input pair's gm of 1.54 mS at ss_hot is 0.41% of current. The rows hold the sigma to 0.4% and the mean +- 3 sigma within +-1.2%.
 
 In the same sign-off run the sigma on the extracted netlist was 0.168 to 0.224% over the corners, and the mean +- 3 sigma reached 0.680% at ff_cold. ``tests/test_sources_bench.py`` compares 200 samples on the schematic at tt with the estimate from the kit's mismatch parameters within 20%.
+
+Bias mirror ratio
+-----------------
+
+The bench ``benches/n_bias_ratio.sp`` drives 50 uA into the diode MN0 of n_bias and holds the drains of MN1 and MN2 at the diode's voltage, so that channel-length modulation drops out. It prints the error of each copy against its ratio of the diode current (``mn1_error_pct`` and ``mn2_error_pct``, positive when the copy carries more) and the larger of the two, with its sign, as ``ratio_error_pct``. The row ``n_bias_ratio_error`` holds it within +-0.5% at every corner.
+
+Every finger of n_bias is the same 5 um by 2 um device and the row runs without mismatch, so the figure can only show a drawing that lost or widened a finger. In the sign-off run on commit 3342eb0 it was below 1e-10% at every corner. ``tests/test_mirror_bench.py`` runs the bench on stand-in cells with MN1 and MN2 drawn wider or narrower by unequal amounts, in both orders, and compares each error with the width ratio within 10%.
+
+Stack output resistance
+-----------------------
+
+The benches ``benches/n_stack_rout.sp`` and ``benches/p_stack_rout.sp`` hold OUT at 1.65 V and print the small-signal resistance into it at 10 Hz as ``rout_mohm``. The n_stack bench drives 125 uA into C and holds NC at 1.5 V. The p_stack bench draws 50 uA out of the diode MP0 and the input pair's 125 uA out of each fold node, and holds PC at 1.1 V and C at 1.65 V. An own run of both benches on the schematic of commit 3342eb0 at the five corners, with vds and vdsat probed, found every device at least 56 mV above its saturation voltage. M5 at ff_hot is the closest, then M3 at ss_hot with 78 mV, and in p_stack M10 and M11 at ss_hot with 353 mV.
+
+The rows ``n_stack_rout`` and ``p_stack_rout`` ask for 2.6 Mohm at every corner. The op-amp's 60 dB of DC gain at the input pair's gm of 1.54 mS (ss_hot) needs 0.65 Mohm at the output, and with 6 dB of margin 1.3 Mohm, so each side gives at least twice that. In the sign-off run on commit 3342eb0 the extracted n_stack gave 4.05 Mohm at ss_hot and up to 9.47 Mohm, and p_stack 44.6 Mohm at ss_hot and up to 111 Mohm. The n_stack row has the least margin, at ss_hot.
+
+``tests/test_stack_bench.py`` compares the bench at tt on the schematic with the hand value (gm + gmb) ro ro of the cascode over its source, read from the operating point of the same run, within 1.2x. A run on commit 3342eb0 gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Simulated (Mohm)
+     - (gm + gmb) ro ro (Mohm)
+     - Ratio
+     - gm ro ro (Mohm)
+     - Ratio
+   * - n_stack (M6 over M4)
+     - 7.75
+     - 7.58
+     - 1.02
+     - 6.22
+     - 1.25
+   * - p_stack (M8 over M11)
+     - 83.9
+     - 83.3
+     - 1.01
+     - 61.0
+     - 1.38
+
+The body effect of the cascode adds 22% (NMOS) and 36% (PMOS) to its gm, because its source sits above its bulk. The plain gm ro ro therefore reads low, by more than a 1.2x window allows.
