@@ -31,12 +31,15 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | pair_nmos | input_pair | M1 (INP, drain A), M2 (INN, drain B), sg13_hv_nmos | ABBA over BAAB | p+ substrate tie, VSS |
 | pair_pmos | p_sources | M10 (drain A), M11 (drain B), sg13_hv_pmos, L = 2 um | ABBA | n+ well tie, VDD |
 | array_nmos | tail | M9, sg13_hv_nmos, L = 2 um | one device | p+ substrate tie, VSS |
+| n_bias | n_bias | MN0 (diode on NB), MN1 (drain PB), MN2 (drain PC), sg13_hv_nmos, ratio 2:2:1, L = 2 um | AABBCCBBAA | p+ substrate tie, VSS |
+| n_stack | n_stack | M3, M4 at L = 2 um below M5, M6 at 0.7 um, sg13_hv_nmos | ABBABAAB in each row | p+ substrate tie, VSS |
+| p_stack | p_stack | MP0, M10, M11 (1:5:5) at L = 2 um below M7, M8 at 0.7 um, sg13_hv_pmos | BBCCBBCCBCAACBCCBBCCBB below, ABBABAAB above | n+ well tie, VDD |
 
-Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget.
+Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget. The mirror and stack cells have rows of their own: the ratio error of n_bias at equal drain voltages within +-0.5%, and an output resistance of at least 2.6 Mohm for each stack.
 
 ## Sizing files
 
-A sizing file names the kit and its cells. Each cell names a template, its ports and one group with its primitive, model, finger width and length in um, fingers per unit of ratio, pattern rows, ring net and devices. A mistake stops the run with the file, the key and the reason, and leaves earlier output in place:
+A sizing file names the kit and its cells. Each cell names a template, its ports, any inner nets (`nets`) and one group with its primitive, model, finger width and length in um, fingers per unit of ratio, pattern rows, ring net and devices. A cascode stack adds its top row under keys of its own (`cascode_length`, `cascode_fingers`, `cascode_pattern`, `cascodes` and, where it differs, `cascode_finger_width`), with the pattern letters of each row starting at A. A mistake stops the run with the file, the key and the reason, and leaves earlier output in place:
 
     cells/primitives.yaml: cells.pair_nmos.groups.input_pair.length: 0.452 um is off the 5 nm grid
 
