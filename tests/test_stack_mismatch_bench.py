@@ -16,7 +16,7 @@ FIGURES = {"n_stack_mismatch": "mismatch_pct", "p_stack_mismatch": "mismatch_pct
 RATIO_FIGURES = ("m10_error_pct", "m11_error_pct", "ratio_error_pct")
 
 # the matched device of each mirror, its kit name, drawn width and current at the bias
-SOURCES = {"n_stack": ("m3", "hv_nmos", 80.0, 125e-6), "p_stack": ("m10", "hv_pmos", 100.0, 250e-6)}
+SOURCES = {"n_stack": ("m3", "hv_nmos", 40.0, 125e-6), "p_stack": ("m10", "hv_pmos", 100.0, 250e-6)}
 
 
 def bench(name):
