@@ -2,8 +2,8 @@ n_stack_mismatch: current mismatch of the NMOS cascode mirror load at the op-amp
 
 * bias
 .param iin=125u
-* as in the output-resistance bench, 1.5 V keeps M3 to M6 at least 56 mV above vdsat at every corner, M6 at ff_hot closest
-.param vnc=1.5
+* as in the output-resistance bench, 1.42 V keeps M3 to M6 at least 90 mV above vdsat at every corner
+.param vnc=1.42
 
 X1 C OUT NC VSS n_stack
 
