@@ -39,7 +39,7 @@ The op-amp's matched devices are drawn from primitives. Six cells exist so far, 
    * - n_stack
      - n_stack
      - bottom row M3 (drain X3) and M4 (drain X4), gates C, sources VSS; top row M5 (X3 to C) and M6 (X4 to OUT), gates NC
-     - bottom 4 each of 10 um by 2 um, top 4 each of 5 um by 0.7 um
+     - bottom 4 each of 10 um by 2 um, top 8 each of 5 um by 0.7 um
      - ABBABAAB in each row
      - p+ substrate tie on VSS
    * - p_stack
@@ -60,14 +60,14 @@ Drawing
 
 The layout writer reads the rendered netlist, never the sizing file. For each group it plans the rows from the match line: the pattern rows are repeated until every device has its fingers, and each finger is turned so that neighbours share a diffusion wherever both put the same net there. Where no turn gives a common net the row gets a diffusion break, drawn as two diffusions at the Act.b space. The declared dummies are then placed at the row ends, and a dummy whose drain and source are not on the net of the diffusion it shares is an error.
 
-Cascodes of a stack share no net, so every place where an M5 finger meets an M6 finger (or M7 meets M8) is a break, and the top rows of both stacks have five. The rows of a stack are centred on one x, which is exact because every pitch, break and row end is a whole number of 10 nm steps. One ring surrounds both rows.
+Cascodes of a stack share no net, so every place where an M5 finger meets an M6 finger (or M7 meets M8) is a break. The top row of n_stack has eleven breaks and that of p_stack five. The rows of a stack are centred on one x, which is exact because every pitch, break and row end is a whole number of 10 nm steps. One ring surrounds both rows.
 
 Each row has its own Metal2 buses for source and drain over the diffusion, and Metal3 risers beside the rows join like nets across rows. Gates are contacted finger by finger and reach their nets through Metal2. The guard ring is a closed tie diffusion with contacts on all four sides and Metal1 closed all round, joined to the ring net's label on metal. The group is a Magic subcell named CELL_GROUP, and the top cell labels every net of the schematic on metal, with the ports in the schematic's order.
 
 Sign-off
 --------
 
-``signoff run signoff/primitives.toml`` on commit 3342eb0 ended in SIGNOFF PASS. It found no DRC violation in the kit's deck, matched every device and port in LVS, and gave these figures:
+``signoff run signoff/primitives.toml`` on commit 4864eaa ended in SIGNOFF OPEN, open only on the two mismatch rows of n_stack described below. It found no DRC violation in the kit's deck, matched every device and port in LVS, and gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +93,9 @@ Sign-off
      - 235.8
      - 62.1
    * - n_stack
-     - 25.67 by 18.44
-     - 497.5
-     - 94.9
+     - 26.41 by 18.44
+     - 511.5
+     - 118.7
    * - p_stack
      - 60.74 by 24.68
      - 1499.1
@@ -146,7 +146,7 @@ Partners are wired alike. Every second row takes the gate straps and the source 
 
 In one row of ABBA both row ends belong to M10, so both end dummies share the diffusion of fold node A, and A carries 4.8 fF more to VDD than B. The two-row pattern of pair_nmos puts one row's dummies on A and the other's on B, which balances them.
 
-The stacks are not yet wired alike. In the same run the extracted p_stack couples A and B to the bias and the supply as below. The totals of A and B agree within 3%, but A is held mostly by VDD and B by PB. Where the difference arises in the drawing has not been traced yet. In n_stack the inner nodes X3 and X4 carry 33.2 and 32.6 fF in all.
+The stacks are not yet wired alike. In the same run the extracted p_stack couples A and B to the bias and the supply as below. The totals of A and B agree within 3%, but A is held mostly by VDD and B by PB. Where the difference arises in the drawing has not been traced yet. In n_stack the inner nodes X3 and X4 carry 41.1 and 41.9 fF in all.
 
 .. list-table::
    :header-rows: 1
@@ -169,12 +169,12 @@ The stacks are not yet wired alike. In the same run the extracted p_stack couple
      - 2.37
    * - n_stack
      - inner node to VSS (X3, X4)
-     - 15.19
-     - 12.34
+     - 15.13
+     - 11.28
    * - n_stack
      - inner node to C (X3, X4)
-     - 5.75
-     - 7.82
+     - 6.70
+     - 11.61
 
 Junction areas in the extracted netlist
 ---------------------------------------
@@ -231,16 +231,16 @@ Bias mirror ratio
 
 The bench ``benches/n_bias_ratio.sp`` drives 50 uA into the diode MN0 of n_bias and holds the drains of MN1 and MN2 at the diode's voltage, so that channel-length modulation drops out. It prints the error of each copy against its ratio of the diode current (``mn1_error_pct`` and ``mn2_error_pct``, positive when the copy carries more) and the larger of the two, with its sign, as ``ratio_error_pct``. The row ``n_bias_ratio_error`` holds it within +-0.5% at every corner.
 
-Every finger of n_bias is the same 5 um by 2 um device and the row runs without mismatch, so the figure can only show a drawing that lost or widened a finger. In the sign-off run on commit 3342eb0 it was below 1e-10% at every corner. ``tests/test_mirror_bench.py`` runs the bench on stand-in cells with MN1 and MN2 drawn wider or narrower by unequal amounts, in both orders, and compares each error with the width ratio within 10%.
+Every finger of n_bias is the same 5 um by 2 um device and the row runs without mismatch, so the figure can only show a drawing that lost or widened a finger. In the sign-off run on commit 4864eaa it was below 1e-10% at every corner. ``tests/test_mirror_bench.py`` runs the bench on stand-in cells with MN1 and MN2 drawn wider or narrower by unequal amounts, in both orders, and compares each error with the width ratio within 10%.
 
 Stack output resistance
 -----------------------
 
-The benches ``benches/n_stack_rout.sp`` and ``benches/p_stack_rout.sp`` hold OUT at 1.65 V and print the small-signal resistance into it at 10 Hz as ``rout_mohm``. The n_stack bench drives 125 uA into C and holds NC at 1.5 V. The p_stack bench draws 50 uA out of the diode MP0 and the input pair's 125 uA out of each fold node, and holds PC at 1.1 V and C at 1.65 V. An own run of both benches on the schematic of commit 3342eb0 at the five corners, with vds and vdsat probed, found every device at least 56 mV above its saturation voltage. M5 at ff_hot is the closest, then M3 at ss_hot with 78 mV, and in p_stack M10 and M11 at ss_hot with 353 mV.
+The benches ``benches/n_stack_rout.sp`` and ``benches/p_stack_rout.sp`` hold OUT at 1.65 V and print the small-signal resistance into it at 10 Hz as ``rout_mohm``. The n_stack bench drives 125 uA into C and holds NC at 1.42 V. The p_stack bench draws 50 uA out of the diode MP0 and the input pair's 125 uA out of each fold node, and holds PC at 1.1 V and C at 1.65 V. An own run of both benches on the schematic of commit 4864eaa at the five corners, with vds and vdsat probed, found every device at least 94 mV above its saturation voltage. M5 at ff_hot is the closest, then M3 at ss_hot with 102 mV, and in p_stack M10 and M11 at ss_hot with 353 mV. NC sits between two limits, because a higher NC takes headroom from M5 at ff_hot and a lower one from M3 at ss_hot.
 
-The rows ``n_stack_rout`` and ``p_stack_rout`` ask for 2.6 Mohm at every corner. The op-amp's 60 dB of DC gain at the input pair's gm of 1.54 mS (ss_hot) needs 0.65 Mohm at the output, and with 6 dB of margin 1.3 Mohm, so each side gives at least twice that. In the sign-off run on commit 3342eb0 the extracted n_stack gave 4.05 Mohm at ss_hot and up to 9.47 Mohm, and p_stack 44.6 Mohm at ss_hot and up to 111 Mohm. The n_stack row has the least margin, at ss_hot.
+The rows ``n_stack_rout`` and ``p_stack_rout`` ask for 2.6 Mohm at every corner. The op-amp's 60 dB of DC gain at the input pair's gm of 1.54 mS (ss_hot) needs 0.65 Mohm at the output, and with 6 dB of margin 1.3 Mohm, so each side gives at least twice that. In the sign-off run on commit 4864eaa the extracted n_stack gave 5.18 Mohm at ss_hot and up to 9.76 Mohm, and p_stack 44.6 Mohm at ss_hot and up to 111 Mohm. The n_stack row has the least margin, at ss_hot.
 
-``tests/test_stack_bench.py`` compares the bench at tt on the schematic with the hand value (gm + gmb) ro ro of the cascode over its source, read from the operating point of the same run, within 1.2x. A run on commit 3342eb0 gave these figures:
+``tests/test_stack_bench.py`` compares the bench at tt on the schematic with the hand value (gm + gmb) ro ro of the cascode over its source, read from the operating point of the same run, within 1.2x. A run on commit 4864eaa gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -252,11 +252,11 @@ The rows ``n_stack_rout`` and ``p_stack_rout`` ask for 2.6 Mohm at every corner.
      - gm ro ro (Mohm)
      - Ratio
    * - n_stack (M6 over M4)
-     - 7.75
-     - 7.58
+     - 8.35
+     - 8.19
      - 1.02
-     - 6.22
-     - 1.25
+     - 6.72
+     - 1.24
    * - p_stack (M8 over M11)
      - 83.9
      - 83.3
@@ -264,4 +264,99 @@ The rows ``n_stack_rout`` and ``p_stack_rout`` ask for 2.6 Mohm at every corner.
      - 61.0
      - 1.38
 
-The body effect of the cascode adds 22% (NMOS) and 36% (PMOS) to its gm, because its source sits above its bulk. The plain gm ro ro therefore reads low, by more than a 1.2x window allows.
+The body effect of the cascode adds 22% (NMOS) and 37% (PMOS) to its gm, because its source sits above its bulk. The plain gm ro ro therefore reads low, by more than a 1.2x window allows.
+
+Stack mismatch and the 1:5:5 ratio
+----------------------------------
+
+The bench ``benches/n_stack_mismatch.sp`` drives 125 uA into C, holds NC at 1.42 V and holds OUT at the voltage of C, so that both sides of the mirror see the same drain voltages. It prints the current of the OUT side against the diode side as ``mismatch_pct``. ``benches/p_stack_mismatch.sp`` draws 50 uA out of MP0, holds A and B at 0.6 V below VDD and turns the cascodes off with PC on VDD, and prints M10 against M11. ``benches/p_stack_ratio.sp`` holds A and B at the voltage of PB and prints the error of M10 and M11 against five times the diode current, and the larger of the two with its sign.
+
+The rows take the mirror's and the sources' share of the offset budget, 0.6 mV each at the input pair's gm of 1.54 mS (ss_hot). At 125 uA a side that is 0.74% for the NMOS mirror, held as a sigma of 0.7% and a mean +- 3 sigma within +-2.1% over 40 samples. At 250 uA it is 0.37% for the PMOS sources, held as 0.37% and +-1.1%. The sign-off run on commit 4864eaa gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+   * - p_stack_mismatch_sigma
+     - 0.37%
+     - 0.157 to 0.210%
+     - ff_cold worst
+   * - p_stack_mismatch_3sigma
+     - +-1.1%
+     - -0.651%
+     - ff_cold
+   * - p_stack_ratio_error
+     - +-0.5%
+     - 8.7e-5% at most
+     - ff_hot
+   * - n_stack_mismatch_sigma
+     - 0.7%
+     - 0.551 to 0.821%, over the limit at ff_cold, ss_cold and tt
+     - ff_cold worst
+   * - n_stack_mismatch_3sigma
+     - +-2.1%
+     - 2.47%
+     - ff_cold
+
+``tests/test_stack_mismatch_bench.py`` compares 200 samples of each mismatch bench on the schematic at tt with the estimate from the kit's mismatch parameters at the gm/Id of the run, within 20%, runs stand-in cells with one device 10% wider in both orders against the width ratio, and checks that the ratio bench picks the larger error with its sign.
+
+The NMOS mirror misses its rows. With 300 samples the extracted n_stack of commit 4864eaa gives a sigma of 0.702% at ff_cold, 0.663% at ss_cold, 0.607% at tt, 0.483% at ss_hot and 0.517% at ff_hot, so the 40 fixed samples of sign-off read high at the cold corners, and the true figure at ff_cold sits on the limit. M3 and M4 run at a gm/Id of about 6.3 /V at ff_cold against 5.4 /V at tt. The sizes below were tried with ``signoff sim signoff/primitives.toml n_stack_mismatch --corner ff_cold --samples 300`` on copies of the project between commits 72d82df and 4864eaa, with only the sizing of n_stack and the bench's NC changed. The last column is gm3/(2 pi (Cgg3 + Cgg4)) of M3 and M4 at ss_hot on the schematic, a measure of the mirror pole at C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M3 and M4 (um)
+     - M5 and M6 (um)
+     - NC (V)
+     - Sigma at ff_cold
+     - gm3/(2 pi Cgg) at ss_hot
+   * - 40 by 2
+     - 20 by 0.7
+     - 1.5
+     - 0.749%
+     -
+   * - 40 by 2
+     - 40 by 0.7
+     - 1.42
+     - 0.702%
+     -
+   * - 40 by 2
+     - 40 by 0.7
+     - 1.3
+     - 0.698%
+     - 172 MHz
+   * - 80 by 2
+     - 40 by 0.7
+     - 1.3
+     - 0.634%
+     -
+   * - 120 by 2
+     - 40 by 0.7
+     - 1.3
+     - 0.644%
+     -
+   * - 160 by 2
+     - 40 by 0.7
+     - 1.3
+     - 0.586%
+     -
+   * - 40 by 2.5
+     - 40 by 0.7
+     - 1.3
+     - 0.587%
+     - 116 MHz
+   * - 50 by 2.5
+     - 40 by 0.7
+     - 1.3
+     - 0.534%
+     - 109 MHz
+   * - 40 by 3
+     - 40 by 0.7
+     - 1.3
+     - 0.506%
+     - 84 MHz
+
+At 2 um a wider mirror gains little, because gm/Id rises as the area grows, and it loads C with gate capacitance. A longer mirror meets the rows, at a lower mirror pole. The cascodes count too. At 20 um by 0.7 um their threshold mismatch moves X3 against X4 and adds about 0.27% at ff_cold, which is why they are drawn at 40 um by 0.7 um. The choice of length weighs the mirror pole against the offset and belongs to the op-amp's sizing, so n_stack stays at 2 um for now and both rows stand in ``signoff/pending``.
