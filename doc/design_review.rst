@@ -41,7 +41,7 @@ Plan review
      - Pair, sources and mirror each near 1.3 mV give 2.3 mV, and a 40-sample set near the limit fails at random.
      - high
      - Target sigma of 1.4 mV at most. The input pair gets 1.05 mV, the sources and the mirror 0.6 mV each at L of 2 um or more.
-     - The project's rows ``pair_offset_sigma`` and ``pair_offset_3sigma`` in ``signoff/primitives.toml`` hold the input pair to 1.05 mV sigma and a mean +- 3 sigma within +-3.15 mV over 40 samples at every corner on the extracted netlist. ``tests/test_pair_bench.py::test_hand_sigma_against_samples`` compares 200 samples with the estimate from the kit's mismatch parameters. The 500-sample run (``pieplace:study:offset_500``) and the op-amp's rows are not built yet.
+     - The project's rows ``pair_offset_sigma`` and ``pair_offset_3sigma`` in ``signoff/primitives.toml`` hold the input pair to 1.05 mV sigma and a mean +- 3 sigma within +-3.15 mV over 40 samples at every corner on the extracted netlist. ``tests/test_pair_bench.py::test_hand_sigma_against_samples`` compares 200 samples with the estimate from the kit's mismatch parameters. The rows ``p_stack_mismatch_sigma`` and ``n_stack_mismatch_sigma`` (with their mean +- 3 sigma rows) hold the PMOS sources and the NMOS mirror of the stack cells to 0.37% and 0.7% of current, their 0.6 mV shares. The NMOS mirror misses them at the cold corners and stands in ``signoff/pending`` with the sizes tried. The 500-sample run (``pieplace:study:offset_500``) and the op-amp's rows are not built yet.
    * - 5
      - A schematic-only variant can never pass
      - A variant without layout fails its rows for ever, and LVS has nothing to judge.
