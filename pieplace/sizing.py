@@ -65,22 +65,6 @@ class GroupSpec:
     def devices(self):
         return tuple(device for matched in self.sets for device in matched.devices)
 
-    @property
-    def length(self):
-        return self.sets[0].length
-
-    @property
-    def finger_width(self):
-        return self.sets[0].finger_width
-
-    @property
-    def fingers(self):
-        return self.sets[0].fingers
-
-    @property
-    def pattern(self):
-        return self.sets[0].pattern
-
 
 @dataclass(frozen=True)
 class CellSpec:

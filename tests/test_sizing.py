@@ -12,7 +12,8 @@ def test_good_file_reads_into_typed_objects():
     data = sizing.load(CASES / "sizing_good.yaml")
     group = data.cells["small_pair"].groups[0]
     assert data.kit == "ihp-sg13g2"
-    assert (group.model, group.finger_width, group.length, group.fingers) == ("sg13_hv_nmos", 2.0, 0.5, 4)
+    (matched,) = group.sets
+    assert (group.model, matched.finger_width, matched.length, matched.fingers) == ("sg13_hv_nmos", 2.0, 0.5, 4)
     assert [device.name for device in group.devices] == ["M1", "M2"]
     assert group.devices[0].ratio == 1
 

@@ -1,4 +1,3 @@
-import math
 import statistics
 from pathlib import Path
 
@@ -38,11 +37,7 @@ def test_width_skew_follows_the_width_ratio(tmp_path, case, width_m10, width_m11
 
 
 def test_hand_sigma_against_samples(matched, tmp_path):
-    kit = pair.kit_mismatch("hv_pmos")
-    area = WIDTH * LENGTH
-    threshold = matched["gm10"] / matched["id10"] * kit["delvto"] / math.sqrt(area)
-    beta = math.hypot(kit["factuo"] / math.sqrt(area), kit["dl"] * 1e6 / LENGTH, kit["dw"] * 1e6 / WIDTH)
-    hand = 100 * math.sqrt(2) * math.hypot(threshold, beta)
+    hand = pair.current_sigma_pct(WIDTH, LENGTH, matched["gm10"] / matched["id10"], "hv_pmos")
     samples = [mismatch("matched", tmp_path / str(seed), seed=seed)["mismatch_pct"] for seed in SEEDS]
     assert statistics.stdev(samples) == pytest.approx(hand, rel=0.2)
 

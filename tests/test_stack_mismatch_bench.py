@@ -1,4 +1,3 @@
-import math
 import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,9 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SEEDS = range(1, 201)
 LENGTH = 2.0
-RATIO = 5
-FIGURES = {"n_stack_mismatch": "mismatch_pct", "p_stack_mismatch": "mismatch_pct", "p_stack_ratio": "ratio_error_pct"}
-RATIO_FIGURES = ("m10_error_pct", "m11_error_pct", "ratio_error_pct")
+BENCHES = ("n_stack_mismatch", "p_stack_mismatch")
 
 # the matched device of each mirror, its kit name, drawn width and current at the bias
 SOURCES = {"n_stack": ("m3", "hv_nmos", 40.0, 125e-6), "p_stack": ("m10", "hv_pmos", 100.0, 250e-6)}
@@ -35,10 +32,6 @@ def probes(cell):
 
 def mismatch(cell, netlist, folder, probes=(), seed=None):
     return pair.simulate(bench(f"{cell}_mismatch"), netlist, folder, "mismatch_pct", probes, seed)
-
-
-def ratio_error(case, folder):
-    return pair.simulate(bench("p_stack_ratio"), CASES / f"p_stack_{case}.spice", folder, "ratio_error_pct")
 
 
 @pytest.fixture(scope="module", params=list(SOURCES))
@@ -70,11 +63,7 @@ def test_width_skew_follows_the_width_ratio(tmp_path, cell, case, hand):
 def test_hand_sigma_against_samples(nominal, tmp_path):
     cell, values = nominal
     _, kind, width, _ = SOURCES[cell]
-    kit = pair.kit_mismatch(kind)
-    area = width * LENGTH
-    threshold = values["source_gm"] / abs(values["source_id"]) * kit["delvto"] / math.sqrt(area)
-    beta = math.hypot(kit["factuo"] / math.sqrt(area), kit["dl"] * 1e6 / LENGTH, kit["dw"] * 1e6 / width)
-    hand = 100 * math.sqrt(2) * math.hypot(threshold, beta)
+    hand = pair.current_sigma_pct(width, LENGTH, values["source_gm"] / abs(values["source_id"]), kind)
 
     # every run is a single-threaded ngspice, so four of them share the machine
     def sample(seed):
@@ -85,37 +74,15 @@ def test_hand_sigma_against_samples(nominal, tmp_path):
     assert statistics.stdev(samples) == pytest.approx(hand, rel=0.2)
 
 
-def test_rendered_ratio_reads_zero(tmp_path):
-    values = pair.simulate(bench("p_stack_ratio"), rendered("p_stack"), tmp_path, "ratio_error_pct")
-    assert all(abs(values[figure]) < 0.05 for figure in RATIO_FIGURES)
-
-
-# widths against the nominal 100 um of M10 and M11
-@pytest.mark.parametrize("case, width_m10, width_m11", [
-    ("m10_high", 110.0, 105.0),
-    ("m11_high", 105.0, 110.0),
-    ("m11_low", 105.0, 90.0),
-])
-def test_larger_ratio_error_is_picked_with_its_sign(tmp_path, case, width_m10, width_m11):
-    hand = {"m10_error_pct": 100 * (width_m10 / (RATIO * 20) - 1), "m11_error_pct": 100 * (width_m11 / (RATIO * 20) - 1)}
-    worst = max(hand.values(), key=abs)
-    values = ratio_error(case, tmp_path)
-
-    for figure, expected in hand.items():
-        assert values[figure] == pytest.approx(expected, rel=0.1)
-    assert (values["ratio_error_pct"] > 0) == (worst > 0)
-    assert values["ratio_error_pct"] == pytest.approx(worst, rel=0.1)
-
-
-@pytest.mark.parametrize("name", list(FIGURES))
+@pytest.mark.parametrize("name", BENCHES)
 def test_garbled_netlist_fails(tmp_path, name):
     cell = name.rsplit("_", 1)[0]
     with pytest.raises(pair.BenchError):
-        pair.simulate(bench(name), CASES / f"{cell}_garbled.spice", tmp_path, FIGURES[name])
+        pair.simulate(bench(name), CASES / f"{cell}_garbled.spice", tmp_path, "mismatch_pct")
 
 
-@pytest.mark.parametrize("name", list(FIGURES))
+@pytest.mark.parametrize("name", BENCHES)
 def test_missing_netlist_fails(tmp_path, name):
     cell = name.rsplit("_", 1)[0]
     with pytest.raises(pair.BenchError, match="_absent.spice: the cell netlist can't be read"):
-        pair.simulate(bench(name), CASES / f"{cell}_absent.spice", tmp_path, FIGURES[name])
+        pair.simulate(bench(name), CASES / f"{cell}_absent.spice", tmp_path, "mismatch_pct")

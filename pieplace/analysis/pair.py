@@ -90,3 +90,8 @@ def pelgrom_sigma_mv(width_um, length_um, gm_over_id, device="hv_nmos"):
     # dl and dw are drawn once per device, as in the schematic. The extracted netlist draws them per finger.
     beta = math.hypot(kit["factuo"] / math.sqrt(area), kit["dl"] * 1e6 / length_um, kit["dw"] * 1e6 / width_um)
     return 1e3 * math.sqrt(2) * math.hypot(threshold, beta / gm_over_id)
+
+
+def current_sigma_pct(width_um, length_um, gm_over_id, device="hv_nmos"):
+    """Sigma of the current mismatch of two devices at one gate voltage, from the same Pelgrom terms."""
+    return pelgrom_sigma_mv(width_um, length_um, gm_over_id, device) * gm_over_id / 10
