@@ -35,7 +35,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | n_stack | n_stack | M3, M4 at L = 2 um below M5, M6 at 0.7 um, sg13_hv_nmos | ABBABAAB in each row | p+ substrate tie, VSS |
 | p_stack | p_stack | MP0, M10, M11 (1:5:5) at L = 2 um below M7, M8 at 0.7 um, sg13_hv_pmos | BBCCBBCCBCAACBCCBBCCBB below, ABBABAAB above | n+ well tie, VDD |
 
-Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget. The mirror and stack cells have rows of their own: the ratio error of n_bias at equal drain voltages within +-0.5%, and an output resistance of at least 2.6 Mohm for each stack.
+Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget. The mirror and stack cells have rows of their own: the ratio errors of n_bias and of the 1:5:5 mirror in p_stack at equal drain voltages within +-0.5%, an output resistance of at least 2.6 Mohm for each stack, and the current mismatch of the PMOS sources in p_stack and of the NMOS mirror in n_stack against their shares of the offset budget.
 
 ## Sizing files
 
