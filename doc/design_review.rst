@@ -29,7 +29,7 @@ Plan review
      - An M5 finger beside an M6 finger in one row shares a diffusion, which shorts C to OUT.
      - high
      - The row planner shares a diffusion only where both fingers put the same net there. Elsewhere the row gets a break, drawn as two diffusions.
-     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` for the plan of the row, ``tests/test_layout.py::test_unlike_neighbours_break_the_diffusion`` for the drawn break, and ``tests/test_check.py::test_shared_diffusion_on_two_schematic_nets_fails`` for the layout checker. The cells n_stack and p_stack, whose top rows hold five breaks each between unlike cascodes, pass LVS alone in ``signoff run signoff/primitives.toml``.
+     - ``tests/test_intent.py::test_unlike_neighbours_get_a_break`` for the plan of the row, ``tests/test_layout.py::test_unlike_neighbours_break_the_diffusion`` for the drawn break, and ``tests/test_check.py::test_shared_diffusion_on_two_schematic_nets_fails`` for the layout checker. The cells n_stack and p_stack, whose top rows hold eleven and five breaks between unlike cascodes, pass LVS alone in ``signoff run signoff/primitives.toml``.
    * - 3
      - One length per group
      - One length for a whole stack gives 43 to 48 deg of phase margin at 2 um, or too much offset at 1 um.
