@@ -34,19 +34,21 @@ def test_clean_pair_passes_every_check(tmp_path):
                              ("input_pair", "ring"), ("input_pair", "fingers")}
 
 
-def test_abba_centroid_against_hand_calculation(tmp_path):
-    gds = draw(tmp_path / "check_pair.gds", "check_pair", pair([ABBA]))
-    cell = intent.read_cell(CASES / "check_pair.spice")
+def drawn_centroids(tmp_path, netlist, groups, devices):
+    """Exact centroid of each named device in a drawn case, with every finger mapped."""
+    gds = draw(tmp_path / f"{netlist}.gds", netlist, groups)
     problems = []
-    placed = map_fingers(cell, extract(gds, "check_pair"), "case", problems)
+    placed = map_fingers(intent.read_cell(CASES / f"{netlist}.spice"), extract(gds, netlist), "case", problems)
     assert problems == []
+    return {device: centroid([item.finger for item in placed if item.devices == (device,)]) for device in devices}
 
+
+def test_abba_centroid_against_hand_calculation(tmp_path):
     # A on fingers 1 and 4, B on 2 and 3, each gate L wide after a diffusion of its own
     hand = DIFFUSION + LENGTH / 2 + PITCH * (1 + 4) / 2
     assert hand == 2900
-    for device in ("M1", "M2"):
-        x, y = centroid([item.finger for item in placed if item.devices == (device,)])
-        assert (x, y) == (Fraction(hand), Fraction(1000))
+    found = drawn_centroids(tmp_path, "check_pair", pair([ABBA]), ("M1", "M2"))
+    assert set(found.values()) == {(Fraction(hand), Fraction(1000))}
 
 
 @pytest.mark.parametrize("shift, passes", [(0, True), (1, True), (2, False)])
@@ -226,18 +228,11 @@ def test_clean_mirror_passes_every_check(tmp_path):
 
 
 def test_mirror_centroid_against_hand_calculation(tmp_path):
-    gds = draw(tmp_path / "check_mirror.gds", "check_mirror", mirror([MIRROR]))
-    cell = intent.read_cell(CASES / "check_mirror.spice")
-    problems = []
-    placed = map_fingers(cell, extract(gds, "check_mirror"), "case", problems)
-    assert problems == []
-
     # MN0 on gates 11 and 12 counting the dummy, past the one break of the left half
     hand = DIFFUSION + LONG / 2 + (LONG + DIFFUSION) * (11 + 12) / 2 + BREAK + DIFFUSION
     assert hand == 29700
-    for device in ("MN0", "MN1", "MN2"):
-        x, y = centroid([item.finger for item in placed if item.devices == (device,)])
-        assert (x, y) == (Fraction(hand), Fraction(1000))
+    found = drawn_centroids(tmp_path, "check_mirror", mirror([MIRROR]), ("MN0", "MN1", "MN2"))
+    assert set(found.values()) == {(Fraction(hand), Fraction(1000))}
 
 
 P_STACK = [
