@@ -5,18 +5,17 @@ from pathlib import Path
 
 import yaml
 
+from . import kit
 from .intent import NAME, NET, PRIMITIVES, centroid_offsets
-from .kit import kit_root
-from .layout import rules
 
-GRID_UM = rules.GRID
+GRID_UM = kit.GRID
 KITS = ("ihp-sg13g2",)
 
 # the model cards are valid up to 10 um of length and of finger width
-NARROWEST = rules.HV_ACTIVE
+NARROWEST = kit.HV_ACTIVE
 MODELS = {
-    "sg13_hv_nmos": {"min_length": rules.GAT_A3, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
-    "sg13_hv_pmos": {"min_length": rules.GAT_A4, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
+    "sg13_hv_nmos": {"min_length": kit.GAT_A3, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
+    "sg13_hv_pmos": {"min_length": kit.GAT_A4, "max_length": 10.0, "min_width": NARROWEST, "max_width": 10.0},
 }
 CENTRED = ("common_centroid_pair", "mirror", "cascode_stack")
 
@@ -181,14 +180,14 @@ def load(path):
 def parse(data, path="<sizing>"):
     reader = _Reader(path)
     top = reader.table(data, "", ("kit", "cells"))
-    kit = reader.typed(top["kit"], "string", "kit")
-    root = kit_root(kit)
+    kit_name = reader.typed(top["kit"], "string", "kit")
+    root = kit.kit_root(kit_name)
     if root is None:
         reader.fail("kit", "PDK_ROOT is not set, so no kit can be found on this machine")
     if not root.is_dir():
-        reader.fail("kit", f"{kit!r} is not on this machine (there is no {root})")
-    if kit not in KITS:
-        reader.fail("kit", f"{kit!r} is on this machine, but this library draws only for {', '.join(KITS)}")
+        reader.fail("kit", f"{kit_name!r} is not on this machine (there is no {root})")
+    if kit_name not in KITS:
+        reader.fail("kit", f"{kit_name!r} is on this machine, but this library draws only for {', '.join(KITS)}")
     cells = reader.typed(top["cells"], "mapping", "cells")
     if not cells:
         reader.fail("cells", "names no cell")
@@ -197,7 +196,7 @@ def parse(data, path="<sizing>"):
         key = f"cells.{name}"
         reader.name(name, key, "cell name")
         parsed[name] = _cell(reader, name, entry, key)
-    return Sizing(str(path), kit, parsed)
+    return Sizing(str(path), kit_name, parsed)
 
 
 def _cell(reader, name, entry, key):

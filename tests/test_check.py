@@ -436,14 +436,22 @@ def imported_modules(path, module):
     return found
 
 
-@pytest.mark.parametrize("path", sorted((ROOT / "pieplace" / "check").glob("*.py")) + [ROOT / "pieplace" / "kit.py"],
-                         ids=lambda path: path.name)
-def test_checkers_and_kit_import_nothing_from_the_writer(path):
+LAYERS = {"kit": ("pieplace.sizing", "pieplace.layout", "pieplace.check"),
+          "sizing": ("pieplace.layout", "pieplace.check"),
+          "layout": ("pieplace.sizing", "pieplace.check"),
+          "check": ("pieplace.sizing", "pieplace.layout")}
+
+
+@pytest.mark.parametrize("path", [path for part in LAYERS for path in sorted((ROOT / "pieplace").glob(f"{part}*.py"))
+                                  + sorted((ROOT / "pieplace" / part).glob("*.py"))],
+                         ids=lambda path: path.relative_to(ROOT / "pieplace").as_posix())
+def test_kit_sizing_layout_and_check_import_none_of_the_others(path):
     module = ".".join(path.relative_to(ROOT).with_suffix("").parts)
-    assert not [name for name in imported_modules(path, module) if name.startswith("pieplace.layout")]
+    part = module.split(".")[1]
+    assert not [name for name in imported_modules(path, module) if name.startswith(LAYERS[part])]
 
 
-@pytest.mark.parametrize("line", ["from ..layout.rules import GRID", "from .. import layout",
+@pytest.mark.parametrize("line", ["from ..layout.row import STRAP", "from .. import layout",
                                   "import pieplace.layout.row"])
 def test_import_reader_sees_a_writer_import(tmp_path, line):
     probe = tmp_path / "probe.py"

@@ -12,7 +12,7 @@ from pieplace.intent import IntentError, plan_group, read_cell
 from pieplace.layout import cell_tcl, draw_cell
 from pieplace.layout.__main__ import main
 from pieplace.layout.group import MODELS, GroupLayout
-from pieplace.layout.rules import ACT_B
+from pieplace.kit import ACT_B
 from pieplace.layout.row import STRAP
 from pieplace.layout.shapes import Box, LayoutError
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ..intent import plan_group
 from .row import CONTACT, STRAP, VIA1, draw_row, snap_down
-from .rules import (ACT_B, CNT_A, CNT_B, CNT_E, GAT_A3, GAT_A4, GAT_B, GAT_D, HV_ACTIVE, LU_A, LU_B, M1_C1, M1_E,
+from ..kit import (ACT_B, CNT_A, CNT_B, CNT_E, GAT_A3, GAT_A4, GAT_B, GAT_D, HV_ACTIVE, LU_A, LU_B, M1_C1, M1_E,
                     MN_C1, MN_E, NW_E1, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I1, PSD_J1, VN_A, VN_B, VN_C, nm)
 from .shapes import Box, Drawing, LayoutError
 

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field, replace
 
-from .rules import (ACT_B, ACT_C, CNT_A, CNT_C, CNT_D, CNT_E, CNT_F, GAT_C, GRID, HV_ACTIVE, M1_C1, M1_D, M1_E, MN_C,
+from ..kit import (ACT_B, ACT_C, CNT_A, CNT_C, CNT_D, CNT_E, CNT_F, GAT_C, GRID, HV_ACTIVE, M1_C1, M1_D, M1_E, MN_C,
                     MN_E, V1_A, V1_C, V1_C1, nm)
 from .shapes import Box, LayoutError, Shape
 

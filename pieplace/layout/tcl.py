@@ -1,4 +1,4 @@
-from .rules import GRID
+from ..kit import GRID
 
 MAG, GDS, LEF = "build/mag", "build/gds", "build/lef"
 STEP = round(GRID * 1000)
