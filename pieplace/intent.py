@@ -1,5 +1,6 @@
 import re
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 from .errors import PlacedError
@@ -282,32 +283,77 @@ def plan_rows(group, devices, source="<netlist>"):
     for number, (row, owner) in enumerate(zip(group.pattern, row_sets)):
         names = [letters[letter] for letter in row * next(iter(repeats[owner]))]
         first = devices[names[0]]
-        rows.append(Row(number, owner, first.length, first.finger_width, _turn([devices[name] for name in names])))
+        fingers = _turn([devices[name] for name in names], group.sets[owner], devices, where, f"pattern row {number} ({row})")
+        rows.append(Row(number, owner, first.length, first.finger_width, fingers))
     return rows
 
 
-def _turn(row):
-    """Orientation of each finger: fewest diffusion breaks, then source on the left as early as possible."""
-    def ends(device, source_left):
-        return (device.source, device.drain) if source_left else (device.drain, device.source)
+def ends_alike(left, right, matched, devices):
+    """Outer diffusions of a row that load its matched set alike: one net common to every member at both ends, or
+    the same terminal of two members of equal ratio, one at each end."""
+    terminals = {name: (devices[name].drain, devices[name].source) for name in matched.devices}
+    common = set.intersection(*(set(nets) for nets in terminals.values()))
+    if left == right:
+        return left in common
+    ratio = dict(matched.members)
+    for first, second in ((a, b) for a in matched.devices for b in matched.devices if a != b):
+        if ratio[first] != ratio[second] or {left, right} & common:
+            continue
+        for place in (0, 1):
+            if (left, right) == (terminals[first][place], terminals[second][place]) \
+                    and left not in terminals[second] and right not in terminals[first]:
+                return True
+    return False
 
-    count = len(row)
-    best = [[0, 0] for _ in range(count)]
-    for i in range(count - 2, -1, -1):
-        for turn in (0, 1):
-            right = ends(row[i], turn == 0)[1]
-            best[i][turn] = min(best[i + 1][after] + (ends(row[i + 1], after == 0)[0] != right) for after in (0, 1))
-    fingers = []
-    previous = None
-    for i, device in enumerate(row):
-        def cost(turn):
-            step = 0 if previous is None else (ends(device, turn == 0)[0] != previous)
-            return step + best[i][turn]
-        turn = min((0, 1), key=cost)
-        left, right = ends(device, turn == 0)
-        fingers.append(Finger(device.name, device.gate, left, right, turn == 0))
-        previous = right
-    return tuple(fingers)
+
+def _turn(row, matched, devices, where, label):
+    """Orientation of each finger, turn 0 with the source on the left.
+
+    The ends must load the set alike at the fewest diffusion breaks the row allows. Among such rows the planner
+    takes one whose members have their fingers turned alike in proportion to their ratios, then ends on a common net,
+    then on sources, then the source on the left as early as possible.
+    """
+    def ends(device, turn):
+        return (device.source, device.drain) if turn == 0 else (device.drain, device.source)
+
+    index = {name: place for place, name in enumerate(matched.devices)}
+    start = [0] * len(index)
+    states = {}
+    for turn in (0, 1):
+        counts = list(start)
+        counts[index[row[0].name]] += turn == 0
+        states[(turn, turn, tuple(counts))] = (0, (turn,))
+    for device in row[1:]:
+        following = {}
+        for (first, last, counts), (breaks, turns) in states.items():
+            for turn in (0, 1):
+                step = ends(row[len(turns) - 1], last)[1] != ends(device, turn)[0]
+                moved = list(counts)
+                moved[index[device.name]] += turn == 0
+                key = (first, turn, tuple(moved))
+                value = (breaks + step, turns + (turn,))
+                if key not in following or value < following[key]:
+                    following[key] = value
+        states = following
+
+    ratio = dict(matched.members)
+    finished = []
+    for (first, last, counts), (breaks, turns) in states.items():
+        left, right = ends(row[0], first)[0], ends(row[-1], last)[1]
+        balanced = len({Fraction(counts[index[name]], ratio[name]) for name in matched.devices}) == 1
+        sources = {devices[name].source for name in matched.devices}
+        rank = 0 if left == right else 1 if {left, right} <= sources else 2
+        finished.append((breaks, not ends_alike(left, right, matched, devices), not balanced, rank, turns, left, right))
+    fewest = min(finished)
+    alike = [entry for entry in finished if not entry[1]]
+    if not alike or alike and min(alike)[0] > fewest[0]:
+        breaks, _, _, _, _, left, right = fewest
+        more = (f"ending alike takes {min(alike)[0] - breaks} more" if alike else "no turn of its fingers ends alike")
+        raise IntentError(where, f"{label} can't end alike: at its fewest diffusion breaks ({breaks}) it ends on {left} and "
+                          f"{right}, which load {' and '.join(matched.devices)} unequally, and {more}. One row of two "
+                          "devices with a shared source can use ABBABAAB")
+    turns = min(alike)[4]
+    return tuple(Finger(device.name, device.gate, *ends(device, turn), turn == 0) for device, turn in zip(row, turns))
 
 
 def plan_group(cell, group):

@@ -20,8 +20,11 @@ MODELS = {
 CENTRED = ("common_centroid_pair", "mirror", "cascode_stack")
 
 TEMPLATES = {"pair": "common_centroid_pair", "array": "array", "mirror": "mirror", "stack": "cascode_stack"}
-GROUP_KEYS = ("primitive", "model", "finger_width", "length", "fingers", "pattern", "ring", "devices")
-CASCODE_KEYS = ("cascode_length", "cascode_fingers", "cascode_pattern", "cascodes")
+GROUP_KEYS = ("primitive", "model", "finger_width", "length", "fingers", "ring", "devices")
+CASCODE_KEYS = ("cascode_length", "cascode_fingers", "cascodes")
+
+# one row of two devices, ending one on each, with an exact centroid
+PAIR_ROW = "ABBABAAB"
 
 
 class SizingError(ValueError):
@@ -239,7 +242,7 @@ def _group(reader, name, entry, key):
     primitive = entry.get("primitive") if isinstance(entry, dict) else None
     stacked = primitive == "cascode_stack"
     reader.table(entry, key, GROUP_KEYS + (CASCODE_KEYS if stacked else ()),
-                 ("cascode_finger_width",) if stacked else ())
+                 ("pattern",) + (("cascode_finger_width", "cascode_pattern") if stacked else ()))
     primitive = reader.typed(entry["primitive"], "string", f"{key}.primitive")
     if primitive not in PRIMITIVES:
         reader.fail(f"{key}.primitive", f"unknown primitive {primitive!r}; known are {', '.join(PRIMITIVES)}")
@@ -248,12 +251,12 @@ def _group(reader, name, entry, key):
         reader.fail(f"{key}.model", f"unknown device model {model!r}; known are {', '.join(MODELS)}")
     ring = reader.name(entry["ring"], f"{key}.ring", "net name")
     sets = [_set(reader, primitive, model, key, entry["length"], entry["finger_width"], entry["fingers"],
-                 entry["pattern"], entry["devices"], ("length", "finger_width", "fingers", "pattern", "devices"))]
+                 entry.get("pattern"), entry["devices"], ("length", "finger_width", "fingers", "pattern", "devices"))]
     if stacked:
         names = ("cascode_length", "cascode_finger_width", "cascode_fingers", "cascode_pattern", "cascodes")
         sets.append(_set(reader, primitive, model, key, entry["cascode_length"],
                          entry.get("cascode_finger_width", entry["finger_width"]), entry["cascode_fingers"],
-                         entry["cascode_pattern"], entry["cascodes"], names))
+                         entry.get("cascode_pattern"), entry["cascodes"], names))
         shared = {device.name for device in sets[0].devices} & {device.name for device in sets[1].devices}
         if shared:
             reader.fail(f"{key}.cascodes", f"{', '.join(sorted(shared))} is named in both rows of the stack")
@@ -271,12 +274,6 @@ def _set(reader, primitive, model, key, length, width, fingers, pattern, devices
     fingers = reader.typed(fingers, "integer", fingers_key)
     if fingers < 1:
         reader.fail(fingers_key, "must be 1 or more")
-    pattern = [pattern] if isinstance(pattern, str) else reader.typed(pattern, "list", pattern_key)
-    if not pattern:
-        reader.fail(pattern_key, "names no row")
-    for index, row in enumerate(pattern):
-        if not isinstance(row, str) or not re.fullmatch("[A-Z]+", row):
-            reader.fail(f"{pattern_key}[{index}]", f"{row!r} is not a row of capital letters, one per device")
     devices = reader.typed(devices, "mapping", devices_key)
     if not devices:
         reader.fail(devices_key, "names no device")
@@ -293,6 +290,16 @@ def _set(reader, primitive, model, key, length, width, fingers, pattern, devices
         if ratio < 1:
             reader.fail(f"{where}.ratio", "must be 1 or more")
         specs.append(DeviceSpec(device, *nets, ratio))
+    if pattern is None:
+        if len(specs) != 2 or specs[0].ratio != specs[1].ratio:
+            reader.fail(pattern_key, "missing key; a pattern is picked only for two devices of equal ratio")
+        pattern = PAIR_ROW
+    pattern = [pattern] if isinstance(pattern, str) else reader.typed(pattern, "list", pattern_key)
+    if not pattern:
+        reader.fail(pattern_key, "names no row")
+    for index, row in enumerate(pattern):
+        if not isinstance(row, str) or not re.fullmatch("[A-Z]+", row):
+            reader.fail(f"{pattern_key}[{index}]", f"{row!r} is not a row of capital letters, one per device")
     letters = "".join(chr(ord("A") + index) for index in range(len(specs)))
     for index, row in enumerate(pattern):
         stray = sorted(set(row) - set(letters))

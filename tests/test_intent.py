@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import pytest
+import yaml
 
 from pieplace import intent, render, sizing
 
@@ -60,7 +61,7 @@ def test_rendered_pair_carries_its_match_line():
     group = cell.group("input_pair")
     assert group.primitive == "common_centroid_pair"
     assert group.sets[0].members == (("M1", 1), ("M2", 1))
-    assert group.pattern == ("ABBA",) and group.ring == "VSS"
+    assert group.pattern == ("ABBABAAB",) and group.ring == "VSS"
     assert group.dummies == ("MD1", "MD2")
     assert cell.devices["M1"].fingers == 4 and cell.devices["M1"].width == 8.0
 
@@ -88,19 +89,49 @@ def test_undeclared_dummy_is_refused():
 
 def test_dummy_on_the_wrong_net_is_refused():
     text = render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"])
-    text = text.replace("XMD2 A VSS A VSS", "XMD2 B VSS B VSS")
+    text = text.replace("XMD2 B VSS B VSS", "XMD2 A VSS A VSS")
     cell = intent.parse_cell(text)
-    with pytest.raises(intent.IntentError, match="dummy MD2 at the right end of row 0 must be d=A"):
+    with pytest.raises(intent.IntentError, match="dummy MD2 at the right end of row 0 must be d=B"):
         intent.plan_group(cell, cell.groups[0])
 
 
-def test_abba_shares_source_and_drains_only():
+def test_one_row_pair_ends_one_dummy_on_each_drain():
     cell = intent.parse_cell(render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"]))
     (row,) = intent.plan_group(cell, cell.groups[0])
-    assert [finger.device for finger in row.fingers] == ["MD1", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "MD2"]
-    assert row.breaks == ()
-    for before, after in zip(row.fingers, row.fingers[1:]):
-        assert before.right == after.left
+    assert [finger.device for finger in row.fingers] == ["MD1", "M1", "M2", "M2", "M1", "M2", "M1", "M1", "M2", "MD2"]
+    assert row.breaks == (5,)
+    assert (row.fingers[0].left, row.fingers[-1].right) == ("A", "B")
+    for number, (before, after) in enumerate(zip(row.fingers, row.fingers[1:]), 1):
+        assert (before.right == after.left) == (number not in row.breaks)
+
+
+def test_one_row_of_abba_is_refused_with_file_key_and_reason(tmp_path):
+    path = CASES / "sizing_abba_row.yaml"
+    with pytest.raises(sizing.SizingError) as caught:
+        render.write_cells(path, tmp_path / "never_written")
+    assert caught.value.path == str(path)
+    assert caught.value.key == "cells.small_pair.groups.input_pair.pattern"
+    assert "pattern row 0 (ABBA) can't end alike" in caught.value.reason
+    assert "it ends on A and A" in caught.value.reason and "ending alike takes 2 more" in caught.value.reason
+    assert not (tmp_path / "never_written").exists()
+
+
+def test_drawn_netlist_with_a_row_that_cannot_end_alike_is_refused():
+    cell = intent.read_cell(CASES / "layout_row_abba.spice")
+    with pytest.raises(intent.IntentError) as caught:
+        intent.plan_group(cell, cell.groups[0])
+    assert caught.value.where.endswith("layout_row_abba.spice: group input_pair")
+    assert "pattern row 0 (ABBA) can't end alike" in caught.value.reason
+
+
+def test_cascode_row_of_abba_is_refused():
+    path = CASES / "sizing_stack.yaml"
+    data = yaml.safe_load(path.read_text())
+    data["cells"]["small_stack"]["groups"]["n_stack"]["cascode_pattern"] = ["ABBA"]
+    with pytest.raises(sizing.SizingError) as caught:
+        render.render_cell(sizing.parse(data, path).cells["small_stack"], path)
+    assert caught.value.key == "cells.small_stack.groups.n_stack.cascode_pattern"
+    assert "it ends on X3 and X3" in caught.value.reason and "no turn of its fingers ends alike" in caught.value.reason
 
 
 def test_unlike_neighbours_get_a_break():
@@ -140,18 +171,49 @@ def test_set_of_unlike_lengths_is_refused(longer):
         intent.plan_group(cell, cell.groups[0])
 
 
-@pytest.mark.parametrize("cell", [
-    "pair_nmos",
-    pytest.param("pair_pmos", marks=pytest.mark.xfail(
-        reason="listed miss: one row of ABBA ends on M10 at both ends, so both dummies load fold node A", strict=False)),
-])
+BUILT = sizing.load(ROOT / "cells" / "primitives.yaml").cells
+
+
+@pytest.mark.parametrize("cell", sorted(BUILT))
 def test_end_dummies_load_both_partners_alike(cell):
-    spec = sizing.load(ROOT / "cells" / "primitives.yaml").cells[cell]
-    rendered = intent.parse_cell(render.render_cell(spec))
+    rendered = intent.parse_cell(render.render_cell(BUILT[cell]))
     group = rendered.groups[0]
-    drains = [rendered.devices[name].drain for name in group.sets[0].devices]
-    ends = [rendered.devices[name].drain for name in group.dummies]
-    assert [ends.count(drain) for drain in drains] == [len(ends) // 2] * 2
+    for row in intent.plan_group(rendered, group):
+        members = group.sets[row.set_index].members
+        left, right = (rendered.devices[finger.device] for finger in (row.fingers[0], row.fingers[-1]))
+        assert left.drain == left.source and right.drain == right.source
+        terminals = {name: (rendered.devices[name].drain, rendered.devices[name].source) for name, _ in members}
+        common = set.intersection(*(set(nets) for nets in terminals.values()))
+        partners = {(terminals[a][side], terminals[b][side]) for a, ratio in members for b, other in members
+                    for side in (0, 1) if a != b and ratio == other}
+        assert (left.drain == right.drain and left.drain in common) or (left.drain, right.drain) in partners, \
+            (row.index, left.drain, right.drain)
+
+
+def device(name, drain, source):
+    return intent.Device(name, drain, "G", source, "VSS", "sg13_hv_nmos", 1.0, 1.0, 1)
+
+
+MIRROR = {"MN0": device("MN0", "NB", "VSS"), "MN1": device("MN1", "PB", "VSS"), "MN2": device("MN2", "PC", "VSS")}
+CASCODES = {"M5": device("M5", "C", "X3"), "M6": device("M6", "OUT", "X4")}
+
+
+@pytest.mark.parametrize("devices, members, left, right, alike", [
+    (MIRROR, (("MN0", 2), ("MN1", 2), ("MN2", 1)), "VSS", "VSS", True),
+    (MIRROR, (("MN0", 2), ("MN1", 2), ("MN2", 1)), "NB", "PB", True),
+    (MIRROR, (("MN0", 2), ("MN1", 2), ("MN2", 1)), "PB", "NB", True),
+    (MIRROR, (("MN0", 2), ("MN1", 2), ("MN2", 1)), "NB", "PC", False),
+    (MIRROR, (("MN0", 2), ("MN1", 2), ("MN2", 1)), "PC", "NB", False),
+    (MIRROR, (("MN0", 2), ("MN1", 2), ("MN2", 1)), "NB", "NB", False),
+    (MIRROR, (("MN0", 2), ("MN1", 2), ("MN2", 1)), "VSS", "PB", False),
+    (CASCODES, (("M5", 1), ("M6", 1)), "X3", "X4", True),
+    (CASCODES, (("M5", 1), ("M6", 1)), "OUT", "C", True),
+    (CASCODES, (("M5", 1), ("M6", 1)), "X3", "OUT", False),
+    (CASCODES, (("M5", 1), ("M6", 1)), "OUT", "X3", False),
+    (CASCODES, (("M5", 1), ("M6", 1)), "C", "X3", False),
+])
+def test_ends_alike(devices, members, left, right, alike):
+    assert intent.ends_alike(left, right, intent.MatchedSet(members), devices) is alike
 
 
 def rendered(name):

@@ -91,9 +91,11 @@ def test_unlike_neighbours_break_the_diffusion():
         assert right[0] - left[2] >= ACT_B - 1e-9
 
 
-def test_shared_diffusion_is_one_shape_per_row():
+def test_shared_diffusion_is_one_shape_between_breaks():
+    cell = read_cell(CASES / "layout_pair.spice")
+    assert [row.breaks for row in plan_group(cell, cell.groups[0])] == [(5,), (5,)]
     diffusions = painted(cell_tcl(CASES / "layout_pair.spice"), "hvndiff")
-    assert len(diffusions) == 2
+    assert len(diffusions) == 4
 
 
 def test_declared_dummies_are_the_only_ones():

@@ -10,7 +10,7 @@ cells:
         finger_width: 2.0
         length: 0.5
         fingers: 4
-        pattern: [ABBA]
+        pattern: [ABBABAAB]
         ring: VSS
         devices:
           M1: {drain: A, gate: INP, source: TAIL}
