@@ -5,7 +5,9 @@ sources_mismatch: current mismatch of the PMOS source pair at the op-amp bias
 * fold nodes 0.6 V below the supply, as in the input pair's bench
 .param vfold={vdd-0.6}
 .param vstart=1.1
-.param rloop=1e7
+* at a loop gain of 1e7 the operating point of one ss_cold sample of the extracted pair was not found.
+* At 1e6 the pair carries 2*isource within 0.2 uA.
+.param rloop=1e6
 .param vswing=0.6
 
 X1 A B PB VDD pair_pmos

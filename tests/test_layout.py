@@ -162,12 +162,7 @@ def test_magic_writes_the_subcell_and_labels(tmp_path):
     assert texts == nets_of(read_cell(CASES / "layout_pair.spice"))
 
 
-@pytest.mark.parametrize("case", [
-    "layout_pair",
-    pytest.param("layout_row_two_gates", marks=pytest.mark.xfail(
-        reason="listed miss: in one row both gate straps lie on one side, so the outer one alone neighbours the ring",
-        strict=False)),
-])
+@pytest.mark.parametrize("case", ["layout_pair", "layout_row_two_gates"])
 def test_partners_have_mirrored_straps_and_equal_wiring(case):
     cell = read_cell(CASES / f"{case}.spice")
     group = cell.groups[0]

@@ -156,15 +156,25 @@ class GroupLayout:
         nets = mirrored([net for net in self.gate_nets if any(finger.gate == net for finger in row.fingers)], row)
         return {net: level for level, net in enumerate(nets)} | {self.group.ring: len(nets)}
 
+    def unpaired(self, row):
+        return len(self.rows) % 2 and row.index == len(self.rows) - 1
+
+    def top_levels(self, row):
+        """A row that no other row mirrors, with a gate net for each member, repeats its member straps above the
+        diffusion in reverse order, so that each gate net has the other as a neighbour once and the ring once."""
+        nets = mirrored([net for net in self.gate_nets if any(finger.gate == net for finger in row.fingers)], row)
+        if not self.unpaired(row) or len(nets) < 2:
+            return {}
+        return {net: level for level, net in enumerate(reversed(nets))}
+
     def bus_order(self, row):
         """Source and drain buses of a row, mirrored like the straps.
 
-        A row that no other row mirrors has its straps on one side only, so there each member's own bus is
+        A row that no other row mirrors has no partner row to trade places with, so there each member's own bus is
         placed between buses of the net that the members share.
         """
         nets = mirrored(self.bus_nets, row)
-        unpaired = len(self.rows) % 2 and row.index == len(self.rows) - 1
-        if not unpaired:
+        if not self.unpaired(row):
             return nets
         members = first_seen(finger.device for finger in row.fingers if not finger.dummy)
         touched = [{net for finger in row.fingers if finger.device == device for net in (finger.left, finger.right)}
@@ -180,7 +190,7 @@ class GroupLayout:
     def place_rows(self):
         local = []
         for row, breaks in zip(self.rows, aligned_breaks(self.rows)):
-            drawn = draw_row(row, self.polarity, self.levels(row), self.bus_order(row), breaks)
+            drawn = draw_row(row, self.polarity, self.levels(row), self.bus_order(row), breaks, self.top_levels(row))
             local.append(drawn.mapped(lambda box, axis=drawn.width: box.flipped(axis)) if row.index % 2 else drawn)
         widest = max(row.extent for row in local)
         placed, below = [], None
@@ -229,9 +239,12 @@ class GroupLayout:
         self.paint("m3", Box(via2.x0, low, via2.x1, high), net)
         self.links.append(pad)
 
-    # a gate net in several rows joins in a Metal2 riser beside the rows, partners on opposite sides
+    # a gate net with several straps joins them in a Metal2 riser beside the rows, partners on opposite sides
     def draw_gate_risers(self):
-        shared = [net for net in self.gate_nets if sum(net in row.straps for row in self.placed) > 1]
+        def straps(net):
+            return [found[net] for row in self.placed for found in (row.straps, row.top_straps) if net in found]
+
+        shared = [net for net in self.gate_nets if len(straps(net)) > 1]
         for net, (side, number) in paired_sides(shared).items():
             step = number * (GATE_RISER + nm(MN_E))
             if side == "left":
@@ -241,7 +254,7 @@ class GroupLayout:
                 x0 = self.right + nm(MN_E) + step
                 x1 = x0 + GATE_RISER
             vias = []
-            for strap in (row.straps[net] for row in self.placed if net in row.straps):
+            for strap in straps(net):
                 middle = (strap.y0 + strap.y1) // 2
                 vias.append(self.paint("via1", Box(x0 + nm(MN_C1), middle - VIA1 // 2, x1 - nm(MN_C1),
                                                    middle + VIA1 // 2), net))

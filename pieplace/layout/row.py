@@ -35,6 +35,7 @@ class RowDrawing:
     shapes: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     straps: dict = field(default_factory=dict)
+    top_straps: dict = field(default_factory=dict)
     buses: dict = field(default_factory=dict)
     width: int = 0
     extent: int = 0
@@ -47,6 +48,7 @@ class RowDrawing:
         return replace(self, shapes=[Shape(s.layer, change(s.box), s.net) for s in self.shapes],
                        gates=[change(box) for box in self.gates],
                        straps={net: change(box) for net, box in self.straps.items()},
+                       top_straps={net: change(box) for net, box in self.top_straps.items()},
                        buses={net: [change(box) for box in boxes] for net, boxes in self.buses.items()})
 
 
@@ -77,6 +79,13 @@ def strap_span(level):
     return top - STRAP, top
 
 
+def top_strap_span(level, high):
+    """y span of a gate strap above the row, mirroring strap_span about the contact columns."""
+    cap = nm(max(M1_C1, V1_C1))
+    bottom = high + cap + nm(M1_E) + level * (STRAP + nm(M1_E))
+    return bottom, bottom + STRAP
+
+
 def bus_band(width, count):
     """y span that holds the row's buses; it grows past the diffusion when the fingers are too narrow."""
     low = nm(CNT_C)
@@ -99,9 +108,9 @@ def source_drain_strips(row, gates, length, breaks):
     return strips
 
 
-def draw_row(row, polarity, levels, bus_order, breaks):
-    """levels maps each gate net to its strap level; bus_order orders the source and drain buses, and a net
-    named twice in it gets a bus at each place."""
+def draw_row(row, polarity, levels, bus_order, breaks, top_levels=None):
+    """levels maps each gate net to its strap level below the row, and top_levels, where given, to a second strap
+    above it; bus_order orders the source and drain buses, and a net named twice in it gets a bus at each place."""
     length, width = nm(row.length), nm(row.finger_width)
     if width < NARROWEST:
         raise LayoutError(f"row {row.index}: fingers of {row.finger_width} um are narrower than "
@@ -131,21 +140,32 @@ def draw_row(row, polarity, levels, bus_order, breaks):
         for bus in drawing.buses[net]:
             drawing.paint("via1", Box(column.x0 + inset, bus.y0, column.x1 - inset, bus.y1), net)
 
-    # gates, each down to a poly contact on its net's strap
+    # gates, each down to a poly contact on its net's strap, and up to a second one where the net has it
+    top_levels = top_levels or {}
     offset = snap_down((length - CONTACT) // 2)
     for finger, x in zip(row.fingers, gates):
-        y0, y1 = strap_span(levels[finger.gate])
-        middle = (y0 + y1) // 2
-        contact = Box(x + offset, middle - CONTACT // 2, x + offset + CONTACT, middle + CONTACT // 2)
-        if contact.y1 > -nm(CNT_E):
-            raise LayoutError(f"row {row.index}: a poly contact lies nearer the diffusion than Cnt.e allows")
-        pad = contact.grown(nm(CNT_D))
-        drawing.paint("poly", Box(x, pad.y0, x + length, width + nm(GAT_C)), finger.gate)
-        drawing.paint("poly", Box(min(pad.x0, x), pad.y0, max(pad.x1, x + length), pad.y1), finger.gate)
-        drawing.paint("pc", contact, finger.gate)
+        spans = [strap_span(levels[finger.gate])]
+        if finger.gate in top_levels:
+            spans.append(top_strap_span(top_levels[finger.gate], high))
+        contacts = []
+        for y0, y1 in spans:
+            middle = (y0 + y1) // 2
+            contact = Box(x + offset, middle - CONTACT // 2, x + offset + CONTACT, middle + CONTACT // 2)
+            if contact.y1 > -nm(CNT_E) and contact.y0 < width + nm(CNT_E):
+                raise LayoutError(f"row {row.index}: a poly contact lies nearer the diffusion than Cnt.e allows")
+            contacts.append(contact)
+        pads = [contact.grown(nm(CNT_D)) for contact in contacts]
+        top = pads[1].y1 if len(pads) > 1 else width + nm(GAT_C)
+        drawing.paint("poly", Box(x, pads[0].y0, x + length, top), finger.gate)
+        for contact, pad in zip(contacts, pads):
+            drawing.paint("poly", Box(min(pad.x0, x), pad.y0, max(pad.x1, x + length), pad.y1), finger.gate)
+            drawing.paint("pc", contact, finger.gate)
         drawing.gates.append(Box(x, 0, x + length, width))
     for net, level in levels.items():
         if any(finger.gate == net for finger in row.fingers):
             y0, y1 = strap_span(level)
             drawing.straps[net] = drawing.paint("m1", Box(left, y0, right, y1), net)
+    for net, level in top_levels.items():
+        y0, y1 = top_strap_span(level, high)
+        drawing.top_straps[net] = drawing.paint("m1", Box(left, y0, right, y1), net)
     return drawing
