@@ -306,28 +306,23 @@ def ends_alike(left, right, matched, devices):
     return False
 
 
-def _turn(row, matched, devices, where, label):
-    """Orientation of each finger, turn 0 with the source on the left.
+def _ends(device, turn):
+    return (device.source, device.drain) if turn == 0 else (device.drain, device.source)
 
-    The ends must load the set alike at the fewest diffusion breaks the row allows. Among such rows the planner
-    takes one whose members have their fingers turned alike in proportion to their ratios, then ends on a common net,
-    then on sources, then the source on the left as early as possible.
-    """
-    def ends(device, turn):
-        return (device.source, device.drain) if turn == 0 else (device.drain, device.source)
 
-    index = {name: place for place, name in enumerate(matched.devices)}
-    start = [0] * len(index)
+def _paths(row, index):
+    """Per end state (first turn, last turn, source-left count of each member), the turns with the fewest breaks,
+    and among them the source on the left as early as possible."""
     states = {}
     for turn in (0, 1):
-        counts = list(start)
+        counts = [0] * len(index)
         counts[index[row[0].name]] += turn == 0
         states[(turn, turn, tuple(counts))] = (0, (turn,))
     for device in row[1:]:
         following = {}
         for (first, last, counts), (breaks, turns) in states.items():
             for turn in (0, 1):
-                step = ends(row[len(turns) - 1], last)[1] != ends(device, turn)[0]
+                step = _ends(row[len(turns) - 1], last)[1] != _ends(device, turn)[0]
                 moved = list(counts)
                 moved[index[device.name]] += turn == 0
                 key = (first, turn, tuple(moved))
@@ -335,25 +330,50 @@ def _turn(row, matched, devices, where, label):
                 if key not in following or value < following[key]:
                     following[key] = value
         states = following
+    return [turns for _, turns in states.values()]
 
+
+def _turn(row, matched, devices, where, label):
+    """Orientation of each finger, turn 0 with the source on the left.
+
+    The ends must load the set alike at the fewest diffusion breaks the row allows. Among such rows the planner
+    takes one whose members have their fingers turned alike in proportion to their ratios, then one that is its own
+    mirror image with the two members swapped, then ends on a common net, then on sources, then the source on the
+    left as early as possible.
+    """
+    index = {name: place for place, name in enumerate(matched.devices)}
     ratio = dict(matched.members)
-    finished = []
-    for (first, last, counts), (breaks, turns) in states.items():
-        left, right = ends(row[0], first)[0], ends(row[-1], last)[1]
+    sources = {devices[name].source for name in matched.devices}
+    swap = dict(zip(matched.devices, reversed(matched.devices))) if len(matched.devices) == 2 else {}
+    names = [device.name for device in row]
+    symmetric = bool(swap) and len(row) % 2 == 0 and names == [swap[name] for name in reversed(names)]
+
+    def judge(turns):
+        breaks = sum(_ends(row[i], turns[i])[1] != _ends(row[i + 1], turns[i + 1])[0] for i in range(len(row) - 1))
+        counts = [0] * len(index)
+        for device, turn in zip(row, turns):
+            counts[index[device.name]] += turn == 0
         balanced = len({Fraction(counts[index[name]], ratio[name]) for name in matched.devices}) == 1
-        sources = {devices[name].source for name in matched.devices}
+        mirrored = symmetric and all(one != two for one, two in zip(turns, reversed(turns)))
+        left, right = _ends(row[0], turns[0])[0], _ends(row[-1], turns[-1])[1]
         rank = 0 if left == right else 1 if {left, right} <= sources else 2
-        finished.append((breaks, not ends_alike(left, right, matched, devices), not balanced, rank, turns, left, right))
-    fewest = min(finished)
-    alike = [entry for entry in finished if not entry[1]]
-    if not alike or alike and min(alike)[0] > fewest[0]:
-        breaks, _, _, _, _, left, right = fewest
+        return (breaks, not ends_alike(left, right, matched, devices), not balanced, not mirrored, rank, turns,
+                left, right)
+
+    judged = [judge(turns) for turns in _paths(row, index)]
+    if symmetric:
+        half = row[:len(row) // 2]
+        judged += [judge(turns + tuple(1 - turn for turn in reversed(turns))) for turns in _paths(half, index)]
+    fewest = min(judged)
+    alike = [entry for entry in judged if not entry[1]]
+    if not alike or min(alike)[0] > fewest[0]:
+        breaks, left, right = fewest[0], fewest[-2], fewest[-1]
         more = (f"ending alike takes {min(alike)[0] - breaks} more" if alike else "no turn of its fingers ends alike")
-        raise IntentError(where, f"{label} can't end alike: at its fewest diffusion breaks ({breaks}) it ends on {left} and "
-                          f"{right}, which load {' and '.join(matched.devices)} unequally, and {more}. One row of two "
-                          "devices with a shared source can use ABBABAAB")
-    turns = min(alike)[4]
-    return tuple(Finger(device.name, device.gate, *ends(device, turn), turn == 0) for device, turn in zip(row, turns))
+        raise IntentError(where, f"{label} can't end alike: at its fewest diffusion breaks ({breaks}) it ends on "
+                          f"{left} and {right}, which load {' and '.join(matched.devices)} unequally, and {more}. "
+                          "One row of two devices with a shared source can use ABBABAAB")
+    turns = min(alike)[5]
+    return tuple(Finger(device.name, device.gate, *_ends(device, turn), turn == 0) for device, turn in zip(row, turns))
 
 
 def plan_group(cell, group):

@@ -31,7 +31,22 @@ def test_clean_pair_passes_every_check(tmp_path):
     outcomes = layout(tmp_path, "check_pair", pair([ABBA]))
     assert all(outcome.passed for outcome in outcomes.values()), [o.failures for o in outcomes.values()]
     assert set(outcomes) == {("", "layout"), ("", "groups"), ("input_pair", "centroid"), ("input_pair", "dummies"),
-                             ("input_pair", "ring"), ("input_pair", "fingers")}
+                             ("input_pair", "ring"), ("input_pair", "fingers"), ("", "junction")}
+
+
+def test_junction_areas_against_hand_count(tmp_path):
+    # ABBA ends on A: four diffusion pieces on A, two on S and one on B, each DIFFUSION by the 2 um width
+    piece = DIFFUSION * 2000 * 1e-6
+    hand = {"A": 4 * piece, "S": 2 * piece, "B": piece}
+    assert hand["A"] == pytest.approx(3.2)
+    outcome = layout(tmp_path, "check_pair", pair([ABBA]))[("", "junction")]
+    assert outcome.passed
+    assert outcome.note == ", ".join(f"{net} {area:.3f} um2" for net, area in sorted(hand.items()))
+
+
+def test_junction_on_an_unlabelled_net_fails(tmp_path):
+    outcome = layout(tmp_path, "check_pair", pair([ABBA], unlabelled=("B",)))[("", "junction")]
+    assert "diffusion of 0.800 um2 is on a net that no label names" in " | ".join(outcome.failures)
 
 
 def drawn_centroids(tmp_path, netlist, groups, devices):

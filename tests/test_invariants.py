@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from pieplace import sizing
+from pieplace import intent, sizing
+from pieplace.check.extract import extract
 from pieplace.check.layout import check_layout
 from pieplace.check.schematic import check_schematic
 
@@ -51,3 +52,28 @@ def test_equal_fingers_equal_orientation(checked, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_same_groups_at_both_ends(checked, cell):
     assert failures(checked[cell], "groups") == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_partners_carry_equal_drawn_junction_area(cell):
+    rendered = intent.read_cell(ROOT / "build" / "spice" / f"{cell}.spice")
+    found = extract(ROOT / "build" / "gds" / f"{cell}.gds", cell)
+    areas = {names[0]: area * found.dbu ** 2 for names, area in found.junctions.items() if len(names) == 1}
+    for group in rendered.groups:
+        for matched in group.sets:
+            for first, second in ((a, b) for a, one in matched.members for b, two in matched.members
+                                  if a < b and one == two):
+                for terminal in ("drain", "source"):
+                    nets = [getattr(rendered.devices[name], terminal) for name in (first, second)]
+                    if nets[0] != nets[1]:
+                        assert areas[nets[0]] == pytest.approx(areas[nets[1]], rel=0.01), (first, second, terminal)
+
+
+def test_pair_nmos_fold_nodes_against_hand_count():
+    # a row of three ABBABAAB: on A the dummy's two pieces, then per repeat an end piece at the middle break
+    # and a shared piece, and an end piece after each of the two breaks between repeats
+    shared, end = 0.38 * 10, 0.34 * 10
+    row = end + shared + 3 * (end + shared) + 2 * end
+    found = extract(ROOT / "build" / "gds" / "pair_nmos.gds", "pair_nmos")
+    areas = {names: area * found.dbu ** 2 for names, area in found.junctions.items()}
+    assert areas[("A",)] == pytest.approx(2 * row) and areas[("B",)] == pytest.approx(2 * row)

@@ -62,6 +62,7 @@ class Extraction:
     fingers: list = field(default_factory=list)
     taps: dict = field(default_factory=dict)
     subcells: list = field(default_factory=list)
+    junctions: dict = field(default_factory=dict)
 
 
 def _region(l2n, layout, name, text=False):
@@ -148,7 +149,7 @@ def _derive(l2n, layout):
         l2n.connect(via, upper)
     for metal, text in zip(metals, texts):
         l2n.connect(metal, text)
-    return {"ptap": ptap, "ntap": ntap, "metal": metals[0]}
+    return {"ptap": ptap, "ntap": ntap, "metal": metals[0], "diffusion": (ndiffusion, pdiffusion)}
 
 
 def _own(net):
@@ -176,6 +177,14 @@ def _walk(l2n, derived, circuit, names, trans, dbu, result):
             if not shapes.is_empty():
                 metal = l2n.shapes_of_net(net, derived["metal"], False, trans)
                 result.taps.setdefault(circuit.name, []).append(Tie(kind, names.get(net.cluster_id, ()), shapes, metal))
+
+    # source and drain diffusion of each net, in square database units
+    for net in circuit.each_net():
+        for diffusion in derived["diffusion"]:
+            shapes = l2n.shapes_of_net(net, diffusion, False, trans)
+            if not shapes.is_empty():
+                key = names.get(net.cluster_id, ())
+                result.junctions[key] = result.junctions.get(key, 0) + shapes.merged().area()
 
     for instance in circuit.each_subcircuit():
         child = instance.circuit_ref()

@@ -52,7 +52,23 @@ def check_layout(spice, gds):
         mine = [finger for finger in placed if finger.group == group.name]
         outcomes += [check_centroid(cell, group, mine, found.dbu), check_dummies(cell, group, mine, found.dbu),
                      check_ring(cell, group, mine, found), check_fingers(cell, group, mine)]
-    return outcomes
+    return outcomes + [junction_areas(cell, found, where)]
+
+
+def junction_areas(cell, found, where):
+    """Drawn source and drain diffusion of every net, which stands in for the extracted junction area."""
+    outcome = Outcome(cell.name, "junction")
+    areas = {}
+    for names, area in found.junctions.items():
+        if len(names) != 1:
+            outcome.failures.append(f"{where}: diffusion of {area * found.dbu ** 2:.3f} um2 is on a net "
+                                    f"{'labelled ' + ', '.join(names) if names else 'that no label names'}")
+            continue
+        areas[names[0]] = area * found.dbu ** 2
+    if not areas and not outcome.failures:
+        outcome.failures.append(f"{where}: no source or drain diffusion found in cell {cell.name}")
+    outcome.note = ", ".join(f"{net} {area:.3f} um2" for net, area in sorted(areas.items()))
+    return outcome
 
 
 def _at(finger, dbu):

@@ -99,19 +99,23 @@ def mirrored(values, row):
     return list(reversed(values)) if row.index % 2 else list(values)
 
 
-def paired_sides(nets):
-    """Side and distance out of each riser: the first net on the left faces the last on the right, and so on."""
-    sides = {}
-    for step in range((len(nets) + 1) // 2):
-        sides[nets[step]] = ("left", step)
-        sides.setdefault(nets[-1 - step], ("right", step))
-    return sides
+def riser_places(nets, partners):
+    """Net, side and distance out of each gate riser. Partner nets face each other, the first on the left and the
+    last on the right, and so on; any other net rises on both sides, so that it loads both halves alike."""
+    places = []
+    paired = [net for net in nets if net in partners]
+    for step in range((len(paired) + 1) // 2):
+        places += [(paired[step], "left", step), (paired[-1 - step], "right", step)]
+    for step, net in enumerate((net for net in nets if net not in partners), len(places) // 2):
+        places += [(net, "left", step), (net, "right", step)]
+    return places
 
 
 class GroupLayout:
     """The drawn group, and a piece of each net's metal where the top cell can label it."""
 
     def __init__(self, cell, group):
+        self.cell = cell
         self.group = group
         self.rows = plan_group(cell, group)
         self.polarity = polarity_of(cell, group)
@@ -157,33 +161,50 @@ class GroupLayout:
         return {net: level for level, net in enumerate(nets)} | {self.group.ring: len(nets)}
 
     def unpaired(self, row):
-        return len(self.rows) % 2 and row.index == len(self.rows) - 1
+        """The last row of a set with an odd number of rows has no row of its own set to mirror it."""
+        own = [other for other in self.rows if other.set_index == row.set_index]
+        return len(own) % 2 == 1 and row is own[-1]
 
     def top_levels(self, row):
-        """A row that no other row mirrors, with a gate net for each member, repeats its member straps above the
-        diffusion in reverse order, so that each gate net has the other as a neighbour once and the ring once."""
+        """An unpaired row of two or more members repeats its member straps above the diffusion in reverse order, so
+        that each gate net has the other as a neighbour once and the ring once, and both halves of the row see a
+        strap alike."""
         nets = mirrored([net for net in self.gate_nets if any(finger.gate == net for finger in row.fingers)], row)
-        if not self.unpaired(row) or len(nets) < 2:
+        members = {finger.device for finger in row.fingers if not finger.dummy}
+        if not self.unpaired(row) or len(members) < 2:
             return {}
         return {net: level for level, net in enumerate(reversed(nets))}
 
     def bus_order(self, row):
         """Source and drain buses of a row, mirrored like the straps.
 
-        A row that no other row mirrors has no partner row to trade places with, so there each member's own bus is
-        placed between buses of the net that the members share.
+        An unpaired row has no partner row to trade places with, so there partners' buses are placed at mirrored
+        places about the middle, each between buses of the net that all members share where there is one.
         """
         nets = mirrored(self.bus_nets, row)
-        if not self.unpaired(row):
+        matched = self.group.sets[row.set_index]
+        if not self.unpaired(row) or len(matched.members) < 2:
             return nets
-        members = first_seen(finger.device for finger in row.fingers if not finger.dummy)
-        touched = [{net for finger in row.fingers if finger.device == device for net in (finger.left, finger.right)}
-                   for device in members]
-        common = set.intersection(*touched)
-        if len(members) < 2 or len(common) != 1:
-            return nets
+        devices = [self.cell.devices[name] for name in matched.devices]
+        common = set.intersection(*({device.drain, device.source} for device in devices))
+        outer, inner = [], []
+        paired = set()
+        for index, (first, ratio) in enumerate(matched.members):
+            for second, other in matched.members[index + 1:]:
+                if ratio != other or first in paired or second in paired:
+                    continue
+                paired |= {first, second}
+                for terminal in ("drain", "source"):
+                    one, two = (getattr(self.cell.devices[name], terminal) for name in (first, second))
+                    if one != two and one not in common:
+                        outer.append(one)
+                        inner.insert(0, two)
+        middle = [net for device in devices if device.name not in paired
+                  for net in (device.drain, device.source) if net not in common]
+        own = first_seen(outer + middle + inner)
+        if len(common) != 1:
+            return own
         (shared,) = common
-        own = [net for net in nets if net != shared and any(net in found for found in touched)]
         return [shared] + [net for private in own for net in (private, shared)]
 
     # rows bottom up, every second one upside down, so that neighbours face gate side to gate side or bus to bus
@@ -244,8 +265,14 @@ class GroupLayout:
         def straps(net):
             return [found[net] for row in self.placed for found in (row.straps, row.top_straps) if net in found]
 
+        partners = set()
+        for matched in self.group.sets:
+            gates = {name: self.cell.devices[name].gate for name in matched.devices}
+            for first, ratio in matched.members:
+                partners |= {gates[first] for second, other in matched.members
+                             if other == ratio and gates[second] != gates[first]}
         shared = [net for net in self.gate_nets if len(straps(net)) > 1]
-        for net, (side, number) in paired_sides(shared).items():
+        for net, side, number in riser_places(shared, partners):
             step = number * (GATE_RISER + nm(MN_E))
             if side == "left":
                 x1 = self.left - nm(MN_E) - step
