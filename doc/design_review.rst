@@ -41,7 +41,7 @@ Plan review
      - Pair, sources and mirror each near 1.3 mV give 2.3 mV, and a 40-sample set near the limit fails at random.
      - high
      - Target sigma of 1.4 mV at most. The input pair gets 1.05 mV, the sources and the mirror 0.6 mV each at L of 2 um or more.
-     - The project's rows ``pair_offset_sigma`` and ``pair_offset_3sigma`` in ``signoff/primitives.toml`` hold the input pair to 1.05 mV sigma and a mean +- 3 sigma within +-3.15 mV over 40 samples at every corner on the extracted netlist. ``tests/test_pair_bench.py::test_hand_sigma_against_samples`` compares 200 samples with the estimate from the kit's mismatch parameters. The rows ``p_stack_mismatch_sigma`` and ``n_stack_mismatch_sigma`` (with their mean +- 3 sigma rows) hold the PMOS sources and the NMOS mirror of the stack cells to 0.37% and 0.7% of current, their 0.6 mV shares. The NMOS mirror misses them at the cold corners and stands in ``signoff/pending`` with the sizes tried. The 500-sample run (``pieplace:study:offset_500``) and the op-amp's rows are not built yet.
+     - The project's rows ``pair_offset_sigma`` and ``pair_offset_3sigma`` in ``signoff/primitives.toml`` hold the input pair to 1.05 mV sigma and a mean +- 3 sigma within +-3.15 mV over 40 samples at every corner on the extracted netlist. ``tests/test_pair_bench.py::test_hand_sigma_against_samples`` compares 200 samples with the estimate from the kit's mismatch parameters. The rows ``p_stack_mismatch_sigma`` and ``n_stack_mismatch_sigma`` (with their mean +- 3 sigma rows) hold the PMOS sources and the NMOS mirror of the stack cells to 0.37% and 0.7% of current, their 0.6 mV shares. The NMOS mirror meets them on the 40 samples of the sign-off run on commit c60c115, but 300 samples at ff_cold give a sigma of 0.746%, which stands in ``signoff/pending`` as ``pieplace:study:n_stack_mismatch_300`` with the sizes tried. The 500-sample run (``pieplace:study:offset_500``) and the op-amp's rows are not built yet.
    * - 5
      - A schematic-only variant can never pass
      - A variant without layout fails its rows for ever, and LVS has nothing to judge.
@@ -110,7 +110,7 @@ The three cases of the second reading concern the layout checker and the oscilla
 Listed misses
 -------------
 
-These cases of the project's own fail today. They stay in the tests, marked as expected failures, and pytest lists them in every run.
+These cases of the project's own fail today. They stay in the tests, marked as expected failures, and pytest lists them in every run. Two earlier misses now pass without the mark. ``tests/test_layout.py::test_partners_have_mirrored_straps_and_equal_wiring[layout_row_two_gates]`` passes because a one-row pair repeats its gate straps above the row in reverse order, and ``tests/test_intent.py::test_end_dummies_load_both_partners_alike`` runs over every built cell and passes because the planner refuses a row that cannot end alike. The case of the first was redrawn from ABBA to ABBABAAB, since the planner now refuses its old row, which is kept as ``tests/cases/layout_row_abba.spice`` for ``test_drawn_netlist_with_a_row_that_cannot_end_alike_is_refused``.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +118,5 @@ These cases of the project's own fail today. They stay in the tests, marked as e
 
    * - Test
      - Miss
-   * - ``tests/test_layout.py::test_partners_have_mirrored_straps_and_equal_wiring[layout_row_two_gates]``
-     - In a one-row pair with a gate net for each member, both gate straps lie on the same side of the row, so only the outer strap neighbours the ring. No cell of this release has such a row.
-   * - ``tests/test_intent.py::test_end_dummies_load_both_partners_alike[pair_pmos]``
-     - One row of ABBA ends on M10 at both ends, so both end dummies share fold node A's diffusion, and A carries 4.8 fF more to VDD than B in the extracted pair_pmos.
    * - ``tests/test_check.py::test_ring_contacted_at_one_place_fails``
      - The layout checker holds the tie and the Metal1 over it to closed loops on the ring net, but counts no contacts, so a ring whose tie is contacted at one place passes. The writer contacts every side of every ring.

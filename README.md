@@ -28,8 +28,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | cell | group | devices | pattern | ring |
 |---|---|---|---|---|
-| pair_nmos | input_pair | M1 (INP, drain A), M2 (INN, drain B), sg13_hv_nmos | ABBA over BAAB | p+ substrate tie, VSS |
-| pair_pmos | p_sources | M10 (drain A), M11 (drain B), sg13_hv_pmos, L = 2 um | ABBA | n+ well tie, VDD |
+| pair_nmos | input_pair | M1 (INP, drain A), M2 (INN, drain B), sg13_hv_nmos | ABBABAAB over BAABABBA | p+ substrate tie, VSS |
+| pair_pmos | p_sources | M10 (drain A), M11 (drain B), sg13_hv_pmos, L = 2 um | ABBABAAB | n+ well tie, VDD |
 | array_nmos | tail | M9, sg13_hv_nmos, L = 2 um | one device | p+ substrate tie, VSS |
 | n_bias | n_bias | MN0 (diode on NB), MN1 (drain PB), MN2 (drain PC), sg13_hv_nmos, ratio 2:2:1, L = 2 um | AABBCCBBAA | p+ substrate tie, VSS |
 | n_stack | n_stack | M3, M4 at L = 2 um below M5, M6 at 0.7 um, sg13_hv_nmos | ABBABAAB in each row | p+ substrate tie, VSS |
@@ -39,7 +39,7 @@ Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primit
 
 ## Sizing files
 
-A sizing file names the kit and its cells. Each cell names a template, its ports, any inner nets (`nets`) and one group with its primitive, model, finger width and length in um, fingers per unit of ratio, pattern rows, ring net and devices. A cascode stack adds its top row under keys of its own (`cascode_length`, `cascode_fingers`, `cascode_pattern`, `cascodes` and, where it differs, `cascode_finger_width`), with the pattern letters of each row starting at A. A mistake stops the run with the file, the key and the reason, and leaves earlier output in place:
+A sizing file names the kit and its cells. Each cell names a template, its ports, any inner nets (`nets`) and one group with its primitive, model, finger width and length in um, fingers per unit of ratio, pattern rows, ring net and devices. A set of two devices of equal ratio may leave out its pattern, which is then ABBABAAB in one row. A pattern row whose end dummies cannot load its set alike (one common net at both ends, or the same terminal of two members of equal ratio) is refused. A cascode stack adds its top row under keys of its own (`cascode_length`, `cascode_fingers`, `cascode_pattern`, `cascodes` and, where it differs, `cascode_finger_width`), with the pattern letters of each row starting at A. A mistake stops the run with the file, the key and the reason, and leaves earlier output in place:
 
     cells/primitives.yaml: cells.pair_nmos.groups.input_pair.length: 0.452 um is off the 5 nm grid
 
@@ -47,7 +47,7 @@ A sizing file names the kit and its cells. Each cell names a template, its ports
 
 Each group is written into the rendered SPICE as one comment line, which ngspice, netgen and Magic ignore:
 
-    * pieplace:match group=input_pair primitive=common_centroid_pair set=M1:1,M2:1 pattern=ABBA/BAAB dummies=MD1,MD2,MD3,MD4 ring=VSS
+    * pieplace:match group=input_pair primitive=common_centroid_pair set=M1:1,M2:1 pattern=ABBABAAB/BAABABBA dummies=MD1,MD2,MD3,MD4 ring=VSS
 
 `set` repeats for every matched set of the group, as DEVICE:RATIO. Pattern letters name the members in order (A is the first member of the first set). Dummies are devices of the schematic, listed row by row, left end first. The parser is strict: an unknown or repeated key, a malformed member, a stray `pieplace:` comment or a device named in two groups is an error with the file and line.
 
