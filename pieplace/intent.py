@@ -283,7 +283,8 @@ def plan_rows(group, devices, source="<netlist>"):
     for number, (row, owner) in enumerate(zip(group.pattern, row_sets)):
         names = [letters[letter] for letter in row * next(iter(repeats[owner]))]
         first = devices[names[0]]
-        fingers = _turn([devices[name] for name in names], group.sets[owner], devices, where, f"pattern row {number} ({row})")
+        fingers = _turn([devices[name] for name in names], group.sets[owner], devices, where,
+                        f"pattern row {number} ({row})")
         rows.append(Row(number, owner, first.length, first.finger_width, fingers))
     return rows
 

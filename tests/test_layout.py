@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from pieplace import render, sizing
-from pieplace.intent import IntentError, plan_group, read_cell
+from pieplace.intent import IntentError, parse_cell, plan_group, read_cell
 from pieplace.layout import cell_tcl, draw_cell
 from pieplace.layout.__main__ import main
 from pieplace.layout.group import MODELS, GroupLayout
@@ -226,3 +226,15 @@ def test_stack_rows_share_one_ring_and_their_centre(tmp_path):
         members = [gate for finger, gate in zip(row.fingers, placed.gates) if not finger.dummy]
         return sum(gate.x0 + gate.x1 for gate in members) / (2 * len(members))
     assert middle(layout.rows[0], bottom) == middle(layout.rows[1], top)
+
+
+def test_one_row_of_members_on_the_same_two_nets_keeps_both_buses():
+    text = (".subckt twins A G H VSS\n"
+            "* pieplace:match group=twins primitive=common_centroid_pair set=M1:1,M2:1 pattern=ABBA dummies=MD1,MD2 "
+            "ring=VSS\n"
+            "XM1 A G VSS VSS sg13_hv_nmos w=4u l=0.5u ng=2\nXM2 A H VSS VSS sg13_hv_nmos w=4u l=0.5u ng=2\n"
+            "XMD1 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1\nXMD2 VSS VSS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1\n"
+            ".ends twins\n")
+    cell = parse_cell(text, "twins.spice")
+    (row,) = GroupLayout(cell, cell.groups[0]).placed
+    assert set(row.buses) == {"A", "VSS"}

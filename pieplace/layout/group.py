@@ -167,8 +167,8 @@ class GroupLayout:
 
     def top_levels(self, row):
         """An unpaired row of two or more members repeats its member straps above the diffusion in reverse order, so
-        that each gate net has the other as a neighbour once and the ring once, and both halves of the row see a
-        strap alike."""
+        that the buses at both edges of the row see a strap alike, and in a pair with a gate net for each member
+        each gate net neighbours the other once and the ring once."""
         nets = mirrored([net for net in self.gate_nets if any(finger.gate == net for finger in row.fingers)], row)
         members = {finger.device for finger in row.fingers if not finger.dummy}
         if not self.unpaired(row) or len(members) < 2:
@@ -203,7 +203,7 @@ class GroupLayout:
                   for net in (device.drain, device.source) if net not in common]
         own = first_seen(outer + middle + inner)
         if len(common) != 1:
-            return own
+            return own + [net for net in nets if net in common]
         (shared,) = common
         return [shared] + [net for private in own for net in (private, shared)]
 
