@@ -175,3 +175,23 @@ def test_bad_inner_nets_name_file_key_and_reason(nets, key, reason):
         read()
     assert caught.value.key == key
     assert reason in caught.value.reason
+
+
+def test_pair_without_a_pattern_gets_the_row_that_ends_alike():
+    data = yaml.safe_load((CASES / "sizing_good.yaml").read_text())
+    del data["cells"]["small_pair"]["groups"]["input_pair"]["pattern"]
+    (matched,) = sizing.parse(data, "case").cells["small_pair"].groups[0].sets
+    assert matched.pattern == ("ABBABAAB",)
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda cells: cells["small_mirror"]["groups"]["bias"].pop("pattern"),
+     "cells.small_mirror.groups.bias.pattern"),
+    (lambda cells: cells["small_stack"]["groups"]["n_stack"]["devices"]["M4"].update(ratio=2)
+     or cells["small_stack"]["groups"]["n_stack"].pop("pattern"), "cells.small_stack.groups.n_stack.pattern"),
+])
+def test_pattern_is_picked_only_for_two_devices_of_equal_ratio(change, key):
+    with pytest.raises(sizing.SizingError) as caught:
+        stack_case(change)()
+    assert caught.value.key == key
+    assert "a pattern is picked only for two devices of equal ratio" in caught.value.reason
