@@ -46,6 +46,12 @@ class MatchedSet:
     def devices(self):
         return tuple(name for name, _ in self.members)
 
+    @property
+    def partners(self):
+        """Every two members of equal ratio, in member order."""
+        return tuple((first, second) for index, (first, ratio) in enumerate(self.members)
+                     for second, other in self.members[index + 1:] if ratio == other)
+
 
 @dataclass(frozen=True)
 class Group:
@@ -296,14 +302,14 @@ def ends_alike(left, right, matched, devices):
     common = set.intersection(*(set(nets) for nets in terminals.values()))
     if left == right:
         return left in common
-    ratio = dict(matched.members)
-    for first, second in ((a, b) for a in matched.devices for b in matched.devices if a != b):
-        if ratio[first] != ratio[second] or {left, right} & common:
-            continue
-        for place in (0, 1):
-            if (left, right) == (terminals[first][place], terminals[second][place]) \
-                    and left not in terminals[second] and right not in terminals[first]:
-                return True
+    if {left, right} & common:
+        return False
+    for pair in matched.partners:
+        for first, second in (pair, pair[::-1]):
+            for place in (0, 1):
+                if (left, right) == (terminals[first][place], terminals[second][place]) \
+                        and left not in terminals[second] and right not in terminals[first]:
+                    return True
     return False
 
 

@@ -189,16 +189,15 @@ class GroupLayout:
         common = set.intersection(*({device.drain, device.source} for device in devices))
         outer, inner = [], []
         paired = set()
-        for index, (first, ratio) in enumerate(matched.members):
-            for second, other in matched.members[index + 1:]:
-                if ratio != other or first in paired or second in paired:
-                    continue
-                paired |= {first, second}
-                for terminal in ("drain", "source"):
-                    one, two = (getattr(self.cell.devices[name], terminal) for name in (first, second))
-                    if one != two and one not in common:
-                        outer.append(one)
-                        inner.insert(0, two)
+        for first, second in matched.partners:
+            if first in paired or second in paired:
+                continue
+            paired |= {first, second}
+            for terminal in ("drain", "source"):
+                one, two = (getattr(self.cell.devices[name], terminal) for name in (first, second))
+                if one != two and one not in common:
+                    outer.append(one)
+                    inner.insert(0, two)
         middle = [net for device in devices if device.name not in paired
                   for net in (device.drain, device.source) if net not in common]
         own = first_seen(outer + middle + inner)
@@ -266,11 +265,10 @@ class GroupLayout:
             return [found[net] for row in self.placed for found in (row.straps, row.top_straps) if net in found]
 
         partners = set()
-        for matched in self.group.sets:
-            gates = {name: self.cell.devices[name].gate for name in matched.devices}
-            for first, ratio in matched.members:
-                partners |= {gates[first] for second, other in matched.members
-                             if other == ratio and gates[second] != gates[first]}
+        for pair in (pair for matched in self.group.sets for pair in matched.partners):
+            gates = {self.cell.devices[name].gate for name in pair}
+            if len(gates) == 2:
+                partners |= gates
         shared = [net for net in self.gate_nets if len(straps(net)) > 1]
         for net, side, number in riser_places(shared, partners):
             step = number * (GATE_RISER + nm(MN_E))
