@@ -70,9 +70,9 @@ A cascode stack is one group of two matched sets. The bottom row holds the sourc
 Drawing
 -------
 
-The layout writer reads the rendered netlist, never the sizing file. For each group it plans the rows from the match line: the pattern rows are repeated until every device has its fingers, and each finger is turned so that neighbours share a diffusion wherever both put the same net there. Where no turn gives a common net the row gets a diffusion break, drawn as two diffusions at the Act.b space. The declared dummies are then placed at the row ends, and a dummy whose drain and source are not on the net of the diffusion it shares is an error.
+The layout writer reads the rendered netlist, never the sizing file. For each group it plans the rows from the match line: the pattern rows are repeated until every device has its fingers, and each finger is turned so that neighbours share a diffusion wherever both put the same net there. Where no turn gives a common net the row gets a diffusion break, drawn as two diffusions at the Act.b space. The declared dummies are then placed at the row ends. The renderer writes each end dummy with its drain on the net of the diffusion it shares with its neighbour and its source on the ring net, and the writer joins that outer diffusion to the ring by Metal1 beside the row, so that the outer diffusion of a row loads no signal net. A netlist whose end dummy has drain and source both on the shared net is read and drawn that way, as drawn before, and a dummy on any other net is an error. A dummy with its outer side on the ring net is one finger.
 
-Both end dummies of a row must load its matched set alike. Their outer diffusions must either be one net that every member of the set shares, or the same terminal of two members of equal ratio, one at each end. The planner looks for such ends among the turns with the fewest breaks that the pattern allows, and refuses a pattern row that cannot end alike there, naming the file, the group and the row. Among the turns that qualify it takes one that turns the members' fingers alike in proportion to their ratios, then one that maps onto itself when mirrored with the two members swapped, then ends on a common net, then on sources. The rendering step runs the same planner, so a refused pattern is reported against its key in the sizing file. For example, one row of ABBA with a shared source ends on the drain of A at both ends, and ending alike would cost two more breaks:
+Both end dummies of a row must load its matched set alike. The diffusions that they share with the row's first and last members must either be one net that every member of the set shares, or the same terminal of two members of equal ratio, one at each end. The planner looks for such ends among the turns with the fewest breaks that the pattern allows, and refuses a pattern row that cannot end alike there, naming the file, the group and the row. Among the turns that qualify it takes one that turns the members' fingers alike in proportion to their ratios, then one that maps onto itself when mirrored with the two members swapped, then ends on a common net, then on sources. The rendering step runs the same planner, so a refused pattern is reported against its key in the sizing file. For example, one row of ABBA with a shared source ends on the drain of A at both ends, and ending alike would cost two more breaks:
 
 .. code-block:: text
 

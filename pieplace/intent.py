@@ -545,14 +545,22 @@ def plan_group(cell, group):
             dummy = cell.devices.get(name)
             if dummy is None:
                 raise IntentError(where, f"dummy {name} is not a device of the cell")
-            wanted = (net, group.ring, net, group.ring)
-            if dummy.nets != wanted:
+            ring = group.ring
+            inner_only = sorted((dummy.drain, dummy.source)) == sorted((net, ring)) and net != ring
+            if (dummy.gate, dummy.bulk) != (ring, ring) or not (inner_only or (dummy.drain, dummy.source) == (net, net)):
                 raise IntentError(where, f"dummy {name} at the {side} end of row {row.index} must be "
-                                  f"d={net} g={group.ring} s={net} b={group.ring}, not "
+                                  f"d={net} g={ring} s={ring} b={ring} (its outer side on the ring net) or "
+                                  f"d={net} g={ring} s={net} b={ring}, not "
                                   f"d={dummy.drain} g={dummy.gate} s={dummy.source} b={dummy.bulk}")
+            if inner_only and dummy.fingers != 1:
+                raise IntentError(where, f"dummy {name} has {dummy.fingers} fingers; a dummy whose outer side is on "
+                                  f"the ring net {ring} is drawn as one finger")
             if (dummy.length, dummy.finger_width) != (row.length, row.finger_width):
                 raise IntentError(where, f"dummy {name} is not drawn at its row's length and finger width")
-            pad.append([Finger(name, group.ring, net, net, True, True)] * dummy.fingers)
+            outer = ring if inner_only else net
+            left, right = (outer, net) if side == "left" else (net, outer)
+            source_left = (dummy.source == left) if inner_only else True
+            pad.append([Finger(name, ring, left, right, source_left, True)] * dummy.fingers)
         placed.append(Row(row.index, row.set_index, row.length, row.finger_width, (*pad[0], *row.fingers, *pad[1])))
     return placed
 

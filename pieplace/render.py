@@ -54,8 +54,10 @@ def devices_of(path, cell, group):
             if name in members:
                 where = "cascodes" if len(group.sets) > 1 and name in sets[1].devices else "devices"
                 raise sizing.SizingError(path, f"{key}.{where}.{name}", "the name is kept for a dummy")
-            dummies[name] = intent.Device(name, net, group.ring, net, group.ring, group.model, row.finger_width,
-                                          row.length, 1)
+            # the outer side of an end dummy is on the ring net, so that the row's outer diffusion loads no
+            # signal net of the row
+            dummies[name] = intent.Device(name, net, group.ring, group.ring, group.ring, group.model,
+                                          row.finger_width, row.length, 1)
     final = intent.Group(group.name, group.primitive, sets, pattern, tuple(dummies), group.ring)
     return final, members, dummies
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pieplace import intent
+from pieplace import intent, sizing
 from pieplace.check.layout import check_block_layout
 from pieplace.layout import LayoutError
 from pieplace.layout import block as block_module
@@ -52,13 +52,13 @@ def test_subcells_carry_the_block_and_group_names(block):
 
 # routing
 
-@pytest.mark.parametrize("first, second", [("A", "B"), ("INP", "INN"), ("C", "OUT")])
+@pytest.mark.parametrize("first, second", [("A", "B"), ("INP", "INN")])
 def test_partner_trunks_mirror_each_other(drawn, first, second):
     assert drawn.sides[first][0] == "left" and drawn.sides[second][0] == "right"
     assert drawn.trunk_x(first) + drawn.trunk_x(second) == 2 * drawn.axis
 
 
-@pytest.mark.parametrize("first, second", [("A", "B"), ("INP", "INN"), ("C", "OUT")])
+@pytest.mark.parametrize("first, second", [("A", "B"), ("INP", "INN")])
 def test_partner_pads_and_trunks_mirror_each_other(drawn, block, first, second):
     for placed in drawn.groups:
         local = {net: name for name, net in placed.pins.items()}
@@ -68,6 +68,28 @@ def test_partner_pads_and_trunks_mirror_each_other(drawn, block, first, second):
     trunks = {shape.net: shape.box for shape in top.shapes if shape.layer == "m5"}
     assert (trunks[first].y0, trunks[first].y1) == (trunks[second].y0, trunks[second].y1)
     assert trunks[first].x0 + trunks[second].x1 == 2 * drawn.axis
+
+
+def test_partner_stretches_between_the_pair_and_p_stack_are_alike(drawn):
+    # the pads of A and B on the pair stand as far apart in height as on p_stack, to within the places the buses
+    # give: 1.7 um here, where the first free places gave 4.85 um
+    pads = {placed.name: placed.pads for placed in drawn.groups}
+    stretch = {net: pads["p_stack"][net][1] - pads["input_pair"][net][1] for net in ("A", "B")}
+    assert abs(stretch["A"] - stretch["B"]) <= 2000, stretch
+
+
+def test_mirror_input_and_output_run_side_by_side(drawn, block):
+    # C and OUT are not alike, so they run side by side down from p_stack to n_stack, with OUT outermost, so that
+    # C is the only trunk beside it
+    (side, c), (other, out) = drawn.sides["C"], drawn.sides["OUT"]
+    assert side == other and out == c + 1
+    assert out == max(index for where, index in drawn.sides.values() if where == side)
+    assert "C" not in drawn.partners and "OUT" not in drawn.partners
+    top = draw_block(block)[-1]
+    trunks = {shape.net: shape.box for shape in top.shapes if shape.layer == "m5"}
+    pads = {placed.name: placed.pads for placed in drawn.groups}
+    for net in ("C", "OUT"):
+        assert trunks[net].y1 >= pads["p_stack"][net][1] and trunks[net].y0 <= pads["n_stack"][net][1]
 
 
 def test_nets_inside_one_group_are_not_routed(drawn):
@@ -148,8 +170,11 @@ def test_patched_copy_renders_and_writes_its_block(tmp_path, name):
                            "build/tcl/opamp.tcl"], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     rendered = (copy / "build" / "spice" / "opamp.spice").read_text()
-    widths = dict(re.findall(r"^X(M[12]) \S+ \S+ \S+ \S+ \S+ w=(\S+)u", rendered, re.M))
-    assert widths == ({"M1": "144", "M2": "115.2"} if name == "narrow_m2" else {"M1": "144", "M2": "144"})
+    widths = {name: float(width) for name, width in
+              re.findall(r"^X(M[12]) \S+ \S+ \S+ \S+ \S+ w=(\S+)u", rendered, re.M)}
+    pair = sizing.load(ROOT / "cells" / "primitives.yaml").cells["pair_nmos"].groups[0].sets[0]
+    width = pair.finger_width * pair.fingers
+    assert widths == pytest.approx({"M1": width, "M2": 0.8 * width if name == "narrow_m2" else width})
 
 
 # strap count of the block's layout check, at the rule's two straps a side and one short of it

@@ -82,12 +82,53 @@ def test_dummies_are_declared_schematic_devices():
     group = cell.group("input_pair")
     for name in group.dummies:
         dummy = cell.devices[name]
-        assert dummy.gate == "VSS" and dummy.bulk == "VSS" and dummy.drain == dummy.source
+        # the gate and the outer side on the ring net, the inner side on the net it shares with its neighbour
+        assert dummy.gate == "VSS" and dummy.bulk == "VSS" and dummy.source == "VSS" and dummy.drain in ("A", "B")
     rows = intent.plan_group(cell, group)
     for row in rows:
         assert row.fingers[0].dummy and row.fingers[-1].dummy
         assert not any(finger.dummy for finger in row.fingers[1:-1])
         assert {row.fingers[0].device, row.fingers[-1].device} <= set(group.dummies)
+        assert (row.fingers[0].left, row.fingers[-1].right) == ("VSS", "VSS")
+        assert row.fingers[0].right == row.fingers[1].left and row.fingers[-1].left == row.fingers[-2].right
+
+
+def _pair_with_dummies(drains, sources):
+    """The rendered pair_nmos with its four dummies' drains and sources rewritten."""
+    text = render.render_cell(sizing.load(ROOT / "cells" / "primitives.yaml").cells["pair_nmos"])
+    cell = intent.parse_cell(text)
+    group = cell.group("input_pair")
+    lines = text.splitlines()
+    for name, drain, source in zip(group.dummies, drains, sources):
+        lines = [f"X{name} {drain} VSS {source} VSS" + line.split("VSS VSS VSS", 1)[1]
+                 if line.startswith(f"X{name} ") else line for line in lines]
+    return "\n".join(lines) + "\n"
+
+
+def test_dummy_with_both_sides_on_its_neighbours_net_is_read():
+    cell = intent.parse_cell(_pair_with_dummies(("A", "B", "B", "A"), ("A", "B", "B", "A")))
+    rows = intent.plan_group(cell, cell.group("input_pair"))
+    assert [(row.fingers[0].left, row.fingers[-1].right) for row in rows] == [("A", "B"), ("B", "A")]
+
+
+def test_dummy_with_its_outer_side_on_a_signal_net_is_refused():
+    with pytest.raises(intent.IntentError, match="MD1_input_pair at the left end of row 0 must be"):
+        intent.plan_group(*_cell_and_group(_pair_with_dummies(("A", "B", "B", "A"), ("B", "VSS", "VSS", "VSS"))))
+
+
+def test_dummy_of_two_fingers_with_its_outer_side_on_the_ring_is_refused():
+    text = _pair_with_dummies(("A", "B", "B", "A"), ("VSS", "VSS", "VSS", "VSS"))
+    width = intent.parse_cell(text).devices["MD1_input_pair"].width
+    old = f"XMD1_input_pair A VSS VSS VSS sg13_hv_nmos w={width:g}u l=1.25u ng=1"
+    assert old in text
+    text = text.replace(old, f"XMD1_input_pair A VSS VSS VSS sg13_hv_nmos w={2 * width:g}u l=1.25u ng=2")
+    with pytest.raises(intent.IntentError, match="MD1_input_pair has 2 fingers"):
+        intent.plan_group(*_cell_and_group(text))
+
+
+def _cell_and_group(text):
+    cell = intent.parse_cell(text)
+    return cell, cell.group("input_pair")
 
 
 def test_undeclared_dummy_is_refused():
@@ -101,7 +142,7 @@ def test_undeclared_dummy_is_refused():
 
 def test_dummy_on_the_wrong_net_is_refused():
     text = render.render_cell(sizing.load(CASES / "sizing_good.yaml").cells["small_pair"])
-    text = text.replace("XMD2_input_pair B VSS B VSS", "XMD2_input_pair A VSS A VSS")
+    text = text.replace("XMD2_input_pair B VSS VSS VSS", "XMD2_input_pair A VSS VSS VSS")
     cell = intent.parse_cell(text)
     with pytest.raises(intent.IntentError, match="dummy MD2_input_pair at the right end of row 0 must be d=B"):
         intent.plan_group(cell, cell.groups[0])
@@ -113,7 +154,9 @@ def test_one_row_pair_ends_one_dummy_on_each_drain():
     order = ["MD1_input_pair", "M1", "M2", "M2", "M1", "M2", "M1", "M1", "M2", "MD2_input_pair"]
     assert [finger.device for finger in row.fingers] == order
     assert row.breaks == (5,)
-    assert (row.fingers[0].left, row.fingers[-1].right) == ("A", "B")
+    # the end dummies share diffusion with A and with B, and put their outer sides on VSS
+    assert (row.fingers[0].right, row.fingers[-1].left) == ("A", "B")
+    assert (row.fingers[0].left, row.fingers[-1].right) == ("VSS", "VSS")
     for number, (before, after) in enumerate(zip(row.fingers, row.fingers[1:]), 1):
         assert (before.right == after.left) == (number not in row.breaks)
 
@@ -194,7 +237,9 @@ def test_end_dummies_load_both_partners_alike(cell):
     for row in intent.plan_group(rendered, group):
         members = group.sets[row.set_index].members
         left, right = (rendered.devices[finger.device] for finger in (row.fingers[0], row.fingers[-1]))
-        assert left.drain == left.source and right.drain == right.source
+        # each end dummy's inner side is its drain, on the net it shares, and its outer side is on the ring net
+        assert left.source == right.source == group.ring
+        assert (left.drain, right.drain) == (row.fingers[0].right, row.fingers[-1].left)
         terminals = {name: (rendered.devices[name].drain, rendered.devices[name].source) for name, _ in members}
         common = set.intersection(*(set(nets) for nets in terminals.values()))
         partners = {(terminals[a][side], terminals[b][side]) for a, ratio in members for b, other in members

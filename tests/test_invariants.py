@@ -70,11 +70,12 @@ def test_partners_carry_equal_drawn_junction_area(cell):
 
 
 def test_pair_nmos_fold_nodes_against_hand_count():
-    # a row of three ABBABAAB: on A the dummy's two pieces, then per repeat an end piece at the middle break
-    # and a shared piece, and an end piece after each of the two breaks between repeats
+    # a row of three ABBABAAB: on A the piece that the end dummy shares (its outer piece is on VSS), then per
+    # repeat an end piece at the middle break and a shared piece, and an end piece after each of the two breaks
+    # between repeats
     width = sizing.load(ROOT / "cells" / "primitives.yaml").cells["pair_nmos"].groups[0].sets[0].finger_width
     shared, end = 0.38 * width, 0.34 * width
-    row = end + shared + 3 * (end + shared) + 2 * end
+    row = shared + 3 * (end + shared) + 2 * end
     found = extract(ROOT / "build" / "gds" / "pair_nmos.gds", "pair_nmos")
     areas = {names: area * found.dbu ** 2 for names, area in found.junctions.items()}
     assert areas[("A",)] == pytest.approx(2 * row) and areas[("B",)] == pytest.approx(2 * row)

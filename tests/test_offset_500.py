@@ -89,7 +89,7 @@ def test_collect_disagreeing_with_signoff_fails(tmp_path, signoff_sigma, count, 
 # hand estimate
 
 def test_device_sizes_from_the_netlist(tmp_path):
-    assert offset.device("pair_nmos", "M1", DEVICES) == ("hv_nmos", 144.0, 1.25)
+    assert offset.device("pair_nmos", "M1", DEVICES) == ("hv_nmos", 156.0, 1.25)
     assert offset.device("p_stack", "M10", DEVICES) == ("hv_pmos", 100.0, 2.0)
     with pytest.raises(offset.OffsetError, match=r"opamp\.spice: no device M9 in a cell n_stack"):
         offset.device("n_stack", "M9", DEVICES)
@@ -103,18 +103,18 @@ def test_hand_estimate_against_a_hand_calculation():
 
     # Every device sits at gm/Id = 10 /V, so the beta term in mV reads as the relative beta sigma in %.
     # kit: Avt 7 mV um (NMOS) and 4.5 mV um (PMOS), Abeta 0.5 and 0.4 % um, dL = dW = 3 nm, i.e. 0.3 % um
-    pair = math.sqrt(2) * math.hypot(7 / math.sqrt(144 * 1.25), math.hypot(0.5 / math.sqrt(180), 0.3 / 1.25, 0.3 / 144))
+    pair = math.sqrt(2) * math.hypot(7 / math.sqrt(156 * 1.25), math.hypot(0.5 / math.sqrt(195), 0.3 / 1.25, 0.3 / 156))
     sources = math.sqrt(2) * math.hypot(4.5 / math.sqrt(200), math.hypot(0.4 / math.sqrt(200), 0.3 / 2, 0.3 / 100))
     mirror = math.sqrt(2) * math.hypot(7 / math.sqrt(80), math.hypot(0.5 / math.sqrt(80), 0.3 / 2.5, 0.3 / 32))
-    assert (pair, sources, mirror) == pytest.approx((0.81390, 0.49912, 1.12259), abs=1e-5)
+    assert (pair, sources, mirror) == pytest.approx((0.78761, 0.49912, 1.12259), abs=1e-5)
 
-    # sqrt(0.81390^2 + (0.5 x 0.49912)^2 + (0.4 x 1.12259)^2)
+    # sqrt(0.78761^2 + (0.5 x 0.49912)^2 + (0.4 x 1.12259)^2)
     figures = offset.estimate(point, DEVICES)
-    assert figures["sigma_mv"] == pytest.approx(0.96247, abs=1e-5)
-    assert figures["terms_mv"] == pytest.approx({"pair": 0.81390, "sources": 0.24956, "mirror": 0.44904}, abs=1e-5)
+    assert figures["sigma_mv"] == pytest.approx(0.94035, abs=1e-5)
+    assert figures["terms_mv"] == pytest.approx({"pair": 0.78761, "sources": 0.24956, "mirror": 0.44904}, abs=1e-5)
 
-    # cascodes: 80 by 0.5 PMOS at 1.31929 mV behind gds10 + gds1 = 20 uS, 120 by 0.7 NMOS at 1.24096 mV behind 10 uS
-    assert figures["cascodes_mv"] == pytest.approx(math.hypot(0.02 * 1.31929, 0.01 * 1.24096), abs=1e-5)
+    # cascodes: 64 by 0.4 PMOS at 1.64911 mV behind gds10 + gds1 = 20 uS, 86.4 by 0.5 NMOS at 1.73208 mV behind 10 uS
+    assert figures["cascodes_mv"] == pytest.approx(math.hypot(0.02 * 1.64911, 0.01 * 1.73208), abs=1e-5)
 
 
 def test_hand_estimate_at_tt_near_earlier_samples():

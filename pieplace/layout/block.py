@@ -117,9 +117,14 @@ class BlockLayout:
             self.top.uses.append((placed.layout.drawing.name, placed.dx, placed.dy))
 
     def choose_sides(self):
-        """Partner nets on opposite sides, the first member's on the left; other nets alternate."""
+        """Partner nets on opposite sides at mirrored places, the first member's on the left, and the other nets
+        alternating. A mirror's input and output (partner nets of which only one is a gate net, as C and OUT) are
+        not alike, so they run side by side instead, outermost on the side of the output, the output outside."""
         sides = {}
         routed = self.nets_to_route()
+        gates = {placed.block_net(device.gate) for placed in self.groups
+                 for device in placed.layout.cell.devices.values()}
+        beside = []
         for placed in self.groups:
             cell = placed.layout.cell
             for matched in placed.layout.group.sets:
@@ -127,18 +132,29 @@ class BlockLayout:
                     one, two = cell.devices[first], cell.devices[second]
                     for terminal in ("gate", "drain", "source"):
                         a, b = placed.block_net(getattr(one, terminal)), placed.block_net(getattr(two, terminal))
-                        if a in routed and b in routed and a != b and a not in sides and b not in sides:
-                            sides[a], sides[b] = ("left", len(sides) // 2), ("right", len(sides) // 2)
-                            self.partners[a] = b
+                        if a not in routed or b not in routed or a == b or a in sides or b in sides:
+                            continue
+                        if any({a, b} & set(pair) for pair in beside):
+                            continue
+                        if (a in gates) != (b in gates):
+                            beside.append((a, b) if a in gates else (b, a))
+                            continue
+                        sides[a], sides[b] = ("left", len(sides) // 2), ("right", len(sides) // 2)
+                        self.partners[a] = b
         count = {"left": len({k for s, k in sides.values() if s == "left"}),
                  "right": len({k for s, k in sides.values() if s == "right"})}
         rings = {placed.block_net(placed.layout.group.ring) for placed in self.groups}
+        taken = {net for pair in beside for net in pair}
         for net in routed:
-            if net in sides or net in rings:
+            if net in sides or net in rings or net in taken:
                 continue
             side = "left" if count["left"] <= count["right"] else "right"
             sides[net] = (side, count[side])
             count[side] += 1
+        for gate, output in beside:
+            for net in (gate, output):
+                sides[net] = ("right", count["right"])
+                count["right"] += 1
         return sides
 
     def nets_to_route(self):
@@ -175,7 +191,8 @@ class BlockLayout:
                     continue
                 partner = self.partners.get(net)
                 if partner in local and partner not in done:
-                    ys = self.pad_pair(placed, (local[net], net), (local[partner], partner))
+                    before = (reach[net][-1] - reach[partner][-1]) if net in reach and partner in reach else 0
+                    ys = self.pad_pair(placed, (local[net], net), (local[partner], partner), before)
                     for name, y in zip((net, partner), ys):
                         reach.setdefault(name, []).append(y)
                     done |= {net, partner}
@@ -256,13 +273,19 @@ class BlockLayout:
         side, _ = self.sides[net]
         raise LayoutError(f"group {placed.name}: no room for a pad on net {local} ({net}) towards the {side}")
 
-    def pad_pair(self, placed, first, second):
+    def pad_pair(self, placed, first, second, before=0):
         """Pads of two partner nets at mirrored places about the axis, so that their branches are as long, or each
-        where it fits when no mirrored pair of places is free."""
+        where it fits when no mirrored pair of places is free. Of the mirrored pairs of places, the one taken keeps
+        the first net's pad as far above the second's as in the group before (before, in nm), so that the stretches
+        of the two trunks between the groups are as long."""
+        found = []
         for choice in self.choices(placed, *first):
             other = next(self.choices(placed, *second, at=2 * self.axis - choice[0]), None)
             if other is not None:
-                return self.lay_pad(placed, *first, choice), self.lay_pad(placed, *second, other)
+                found.append((abs(choice[1] - other[1] - before), len(found), choice, other))
+        if found:
+            _, _, choice, other = min(found)
+            return self.lay_pad(placed, *first, choice), self.lay_pad(placed, *second, other)
         return self.pad(placed, *first), self.pad(placed, *second)
 
     @staticmethod

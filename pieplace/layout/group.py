@@ -122,7 +122,9 @@ class GroupLayout:
         self.drawing = Drawing(f"{cell.name}_{group.name}")
         fingers = [finger for row in self.rows for finger in row.fingers]
         self.gate_nets = first_seen(finger.gate for finger in fingers if finger.gate != group.ring)
-        self.bus_nets = first_seen(net for finger in fingers for net in (finger.left, finger.right))
+        # an end dummy's outer side on the ring net joins the ring, and gets a bus only where members have one
+        self.bus_nets = first_seen(net for finger in fingers for net in (finger.left, finger.right)
+                                   if not finger.dummy or net != group.ring)
         self.placed = self.place_rows()
         buses = [box for row in self.placed for boxes in row.buses.values() for box in boxes]
         self.left = min(box.x0 for box in buses)
@@ -134,6 +136,7 @@ class GroupLayout:
         self.ring_metal = self.draw_ring()
         self.draw_bus_risers()
         self.join_dummy_straps()
+        self.join_dummy_sides()
         self.check_latchup()
         self.spots = self.find_spots()
 
@@ -210,7 +213,8 @@ class GroupLayout:
     def place_rows(self):
         local = []
         for row, breaks in zip(self.rows, aligned_breaks(self.rows)):
-            drawn = draw_row(row, self.polarity, self.levels(row), self.bus_order(row), breaks, self.top_levels(row))
+            drawn = draw_row(row, self.polarity, self.levels(row), self.bus_order(row), breaks, self.top_levels(row),
+                             self.group.ring)
             local.append(drawn.mapped(lambda box, axis=drawn.width: box.flipped(axis)) if row.index % 2 else drawn)
         widest = max(row.extent for row in local)
         placed, below = [], None
@@ -339,6 +343,16 @@ class GroupLayout:
         for strap in (row.straps[net] for row in self.placed if net in row.straps):
             self.paint("m1", Box(self.ring_metal["left"].x0, strap.y0, strap.x0, strap.y1), net)
             self.paint("m1", Box(strap.x1, strap.y0, self.ring_metal["right"].x1, strap.y1), net)
+
+    # an end dummy's outer column on the ring net runs out in Metal1 to the side of the ring beside it
+    def join_dummy_sides(self):
+        net = self.group.ring
+        middle = (self.ring_metal["left"].x0 + self.ring_metal["right"].x1) // 2
+        for column in (column for row in self.placed for column in row.ties):
+            if (column.x0 + column.x1) // 2 < middle:
+                self.paint("m1", Box(self.ring_metal["left"].x0, column.y0, column.x1, column.y1), net)
+            else:
+                self.paint("m1", Box(column.x0, column.y0, self.ring_metal["right"].x1, column.y1), net)
 
     # bus nets in several rows, and the ring net, rise in Metal3 near both ends of the rows
     # the right end takes the shared nets in reverse, so that partners trade neighbours between the ends

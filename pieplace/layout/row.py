@@ -37,6 +37,7 @@ class RowDrawing:
     straps: dict = field(default_factory=dict)
     top_straps: dict = field(default_factory=dict)
     buses: dict = field(default_factory=dict)
+    ties: list = field(default_factory=list)
     width: int = 0
     extent: int = 0
 
@@ -49,7 +50,8 @@ class RowDrawing:
                        gates=[change(box) for box in self.gates],
                        straps={net: change(box) for net, box in self.straps.items()},
                        top_straps={net: change(box) for net, box in self.top_straps.items()},
-                       buses={net: [change(box) for box in boxes] for net, boxes in self.buses.items()})
+                       buses={net: [change(box) for box in boxes] for net, boxes in self.buses.items()},
+                       ties=[change(box) for box in self.ties])
 
 
 def finger_positions(count, length, breaks):
@@ -108,9 +110,17 @@ def source_drain_strips(row, gates, length, breaks):
     return strips
 
 
-def draw_row(row, polarity, levels, bus_order, breaks, top_levels=None):
+def outer_ties(row, strips, ring):
+    """Indexes of the two outermost contact columns where an end dummy puts its outer side on the ring net."""
+    ends = ((0, row.fingers[0]), (len(strips) - 1, row.fingers[-1]))
+    return {index for index, finger in ends if finger.dummy and strips[index][1] == ring and ring}
+
+
+def draw_row(row, polarity, levels, bus_order, breaks, top_levels=None, ring=""):
     """levels maps each gate net to its strap level below the row, and top_levels, where given, to a second strap
-    above it; bus_order orders the source and drain buses, and a net named twice in it gets a bus at each place."""
+    above it; bus_order orders the source and drain buses, and a net named twice in it gets a bus at each place.
+    An end dummy's outer column on the ring net takes a bus only where the row's members have one, and otherwise is
+    left in ties for the group to join to its ring."""
     length, width = nm(row.length), nm(row.finger_width)
     if width < NARROWEST:
         raise LayoutError(f"row {row.index}: fingers of {row.finger_width} um are narrower than "
@@ -123,7 +133,9 @@ def draw_row(row, polarity, levels, bus_order, breaks, top_levels=None):
 
     # buses over the diffusion
     strips = source_drain_strips(row, gates, length, breaks)
-    nets = [net for net in bus_order if any(net == strip_net for _, strip_net in strips)]
+    ties = outer_ties(row, strips, ring)
+    bused = {net for index, (_, net) in enumerate(strips) if index not in ties}
+    nets = [net for net in bus_order if net in bused]
     low, high = bus_band(width, len(nets))
     height = snap_down((high - low - (len(nets) - 1) * nm(MN_E)) // len(nets))
     for number, net in enumerate(nets):
@@ -134,9 +146,14 @@ def draw_row(row, polarity, levels, bus_order, breaks, top_levels=None):
     grow = (COLUMN - CONTACT) // 2
     inset = (COLUMN - VIA1) // 2
     cap = nm(max(M1_C1, V1_C1))
-    for x, net in strips:
+    for index, (x, net) in enumerate(strips):
         drawing.paint(polarity.contact, Box(x, nm(CNT_C), x + CONTACT, width - nm(CNT_C)), net)
         column = drawing.paint("m1", Box(x - grow, low - cap, x + CONTACT + grow, high + cap), net)
+        if net not in drawing.buses:
+            if index not in ties:
+                raise LayoutError(f"row {row.index}: net {net} has a contact column and no bus")
+            drawing.ties.append(column)
+            continue
         for bus in drawing.buses[net]:
             drawing.paint("via1", Box(column.x0 + inset, bus.y0, column.x1 - inset, bus.y1), net)
 

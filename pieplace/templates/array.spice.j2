@@ -6,7 +6,7 @@
 {% for device in group.members %}
 {{ instance(device) }}
 {% endfor %}
-* dummies at the row ends, gates on {{ group.intent.ring }}
+* dummies at the row ends, gates and outer sides on {{ group.intent.ring }}
 {% for device in group.dummies %}
 {{ instance(device) }}
 {% endfor %}

@@ -6,7 +6,7 @@
 {{ group.intent.match_line() }}
 {{ instance(first) }}
 {{ instance(second) }}
-* dummies at the row ends, gates on {{ group.intent.ring }}
+* dummies at the row ends, gates and outer sides on {{ group.intent.ring }}
 {% for device in group.dummies %}
 {{ instance(device) }}
 {% endfor %}

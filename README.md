@@ -59,7 +59,7 @@ Each group is written into the rendered SPICE as one comment line, which ngspice
 
     * pieplace:match group=input_pair primitive=common_centroid_pair set=M1:1,M2:1 pattern=ABBABAAB/BAABABBA dummies=MD1_input_pair,MD2_input_pair,MD3_input_pair,MD4_input_pair ring=VSS
 
-`set` repeats for every matched set of the group, as DEVICE:RATIO. Pattern letters name the members in order (A is the first member of the first set). Dummies are devices of the schematic, listed row by row, left end first. A dummy is numbered within its group and carries the group's name (MD1_input_pair), so dummy names stay unique in a cell of several groups. The parser is strict: an unknown or repeated key, a malformed member, a stray `pieplace:` comment or a device named in two groups is an error with the file and line.
+`set` repeats for every matched set of the group, as DEVICE:RATIO. Pattern letters name the members in order (A is the first member of the first set). Dummies are devices of the schematic, listed row by row, left end first, each with its gate and its outer side on the ring net and its drain on the net it shares with the first or last member of its row. A dummy is numbered within its group and carries the group's name (MD1_input_pair), so dummy names stay unique in a cell of several groups. The parser is strict: an unknown or repeated key, a malformed member, a stray `pieplace:` comment or a device named in two groups is an error with the file and line.
 
 ## Op-amp
 
