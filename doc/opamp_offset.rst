@@ -18,20 +18,20 @@ Results
      - Hand / sigma, 500
      - Within 20%
    * - tt
-     - 1.023
-     - -0.170
-     - 0.840
-     - -0.076
-     - 1.036
+     - 0.989
+     - -0.209
+     - 0.811
+     - -0.121
+     - 1.002
      - 1.013
      - yes
    * - ss_hot
-     - 1.059
-     - -0.184
-     - 0.895
-     - -0.089
-     - 1.090
-     - 1.029
+     - 1.024
+     - -0.231
+     - 0.864
+     - -0.141
+     - 1.054
+     - 1.030
      - yes
 
 The hand estimate lies within 20% of the 500-sample sigma at both corners. At 95% confidence a sigma taken over 500 samples is known to about +-6%, and one over 40 samples to about +-22%, so the 40-sample figures of sign-off are printed for comparison only. The mean of 500 samples is known to about +-0.09 sigma.
@@ -57,60 +57,60 @@ Each sigma is the Pelgrom sigma of the gate-voltage difference of a matched pair
      - Gate sigma (mV)
      - At the input (mV)
    * - tt
-     - M1, M2, 144 by 1.25
-     - 1.426
-     - 11.50
-     - 0.796
-     - 0.796
+     - M1, M2, 156 by 1.25
+     - 1.469
+     - 11.84
+     - 0.766
+     - 0.766
    * - tt
      - M10, M11, 100 by 2
+     - 0.817
+     - 3.19
      - 0.812
-     - 3.18
-     - 0.815
-     - 0.464
+     - 0.451
    * - tt
      - M3, M4, 32 by 2.5
-     - 0.568
+     - 0.571
      - 4.33
-     - 1.189
-     - 0.474
+     - 1.188
+     - 0.461
    * - tt
      - total
      -
      -
      -
-     - 1.036
+     - 1.002
    * - ss_hot
-     - M1, M2, 144 by 1.25
-     - 1.163
-     - 9.37
-     - 0.824
-     - 0.824
+     - M1, M2, 156 by 1.25
+     - 1.198
+     - 9.65
+     - 0.793
+     - 0.793
    * - ss_hot
      - M10, M11, 100 by 2
-     - 0.657
-     - 2.59
-     - 0.948
-     - 0.535
+     - 0.660
+     - 2.60
+     - 0.945
+     - 0.520
    * - ss_hot
      - M3, M4, 32 by 2.5
-     - 0.446
+     - 0.447
      - 3.44
      - 1.234
-     - 0.473
+     - 0.460
    * - ss_hot
      - total
      -
      -
      -
-     - 1.090
+     - 1.054
 
-The fold cascodes M7, M8 and the mirror cascodes M5, M6 are left out. A threshold step in a cascode moves its source node, so it reaches the output only through the output conductance there (gds10 + gds1 at A, gds3 at X3), and with them the hand sigma would rise by 0.04% at tt and 0.05% at ss_hot. The tail and the bias cells carry no differential error.
+The fold cascodes M7, M8 and the mirror cascodes M5, M6 are left out. A threshold step in a cascode moves its source node, so it reaches the output only through the output conductance there (gds10 + gds1 at A, gds3 at X3), and with them the hand sigma would rise by 0.05% at tt and 0.06% at ss_hot. The tail and the bias cells carry no differential error.
 
 Runs
 ----
 
-The runs were made on commit 6e9ffec with a clean work tree. ``make offset-500`` ran these commands in turn, and the four offset runs took 58 s in all on 8 cores:
+The runs were made on commit 6d09621 with a clean work tree. ``make offset-500`` ran these commands in turn, and the four offset runs took 96 s in all on 8 cores:
 
 .. code-block:: text
 

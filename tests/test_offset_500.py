@@ -10,8 +10,8 @@ CASES = ROOT / "tests" / "cases"
 SAMPLES = CASES / "offset_samples.csv"
 DEVICES = ROOT / "build" / "spice" / "opamp.spice"
 
-# 300 samples of the schematic at tt on commit 9c115e5
-EARLIER_TT_SIGMA_MV = 1.023
+# 500 samples of the schematic at tt from make offset-500 on commit 6d09621
+EARLIER_TT_SIGMA_MV = 0.989
 
 
 def write(tmp_path, text, name="samples.csv"):
