@@ -35,19 +35,19 @@ Plan review
      - One length for a whole stack gives 43 to 48 deg of phase margin at 2 um, or too much offset at 1 um.
      - high
      - One length and finger width per matched set, with the cascode length as a key of its own.
-     - The stack template renders each row at its own length and width (``tests/test_intent.py::test_stack_renders_each_row_at_its_own_length_and_width``), and n_stack and p_stack are drawn at 2 um below and 0.7 um above. ``tests/test_check.py::test_clean_p_stack_passes_every_check`` passes a stack whose rows differ in length, and ``test_cascode_at_another_length_fails`` and ``test_schematic_checker_refuses_cascodes_of_two_lengths`` fail M7 unlike M8. The op-amp keeps its sources at 2 um, its mirror at 2.5 um and its cascodes at 0.5 um (PMOS) and 0.7 um (NMOS). ``signoff run signoff/opamp.toml`` on commit 9c115e5 gives a phase margin of 64.7 deg at ff_cold and 65.9 deg at ss_hot on the schematic, from ``benches/loop.sp`` and again from its raw data. The extracted netlist is not built yet (``opamp:spec:phase_margin``).
+     - The stack template renders each row at its own length and width (``tests/test_intent.py::test_stack_renders_each_row_at_its_own_length_and_width``), and n_stack and p_stack are drawn at 2.5 and 2 um below and 0.5 and 0.4 um above. ``tests/test_check.py::test_clean_p_stack_passes_every_check`` passes a stack whose rows differ in length, and ``test_cascode_at_another_length_fails`` and ``test_schematic_checker_refuses_cascodes_of_two_lengths`` fail M7 unlike M8. The op-amp keeps its sources at 2 um, its mirror at 2.5 um and its cascodes at 0.4 um (PMOS) and 0.5 um (NMOS). ``make schematic-rows`` on commit ff1edb1 gives a phase margin of 66.2 deg at ff_cold and 67.3 deg at ss_hot on the schematic, and ``signoff run signoff/opamp.toml`` on the same commit 63.4 and 64.2 deg after extraction, each from ``benches/loop.sp`` and again from its raw data.
    * - 4
      - Offset budget does not close at 2 mV
      - Pair, sources and mirror each near 1.3 mV give 2.3 mV, and a 40-sample set near the limit fails at random.
      - high
      - Target sigma of 1.4 mV at most. The input pair gets 1.05 mV, the sources and the mirror 0.6 mV each at L of 2 um or more.
-     - The project's rows ``pair_offset_sigma`` and ``pair_offset_3sigma`` in ``signoff/primitives.toml`` hold the input pair to 1.05 mV sigma and a mean +- 3 sigma within +-3.15 mV over 40 samples at every corner on the extracted netlist. ``tests/test_pair_bench.py::test_hand_sigma_against_samples`` compares 200 samples with the estimate from the kit's mismatch parameters. The rows ``p_stack_mismatch_sigma`` and ``n_stack_mismatch_sigma`` (with their mean +- 3 sigma rows) hold the PMOS sources and the NMOS mirror of the stack cells to 0.37% and 0.7% of current, their 0.6 mV shares. The NMOS mirror met them on the 40 samples of the sign-off run on commit c60c115 at 40 by 2 um, but 300 samples at ff_cold gave a sigma of 0.746%. The mirror moved to 32 by 2.5 um, and ``signoff sim signoff/primitives.toml n_stack_mismatch --corner ff_cold --samples 300`` on commit 9c115e5 gives 0.614% and a mean +- 3 sigma of -1.94%, within the rows. The op-amp's offset bench on the schematic, in ``signoff run signoff/opamp.toml`` on commit 9c115e5, gives a sigma of 0.819 to 0.895 mV over 40 samples and a mean +- 3 sigma of -2.77 mV at worst, so the magnitude of the mean plus 3 sigma stays under 5 mV at every corner. ``signoff sim signoff/opamp.toml offset --schematic --samples 300`` on the same commit gives 1.023 mV at tt and 1.059 mV at ss_hot, with means of -0.18 and -0.20 mV. ``make offset-500`` on commit 6e9ffec gives 1.023 mV at tt and 1.059 mV at ss_hot over 500 samples, with the hand estimate from the kit's mismatch parameters and the gm ratios of the pair, the sources and the mirror within 3% of both ("Op-amp input offset over 500 samples", section Results). The rows on the extracted netlist are not built yet.
+     - The project's rows ``pair_offset_sigma`` and ``pair_offset_3sigma`` in ``signoff/primitives.toml`` hold the input pair to 1.05 mV sigma and a mean +- 3 sigma within +-3.15 mV over 40 samples at every corner on the extracted netlist. ``tests/test_pair_bench.py::test_hand_sigma_against_samples`` compares 200 samples with the estimate from the kit's mismatch parameters. The rows ``p_stack_mismatch_sigma`` and ``n_stack_mismatch_sigma`` (with their mean +- 3 sigma rows) hold the PMOS sources and the NMOS mirror of the stack cells to 0.37% and 0.7% of current, their 0.6 mV shares. The NMOS mirror met them on the 40 samples of the sign-off run on commit c60c115 at 40 by 2 um, but 300 samples at ff_cold gave a sigma of 0.746%. The mirror moved to 32 by 2.5 um, and ``signoff sim signoff/primitives.toml n_stack_mismatch --corner ff_cold --samples 300`` gives 0.614% and a mean +- 3 sigma of -1.94% on commit 9c115e5, and 0.554% and 1.68% on commit ff1edb1, within the rows. The op-amp's offset rows on the extracted block, in ``signoff run signoff/opamp.toml`` on commit ff1edb1, give a sigma of 0.963 to 0.979 mV over 40 samples and a mean +- 3 sigma of -2.85 to 3.03 mV, so the magnitude of the mean plus 3 sigma stays under 5 mV at every corner. ``make schematic-rows`` on the same commit gives 0.792 to 0.864 mV on the schematic. ``make offset-500`` on commit 6d09621, whose design is that of ff1edb1, gives 0.989 mV at tt and 1.024 mV at ss_hot over 500 samples, with means of -0.21 and -0.23 mV, and the hand estimate from the kit's mismatch parameters and the gm ratios of the pair, the sources and the mirror within 3% of both ("Op-amp input offset over 500 samples", section Results).
    * - 5
      - A schematic-only variant can never pass
      - A variant without layout fails its rows for ever, and LVS has nothing to judge.
      - high
      - One configuration per block, judged on the extracted netlist. The schematic hold of the rows is the project's own check.
-     - ``signoff/opamp.toml`` is the op-amp's only configuration, with ``layout = ""`` until the block is drawn. Its run on commit 9c115e5 ends in SIGNOFF OPEN: every ROW/schematic item of the binding rows is met at the five corners, and each ROW item stands in ``signoff/pending`` as having no layout yet. The release run and the schematic check on ``spec/values.csv`` (``pieplace:check:values``), which takes over once the layout exists, are not built yet.
+     - ``signoff/opamp.toml`` is the op-amp's only configuration. It names the block's layout and LEF, and its run on commit ff1edb1 ends in SIGNOFF PASS with every binding row met on the extracted netlist at the five corners. ``make schematic-rows``, part of ``make test``, holds the schematic to the same rows with ``python -m pieplace.check.values`` on the ``spec/values.csv`` of ``signoff sim ... --schematic`` (Folded-cascode op-amp, section Schematic rows in make test); on commit ff1edb1 every binding row held. The release run is not made while ``signoff/pending`` holds rows.
    * - 6
      - Centroid and orientation rules fail correct stacks and mirrors
      - Comparing centroids across a whole group fails a stack by a row pitch, and raw class counts fail a 1:5:5 mirror.
@@ -65,7 +65,7 @@ Plan review
      - A build that runs the checkers first stops on the narrowed M2, so signoff never sees it.
      - medium
      - ``make views`` builds without checking. ``make check`` is a target of its own.
-     - The Makefile's ``views`` target runs no checker, and ``check`` is a target of its own. ``signoff run signoff/primitives.toml --only faults -v`` builds the four layout faults with ``make views`` and reports each as caught by ``make check`` with its own text. The faults aimed at sign-off checks (M2 narrowed for the offset row, B shorted to OUT for LVS) belong to the op-amp and are not built yet (``pieplace:fault:narrow_m2``, ``pieplace:fault:short_b_out``).
+     - The Makefile's ``views`` target runs no checker, and ``check`` is a target of its own. ``signoff run signoff/primitives.toml --only faults -v`` builds the four layout faults with ``make views`` and reports each as caught by ``make check`` with its own text. The faults aimed at sign-off checks belong to the op-amp: ``signoff run signoff/opamp.toml`` on commit ff1edb1 reports ``short_b_out`` caught by LVS, ``narrow_m2`` by the mean +- 3 sigma offset row after extraction, and ``narrow_m2_schematic`` and ``opamp_ring_straps`` by ``make check``, each with its own text.
    * - 9
      - Hand-analysis windows too wide
      - A 2x window passes gd3 + gd4 for gd3 and pi for 2 pi, and a magnitude check misses INP and INN swapped.
@@ -77,13 +77,13 @@ Plan review
      - A template that renders M2 with narrower fingers is refused by the row planner, so ``make views`` stops and the fault is no catch.
      - high
      - The patch plants the narrowing after planning, in the renderer's output and the writer's drawing of M2 alone, and the patched copy must build.
-     - ``tests/faults/narrow_m2.patch``. ``tests/test_block_layout.py::test_patched_copy_renders_and_writes_its_block`` applies it to a copy, which renders M2 at 115.2 um against M1's 144 um and writes its block. The faults check of ``signoff run signoff/opamp.toml`` on commit a2eef1f reports ``narrow_m2`` caught by the mean +- 3 sigma offset row after extraction and ``narrow_m2_schematic`` caught by ``make check`` (one finger width per set).
+     - ``tests/faults/narrow_m2.patch``. ``tests/test_block_layout.py::test_patched_copy_renders_and_writes_its_block`` applies it to a copy, which renders M2 at 0.8 times M1's width (124.8 um against 156 um at the present sizes) and writes its block. The faults check of ``signoff run signoff/opamp.toml`` on commit ff1edb1 reports ``narrow_m2`` caught by the mean +- 3 sigma offset row after extraction and ``narrow_m2_schematic`` caught by ``make check`` (one finger width per set).
    * - 11
      - The phase budget assumes half of the drawn pair's gm1
      - The planning probe's pair gave 59 MHz, but a 240 by 1 um pair at 125 uA gives 104 to 120 MHz at 2 pF and a phase margin of 48 to 51 deg.
      - high
      - The budget holds the lag of the non-dominant poles at the unity-gain frequency to 27 deg with the drawn gm1 and the extracted fold nodes, and the sizing lowers gm1 or adds a capacitor on OUT.
-     - The pair was resized to 144 by 1.25 um (the op-amp's design document, section Sizing). The loop bench on the extracted block in ``signoff run signoff/opamp.toml`` on commit a2eef1f gives 61.0 to 61.7 deg over the corners (61.0 deg at ff_cold), which meets the 60 deg row but not the 63 deg target, so the lag is 29 deg against the 27 deg budget. ``pieplace:opamp:phase_budget`` in ``signoff/pending`` holds it, and the op-amp's design document gives the extracted capacitances and the lag per corner.
+     - The pair was resized to 144 by 1.25 um and then to 156 by 1.25 um, the cascodes were shortened, and the end dummies' outer sides moved to the ring net (Folded-cascode op-amp, sections Sizing and Sizing for the phase budget after extraction). The loop bench on the extracted block in ``signoff run signoff/opamp.toml`` on commit ff1edb1 gives 63.4 to 64.2 deg over the corners (63.43 deg at ff_cold) and 66.23 MHz at ss_hot, so the lag is 26.6 deg at most against the 27 deg budget, and both design targets hold. On commit a2eef1f it gave 61.0 deg and 63.94 MHz. The op-amp's design document gives the extracted capacitances and the lag per corner (section Results after extraction).
    * - 12
      - The tail carries 100 uA and its ratio is unchecked
      - M9 in array_nmos had 8 fingers against MN0's 4 at 50 uA, so the tail sank 100 uA, and nothing held its ratio to MN0.
@@ -101,7 +101,7 @@ Plan review
      - Magic joins every p+ tie through the substrate, so an NMOS ring with no strap to VSS still extracts on VSS, and the primitive cells label VSS on the group's own metal, which the ring rule accepts.
      - low
      - In the block the rail labels sit on the rails only, the checker counts each ring side's straps to its rail, and a planted fault removes the straps of one ring.
-     - Within a cell the ring rule now counts the tie's contacts on each side of the loop: ``tests/test_check.py::test_ring_contacted_at_one_place_fails`` (the earlier listed miss) and ``tests/test_check_foreign.py::test_ring_without_contacts_on_every_side_fails`` fail a ring with contacts on one, two or three sides, and ``test_ring_contacted_on_every_side_passes`` passes four. In the block the rail labels sit on the rails only, ``make check`` counts the straps that leave each ring on each side (``tests/test_block.py::test_check_command_passes_the_built_op_amp``), and the fault ``opamp_ring_straps`` removes the straps of n_stack's ring, which the faults check of ``signoff run signoff/opamp.toml`` on commit a2eef1f reports caught by ``make check``.
+     - Within a cell the ring rule now counts the tie's contacts on each side of the loop: ``tests/test_check.py::test_ring_contacted_at_one_place_fails`` (the earlier listed miss) and ``tests/test_check_foreign.py::test_ring_without_contacts_on_every_side_fails`` fail a ring with contacts on one, two or three sides, and ``test_ring_contacted_on_every_side_passes`` passes four. In the block the rail labels sit on the rails only, ``make check`` counts the straps that leave each ring on each side (``tests/test_block.py::test_check_command_passes_the_built_op_amp``), and the fault ``opamp_ring_straps`` removes the straps of n_stack's ring, which the faults check of ``signoff run signoff/opamp.toml`` on commit ff1edb1 reports caught by ``make check``.
 
 Second reading
 --------------

@@ -46,7 +46,7 @@ Cells and devices
      - pair_nmos
      - M1, M2
      - input pair, gates INP and INN, drains A and B
-     - 144 by 1.25, 24
+     - 156 by 1.25, 24
      - 125 each
    * - tail
      - array_nmos
@@ -70,7 +70,7 @@ Cells and devices
      - p_stack
      - M7, M8
      - fold cascodes, A to C and B to OUT
-     - 80 by 0.5, 8
+     - 64 by 0.4, 8
      - 125 each
    * - n_stack
      - n_stack
@@ -82,7 +82,7 @@ Cells and devices
      - n_stack
      - M5, M6
      - mirror cascodes on NC, to C and to OUT
-     - 120 by 0.7, 24
+     - 86.4 by 0.5, 24
      - 125 each
    * - p_casc
      - p_casc
@@ -94,17 +94,17 @@ Cells and devices
      - n_casc
      - MN3, MN4
      - device in triode below the diode on NC
-     - 2.8 by 3 and 10 by 0.7
+     - 2.8 by 3 and 7.2 by 0.5
      - 23
 
-Every bias voltage is made from IREF inside the block. MN0 takes the reference, and M9 copies it five times into the tail. MN1 draws 50 uA out of MP0, which M10 and M11 copy five times. MN2 pulls 25 uA out of the diode MP1, whose gate is PC. MP2 feeds 23 uA into the stack of MN4 over MN3, whose common gate is NC. MN3 runs in triode, so NC sits one cascode gate-source voltage (MN4, drawn like a finger of M5) above a drop that tracks the saturation voltage of the mirror.
+Every bias voltage is made from IREF inside the block. MN0 takes the reference, and M9 copies it five times into the tail. MN1 draws 50 uA out of MP0, which M10 and M11 copy five times. MN2 pulls 25 uA out of the diode MP1, whose gate is PC. MP2 feeds 23 uA into the stack of MN4 over MN3, whose common gate is NC. MN3 runs in triode, so NC sits one cascode gate-source voltage (MN4, at the 0.5 um length of M5) above a drop that tracks the saturation voltage of the mirror.
 
-The dummies of each cell are part of the schematic and load their nets as drawn.
+The dummies of each cell are part of the schematic and load their nets as drawn. An end dummy shares its inner diffusion with the finger beside it, so its drain is on that finger's net, and its gate, its outer side and its bulk are on the ring's net (VSS in an NMOS cell, VDD in a PMOS cell).
 
 Sizing
 ------
 
-The sizes below were chosen by running the testbenches of ``signoff/opamp.toml`` on the schematic, at the five corners of the specification, on copies of the project at commit 9c115e5 with one sizing changed at a time. Each table row names what was changed. Figures are the worst over the corners unless a corner is named.
+The sizes were chosen in two rounds, each by running the testbenches of ``signoff/opamp.toml`` on the schematic, at the five corners of the specification, on copies of the project with one sizing changed at a time. The first round, on copies of commit 9c115e5 before the block was laid out, made the tables of the input pair, the cascodes and the mirror below. The second round, on copies of commit 4892df3, widened the pair to 156 by 1.25 um and shortened the cascodes M5 to M8 and MN4 so that the phase budget holds after extraction (section Sizing for the phase budget after extraction). Each table row names what was changed. Figures are the worst over the corners unless a corner is named.
 
 Input pair
 ~~~~~~~~~~
@@ -139,7 +139,7 @@ The unity-gain frequency of the follower is close to gm1/(2 pi CL), with the inp
      - 66.2
      - 1.738
      - 0.969
-   * - 144 by 1.25 (chosen)
+   * - 144 by 1.25 (chosen in the first round)
      - 68.5 to 95.3
      - 64.7
      - 1.748
@@ -150,12 +150,12 @@ The unity-gain frequency of the follower is close to gm1/(2 pi CL), with the inp
      - 1.755
      - 0.838
 
-The 240 by 1 um pair puts 1.9 mS of gm1 behind 2 pF and misses the 60 deg row at ff_cold, with its own larger drain capacitance on A and B. A shorter pair gives more gm1 for the same gate area, so at the same offset share 144 by 1.25 um reaches the unity-gain frequency target (65 MHz) at ss_hot while keeping 64.7 deg at ff_cold. The pair alone meets its row on the extracted cell (0.897 mV against 1.05 mV, sign-off run of ``signoff/primitives.toml`` on commit 9c115e5).
+The 240 by 1 um pair puts 1.9 mS of gm1 behind 2 pF and misses the 60 deg row at ff_cold, with its own larger drain capacitance on A and B. A shorter pair gives more gm1 for the same gate area, so at the same offset share 144 by 1.25 um reached the unity-gain frequency target (65 MHz) at ss_hot while keeping 64.7 deg at ff_cold on the schematic. After extraction the 65 MHz fell short at ss_hot, and the second round took the pair to 156 by 1.25 um. The pair alone meets its row on the extracted cell (0.841 mV against 1.05 mV over 40 samples, sign-off run of ``signoff/primitives.toml`` on commit ff1edb1).
 
 Cascodes and bias
 ~~~~~~~~~~~~~~~~~
 
-The output swing is limited at the hot corners, where the saturation voltages of M11, M8, M6 and M4 add to 1.33 V at ss_hot (475, 238, 184 and 433 mV) against 0.98 V at ff_cold. The cascode gate voltages come from diodes inside the block, so they move with process and temperature. MP1 is sized so that M10 and M11 keep about 0.1 V above saturation at the cold corners, and the triode device MN3 so that M3 and M4 keep the same. The bench ``benches/headroom.sp`` prints each device's drain-source voltage less its saturation voltage at the follower's operating point:
+The output swing is limited at the hot corners, where the saturation voltages of M11, M8, M6 and M4 add to 1.33 V at ss_hot (475, 237, 181 and 434 mV) against 0.96 V at ff_cold. The cascode gate voltages come from diodes inside the block, so they move with process and temperature. MP1 is sized so that M10 and M11 keep about 0.1 V above saturation at the cold corners, and the triode device MN3 so that M3 and M4 keep the same. The bench ``benches/headroom.sp`` prints each device's drain-source voltage less its saturation voltage at the follower's operating point:
 
 .. list-table::
    :header-rows: 1
@@ -169,47 +169,47 @@ The output swing is limited at the hot corners, where the saturation voltages of
      - NC (V)
      - Tail (uA)
    * - tt
-     - 127, 134
-     - 425
-     - 121, 119
-     - 936
+     - 145, 156
+     - 412
+     - 149, 145
+     - 908
      - 1.746
-     - 1.341
-     - 248.0
+     - 1.335
+     - 248.1
    * - ss_cold
-     - 100, 106
-     - 563
-     - 104, 102
-     - 1019
+     - 115, 124
+     - 556
+     - 127, 123
+     - 994
      - 1.722
-     - 1.354
-     - 246.2
+     - 1.349
+     - 246.3
    * - ss_hot
-     - 170, 177
-     - 324
-     - 136, 133
-     - 804
+     - 175, 185
+     - 323
+     - 160, 156
+     - 783
      - 1.618
-     - 1.483
+     - 1.480
      - 248.1
    * - ff_cold
-     - 98, 105
-     - 466
-     - 114, 112
-     - 1021
+     - 129, 140
+     - 442
+     - 147, 143
+     - 986
      - 1.860
-     - 1.230
+     - 1.225
      - 248.4
    * - ff_hot
-     - 162, 170
-     - 234
-     - 144, 140
-     - 811
+     - 180, 193
+     - 218
+     - 178, 172
+     - 781
      - 1.763
-     - 1.347
+     - 1.341
      - 249.9
 
-These are from ``signoff sim signoff/opamp.toml headroom --schematic`` on the design of commit 9c115e5, which also prints the saturation voltages above and the currents of the bias branches (25.4 to 25.8 uA in MP1, 23.1 to 24.0 uA in MP2). The cascodes M7 and M8 are 80 by 0.5 um and M5 and M6 are 120 by 0.7 um, wider than the cells drew them before, because their saturation voltages come off the swing. The bias diodes' voltages rise with temperature faster than the saturation voltages they track, so the hot corners keep more headroom than they need, and the swing there falls short of the budget's 1.8 V target. The attempts, each on a copy of commit 9c115e5:
+These are from ``signoff sim signoff/opamp.toml headroom --schematic`` on commit ff1edb1, which also prints the saturation voltages above and the currents of the bias branches (25.4 to 25.8 uA in MP1, 23.1 to 24.0 uA in MP2). The first round made the cascodes M7 and M8 80 by 0.5 um and M5 and M6 120 by 0.7 um, wider than the cells drew them before, because their saturation voltages come off the swing. The second round shortened them to 64 by 0.4 and 86.4 by 0.5 um at about the same saturation voltage, for less capacitance on the fold nodes and on C (section Sizing for the phase budget after extraction). The bias diodes' voltages rise with temperature faster than the saturation voltages they track, so the hot corners keep more headroom than they need, and the swing there falls short of the budget's 1.8 V target. The attempts, each on a copy of commit 9c115e5:
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ These are from ``signoff sim signoff/opamp.toml headroom --schematic`` on the de
      - 1.596
      - 63.2
      - misses the 1.6 V row
-   * - as chosen
+   * - as chosen in the first round
      - 1.748
      - 64.7
      - meets the row, 0.05 V short of the target
@@ -235,17 +235,17 @@ These are from ``signoff sim signoff/opamp.toml headroom --schematic`` on the de
      - 64.6
      - 10 mV gained for about 25 mV less headroom at the cold corners
 
-Reaching 1.8 V at ss_hot needs cascode bias voltages whose temperature coefficient follows the saturation voltages, or sources with a lower saturation voltage (wider M10 and M11 at 2 um, which adds drain capacitance on A and B). ``pieplace:opamp:swing_target`` in ``signoff/pending`` holds it.
+The design as it stands gives 1.740 V at ss_hot and 1.768 V at ff_hot (``make schematic-rows`` on commit ff1edb1). Reaching 1.8 V at ss_hot needs cascode bias voltages whose temperature coefficient follows the saturation voltages, or sources with a lower saturation voltage (wider M10 and M11 at 2 um, which adds drain capacitance on A and B). ``pieplace:opamp:swing_target`` in ``signoff/pending`` holds it.
 
 Mirror
 ~~~~~~
 
-M3 and M4 carry the largest share of the offset after the pair. At 40 by 2 um the mirror's own rows failed on the extracted n_stack: ``signoff run signoff/primitives.toml --only spec`` on a copy of commit 9c115e5 with n_stack at 40 by 2 um gave a sigma of 0.714% against 0.7% and a mean +- 3 sigma of 2.17% against +-2.1% at ff_cold. At 32 by 2.5 um the same rows read 0.521% and -1.56% in the sign-off run on commit 9c115e5, and ``signoff sim signoff/primitives.toml n_stack_mismatch --corner ff_cold --samples 300`` on that commit gave 0.614% and -1.94%. A longer mirror lowers its pole at C, and the narrower device keeps the gate capacitance down, which costs 1.7 deg of phase margin at ff_cold against 40 by 2 um.
+M3 and M4 carry the largest share of the offset after the pair. At 40 by 2 um the mirror's own rows failed on the extracted n_stack: ``signoff run signoff/primitives.toml --only spec`` on a copy of commit 9c115e5 with n_stack at 40 by 2 um gave a sigma of 0.714% against 0.7% and a mean +- 3 sigma of 2.17% against +-2.1% at ff_cold. At 32 by 2.5 um the same rows read 0.521% and -1.56% in the sign-off run on commit 9c115e5, and ``signoff sim signoff/primitives.toml n_stack_mismatch --corner ff_cold --samples 300`` on that commit gave 0.614% and -1.94%. With the cascodes M5 and M6 at 86.4 by 0.5 um and the end dummies of commit 6d09621, the sign-off run of ``signoff/primitives.toml`` on commit ff1edb1 gives 0.595% and 1.79% at ff_cold over 40 samples, and the same 300-sample command on commit ff1edb1 gave 0.554% and 1.68%. A longer mirror lowers its pole at C, and the narrower device keeps the gate capacitance down, which costs 1.7 deg of phase margin at ff_cold against 40 by 2 um.
 
 Phase margin and the fold nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the schematic the non-dominant poles take 24.1 to 25.3 deg at the unity-gain frequency (90 deg less the phase margin), within the budget's 27 deg. The bench ``benches/fold.sp`` adds capacitance on A and on B of the follower and measures the phase margin again (``signoff sim signoff/opamp.toml fold --schematic``, commit 9c115e5 with this bench added):
+On the schematic the non-dominant poles take 22.7 to 23.8 deg at the unity-gain frequency (90 deg less the phase margin, ``make schematic-rows`` on commit ff1edb1), within the budget's 27 deg. The bench ``benches/fold.sp`` adds capacitance on A and on B of the follower and measures the phase margin again (``signoff sim signoff/opamp.toml fold --schematic`` on commit ff1edb1):
 
 .. list-table::
    :header-rows: 1
@@ -257,38 +257,77 @@ On the schematic the non-dominant poles take 24.1 to 25.3 deg at the unity-gain 
      - ff_cold (deg)
      - ff_hot (deg)
    * - 0 fF
-     - 65.3
-     - 65.4
-     - 65.9
-     - 64.7
-     - 65.2
+     - 66.7
+     - 66.8
+     - 67.3
+     - 66.2
+     - 66.7
    * - 100 fF
-     - 63.3
-     - 63.5
-     - 64.0
-     - 62.7
-     - 63.3
+     - 64.6
+     - 64.7
+     - 65.3
+     - 64.1
+     - 64.7
    * - 200 fF
-     - 61.4
-     - 61.5
-     - 62.2
-     - 60.7
-     - 61.4
+     - 62.6
+     - 62.7
+     - 63.4
+     - 62.1
+     - 62.7
 
-Each 100 fF on both fold nodes costs about 2 deg. The extraction's end-dummy junction error alone adds about 30 fF to each fold node, and the routing of A and B from the pair to p_stack adds its own, so the block's layout must keep the wiring of A and B short, or the sizing must give back phase margin (a smaller gm1, or a compensation capacitor on OUT), before the 63 deg target holds after extraction.
+Each 100 fF on both fold nodes costs about 2 deg. The extracted block adds 137 fF of wiring capacitance on A, 134 fF on B and 121 fF on C (section Results after extraction), so the schematic needs about 3 deg above the 63 deg target for the target to hold after extraction. The second round of sizing below was run for that.
+
+Sizing for the phase budget after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off run on commit a2eef1f met every binding row after extraction, but the phase margin fell to 61.0 deg at ff_cold and the unity-gain frequency to 63.9 MHz at ss_hot, short of the budget's 63 deg and 65 MHz. Two causes were taken apart on copies of commit 4892df3. First, an end dummy whose outer side sat on the net of the finger beside it gave Magic's extraction a junction area on the fold nodes that the drawing does not have (about 30 fF on A and on B). With the outer side, the gate and the bulk of each end dummy on the ring's net, the extracted junction area of every signal net equals the drawn one, and on the extracted copy with the sizes and routing of commit 4892df3 the phase margin rose to 62.62 deg at tt, 63.10 deg at ss_hot and 62.23 deg at ff_cold, with 64.06 MHz at ss_hot. Second, the cascodes were longer than their saturation voltage needed, and their gate and drain capacitance sits on A, B and C. The attempts on the schematic, each on a copy of commit 4892df3 with ``signoff sim signoff/opamp.toml BENCH --schematic`` at the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Phase margin at ff_cold (deg)
+     - Unity-gain frequency at ss_hot (MHz)
+     - Swing at ss_hot (V)
+   * - none (commit 4892df3)
+     - 64.67
+     - 68.51
+     - 1.748
+   * - M7 and M8 at 64 by 0.4 um
+     - 65.81
+     - 68.93
+     - 1.736
+   * - M5 and M6 at 86.4 by 0.5 um
+     - 65.48
+     - 68.88
+     - 1.746
+   * - the pair at 168 by 1.25 um
+     - 63.37
+     - 70.64
+     - 1.755
+   * - M10 and M11 at six times MP0 (300 uA each)
+     - 66.55
+     - 69.17
+     - 1.636
+   * - the pair at 156 by 1.25 um, M7 and M8 at 64 by 0.4 um, M5 and M6 at 86.4 by 0.5 um and MN4 at 0.5 um (chosen)
+     - 65.96
+     - 70.46
+     - 1.740
+
+Shorter cascodes give back about 1 deg each, which pays for a wider pair and its higher gm1 at ss_hot. More current in the sources gives the most phase margin but takes the swing to 1.636 V, the gain to 67.47 dB and the supply current to 0.762 mA, so it was not taken. MN4 follows M5 and M6 to 0.5 um so that NC still tracks their gate-source voltage. The shorter cascodes lower the DC gain from 73.67 to 70.52 dB at ss_hot, 10.5 dB above the row. With the end dummies of commit 6d09621 as well, the committed design gives 66.21 deg at ff_cold and 70.46 MHz at ss_hot on the schematic (``make schematic-rows`` on commit ff1edb1), and after extraction 63.43 deg at ff_cold and 66.23 MHz at ss_hot (``signoff run signoff/opamp.toml`` on commit ff1edb1), so both targets of the budget hold.
 
 Layout
 ------
 
 ``pieplace.layout.block`` reads the rendered SPICE of the block, its instances and match lines, and writes the Magic Tcl of ``opamp``. Every group is drawn again as a subcell named ``opamp_GROUP`` by the same group writer as in the primitive cells, so the block holds no device of its own and every group keeps its ring. The subcells stand in one column, each centred on the vertical axis through the centre of the input pair's ring, from the top: p_stack, the input pair, n_stack, the tail, n_bias, n_casc and p_casc, with 4 um between neighbouring groups.
 
-Each net that two groups share, and each port, gets one pad in every group that carries it. A pad is a stack of vias on a source or drain bus of the net (Metal2) or on a gate strap (Metal1), up to Metal4, at a place along the bus or strap that keeps its landings clear of the group's own Metal2 and Metal3 and its vias clear of the group's vias. A Metal4 branch runs from the pad, at the height of its bus, out to a Metal5 trunk of the net beside the column. Partner nets get trunks on opposite sides at mirrored places (A and B, C and OUT, INP and INN, the first member's on the left), and the other nets alternate. Each pad is taken as near its trunk's side as the group allows, so that a branch crosses no other net's pad. A group's pads of two partner nets are taken at mirrored places about the axis where the group has such a pair of free places, which every group does for A and B, C and OUT and INP and INN, so their branches are as long, with the same vias. Partner trunks span the same heights. The pads of A and B on the input pair sit on buses of different rows, 10.6 um apart, so the stretches of trunk between the pair and p_stack still differ by that much.
+Each net that two groups share, and each port, gets one pad in every group that carries it. A pad is a stack of vias on a source or drain bus of the net (Metal2) or on a gate strap (Metal1), up to Metal4, at a place along the bus or strap that keeps its landings clear of the group's own Metal2 and Metal3 and its vias clear of the group's vias. A Metal4 branch runs from the pad, at the height of its bus, out to a Metal5 trunk of the net beside the column. Partner nets of like kind get trunks on opposite sides at mirrored places (A and B, INP and INN, the first member's on the left), and the other nets alternate. A mirror's input and output are not alike (C is a gate net, OUT is not), so C and OUT run side by side on the right, outermost, with OUT outside. Each pad is taken as near its trunk's side as the group allows, so that a branch crosses no other net's pad. A group's pads of A and B, and of INP and INN, are taken at mirrored places about the axis, so their branches are as long, with the same vias. Of the mirrored pairs of places, the one taken keeps A's pad as far above B's as on the group before, so that the stretches of trunk between the two groups come out alike. Partner trunks span the same heights. No mirrored pair of places on the input pair's buses stands exactly as far apart in height as the pads of A and B on p_stack, so the stretch between the pair and p_stack is 21.69 um on A and 23.39 um on B (``pieplace:layout:opamp_routing`` in ``signoff/pending``).
 
 VSS runs on Metal2 spines on both sides of the column and a rail below it, and VDD on Metal3 spines further out and a rail above it. Every ring is strapped to its spines by three Metal1 straps on each side, at even spacing along the side, and VDD and VSS are labelled on their rails only. Magic joins every substrate tie through the substrate, so LVS can't see a missing strap. ``make check`` therefore checks the block as one cell, with every group subcell held to the four invariants, and counts the top cell's Metal1 straps that leave each ring on each side, at least two on the left and two on the right. It prints, for example::
 
     opamp input_pair straps: pass (left 3, right 3, bottom 0, top 0)
 
-Nets inside one group (X3 and X4 in n_stack, NY in n_casc) are labelled on the group's own metal in the top cell, as in a cell, and a finger in a group's subcell is mapped to that group's devices first, because dummies with the same nets sit in several groups. The ports are labelled on their trunks and rails in the schematic's order. ``tests/test_block_layout.py`` holds the column, the centring on the axis, the subcell names, the mirrored partner trunks, the labels and the three straps on each side of each ring, and refuses a group the column has no place for.
+Nets inside one group (X3 and X4 in n_stack, NY in n_casc) are labelled on the group's own metal in the top cell, as in a cell, and a finger in a group's subcell is mapped to that group's devices first, because dummies with the same nets sit in several groups. The ports are labelled on their trunks and rails in the schematic's order. ``tests/test_block_layout.py`` holds the column, the centring on the axis, the subcell names, the mirrored partner trunks, C and OUT side by side, the stretches of A and B between the pair and p_stack within 2 um of each other, the labels and the three straps on each side of each ring, and refuses a group the column has no place for.
 
 The block's faults are patches in ``tests/faults`` and entries of ``signoff/opamp.toml``. ``tests/test_block_layout.py`` applies each to a copy and shows that the copy renders and writes its block.
 
@@ -311,7 +350,7 @@ The block's faults are patches in ``tests/faults`` and entries of ``signoff/opam
 Results on the schematic
 ------------------------
 
-``signoff run signoff/opamp.toml`` on commit 9c115e5 met every binding row on the schematic at every corner, and the run on commit 6e9ffec gave the same figures. The rows on the extracted netlist stay open until the layout exists (``opamp:spec:*`` in ``signoff/pending``). Per corner, from ``signoff sim signoff/opamp.toml BENCH --schematic`` on the same design:
+``make schematic-rows`` on commit ff1edb1 met every binding row on the schematic at every corner. Since the layout exists, ``signoff run signoff/opamp.toml`` judges the rows on the extracted netlist only (section Results after extraction). Per corner, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -325,60 +364,60 @@ Results on the schematic
      - ff_hot
    * - DC gain (dB)
      - 60
-     - 74.8
-     - 75.0
-     - 73.7
-     - 75.7
-     - 74.2
+     - 72.0
+     - 72.2
+     - 70.5
+     - 73.4
+     - 71.5
    * - Unity-gain frequency (MHz)
      - 50
-     - 83.8
-     - 91.2
-     - 68.5
-     - 95.3
-     - 71.5
+     - 86.1
+     - 93.7
+     - 70.5
+     - 98.0
+     - 73.5
    * - Same from the raw data (MHz)
      - 50
-     - 83.8
-     - 91.2
-     - 68.5
-     - 95.3
-     - 71.5
+     - 86.1
+     - 93.7
+     - 70.4
+     - 98.0
+     - 73.5
    * - Phase margin (deg)
      - 60
-     - 65.3
-     - 65.4
-     - 65.9
-     - 64.7
-     - 65.2
+     - 66.7
+     - 66.8
+     - 67.3
+     - 66.2
+     - 66.7
    * - Supply current (mA)
      - 2
-     - 0.661
-     - 0.660
-     - 0.657
-     - 0.666
      - 0.662
+     - 0.661
+     - 0.658
+     - 0.667
+     - 0.663
    * - Output swing (V)
      - 1.6
-     - 2.012
-     - 2.149
-     - 1.748
-     - 2.177
-     - 1.789
+     - 1.994
+     - 2.136
+     - 1.740
+     - 2.148
+     - 1.768
    * - Phase margin at 5 pF less at 1 pF (deg)
      - 0
-     - 23.0
-     - 23.3
-     - 22.4
-     - 23.5
-     - 22.6
+     - 21.2
+     - 21.4
+     - 20.6
+     - 21.6
+     - 20.8
 
-The phase margin from the raw data agrees with the ``.meas`` figure to 0.001 deg at every corner, and the unity-gain frequency within 0.03%. The supply current includes the reference. The swing runs from 0.71 V to 2.46 V at ss_hot and from 0.49 V to 2.67 V at ff_cold.
+The phase margin from the raw data agrees with the ``.meas`` figure to 0.001 deg at every corner, and the unity-gain frequency within 0.03%. The supply current includes the reference. The swing runs from 0.71 V to 2.45 V at ss_hot and from 0.50 V to 2.65 V at ff_cold.
 
 Stretch rows
 ~~~~~~~~~~~~
 
-The stretch rows gate nothing, and ``signoff run signoff/opamp.toml`` on commit 6e9ffec measured every one of them on the schematic at every corner except the area, which waits for the layout (``pieplace:opamp:area`` in ``signoff/pending``). All are met:
+The stretch rows gate nothing. ``signoff run signoff/opamp.toml`` measures them on the extracted netlist (section Results after extraction), and ``signoff sim signoff/opamp.toml BENCH --schematic`` for the cmrr, psrr, noise and slew benches on commit ff1edb1 gave the figures of the schematic below. All are met:
 
 .. list-table::
    :header-rows: 1
@@ -393,56 +432,56 @@ The stretch rows gate nothing, and ``signoff run signoff/opamp.toml`` on commit 
      - Paper, Table 2
    * - CMRR at 10 Hz (dB)
      - 71
-     - 107.5
-     - 106.9
+     - 110.7
      - 108.4
-     - 108.0
-     - 108.7
+     - 108.9
+     - 119.0
+     - 115.2
      - 71
    * - PSRR from VDD at 10 Hz (dB)
      - 70
-     - 100.7
-     - 103.5
-     - 95.3
-     - 104.1
-     - 95.8
+     - 99.0
+     - 101.4
+     - 94.2
+     - 101.5
+     - 94.7
      - 74
    * - PSRR from VSS at 10 Hz (dB)
      - 70
-     - 75.5
-     - 75.6
-     - 74.6
-     - 76.3
-     - 75.1
+     - 72.5
+     - 72.6
+     - 71.2
+     - 73.8
+     - 72.1
      - 77
    * - Input noise at 1 MHz (nV/rtHz)
      - 20
-     - 7.16
-     - 6.18
-     - 9.12
-     - 5.92
-     - 8.75
+     - 6.97
+     - 6.02
+     - 8.88
+     - 5.77
+     - 8.53
      - 38 at 300 MHz
    * - Slew rate, rising (V/us)
      - 50, the lesser edge
-     - 114.6
-     - 116.6
-     - 111.3
-     - 115.9
-     - 110.5
+     - 115.5
+     - 117.4
+     - 112.5
+     - 116.9
+     - 112.0
      - 270 at 1 pF
    * - Slew rate, falling (V/us)
      - 50, the lesser edge
-     - 101.2
-     - 100.2
+     - 101.7
      - 100.6
-     - 101.6
+     - 101.0
      - 102.0
-     -
+     - 102.5
+     - 
 
-The schematic has no mismatch in these runs, so CMRR is set only by the asymmetry of the mirror load, and a mismatched op-amp will read lower. PSRR from VSS is the least margin of the four rejections. VSS is the source of the mirror M3 and M4 and the bulk of every NMOS device, and the cascode mirror carries a VSS step to OUT with a gain near 1 (``a_vss_db`` of -0.67 dB at tt from ``benches/openloop.sp``), so the rejection is about the open-loop gain. Both slew edges are set by the 250 uA of the tail, which is also the current of each PMOS source, so each edge can take the whole tail current into CL. On the rise M2 turns off and M8 carries all of I11 into OUT, while the mirror output falls to I10 less the tail. On the fall M1 turns off and the mirror pulls I10 out of OUT while M8 carries I11 less the tail. Both edges read below 125 V/us because OUT carries about 0.27 pF of its own, and on the fall the tail node follows OUT down and takes part of the tail current.
+The schematic has no mismatch in these runs, so CMRR is set only by the asymmetry of the mirror load, and a mismatched op-amp will read lower. PSRR from VSS is the least margin of the four rejections. VSS is the source of the mirror M3 and M4 and the bulk of every NMOS device, and the cascode mirror carries a VSS step to OUT with a gain near 1 (``a_vss_db`` of -0.50 dB at tt from ``benches/openloop.sp`` on commit ff1edb1), so the rejection is about the open-loop gain. Both slew edges are set by the 250 uA of the tail, which is also the current of each PMOS source, so each edge can take the whole tail current into CL. On the rise M2 turns off and M8 carries all of I11 into OUT, while the mirror output falls to I10 less the tail. On the fall M1 turns off and the mirror pulls I10 out of OUT while M8 carries I11 less the tail. Both edges read below the 124 V/us that the tail current gives into CL alone, because OUT carries the drain capacitance of M6 and M8 as well, and on the fall the tail node follows OUT down and takes part of the tail current.
 
-``tests/test_opamp_stretch.py`` compares each of these figures at tt with a second figure:
+``tests/test_opamp_stretch.py`` compares each of these figures at tt with a second figure. The figures below are from the runs of ``signoff sim ... --schematic`` on commit ff1edb1 named above, with ``benches/stretch_op.sp`` and ``benches/openloop.sp`` run the same way:
 
 .. list-table::
    :header-rows: 1
@@ -455,49 +494,49 @@ The schematic has no mismatch in these runs, so CMRR is set only by the asymmetr
    * - Slew rate, rising (V/us)
      - (I11 - max(0, I10 - I9))/CL, from ``benches/stretch_op.sp``
      - 124.0
-     - 114.6
+     - 115.5
      - 1.3 times
    * - Slew rate, falling (V/us)
      - (I10 - max(0, I11 - I9))/CL
-     - 124.0
-     - 101.2
+     - 124.1
+     - 101.7
      - 1.3 times
    * - Input noise (nV/rtHz)
      - 2 (4kT gamma/gm1)(1 + gm10/gm1 + gm3/gm1), gamma = 2/3
-     - 5.52
-     - 7.16
+     - 5.41
+     - 6.97
      - 1.4 times
    * - CMRR (dB)
      - a_dm_db - a_cm_db of ``benches/openloop.sp``
-     - 107.49
-     - 107.49
+     - 110.66
+     - 110.66
      - 1 dB
    * - PSRR from VDD (dB)
      - a_dm_db - a_vdd_db
-     - 100.74
-     - 100.74
+     - 99.05
+     - 99.05
      - 1 dB
    * - PSRR from VSS (dB)
      - a_dm_db - a_vss_db
-     - 75.47
-     - 75.47
+     - 72.54
+     - 72.54
      - 1 dB
 
-The noise sum leaves out flicker noise and the model's excess channel noise, which put the simulated density 1.30 times over it. At tt the sources match to 0.02%, so both slew edges have the same hand figure, and a rising edge reported as falling would not show against it. The stand-in cells catch that case instead: a current-limited output into 2 pF at 80 and 40 V/us, in both orders, an exponential edge that reads differently at other levels than 20% and 80%, cases at 50.5 and 49.5 V/us, and an output that never reaches the upper level, which must fail the run. Resistors of known thermal noise in series with the inputs give 19.90 and 20.10 nV/rtHz, either side of the row, and linear stand-ins whose VDD and VSS gains differ by 40 dB show a swapped supply in both orders.
+The noise sum leaves out flicker noise and the model's excess channel noise, which put the simulated density 1.29 times over it. At tt the sources match to 0.02%, so both slew edges have the same hand figure, and a rising edge reported as falling would not show against it. The stand-in cells catch that case instead: a current-limited output into 2 pF at 80 and 40 V/us, in both orders, an exponential edge that reads differently at other levels than 20% and 80%, cases at 50.5 and 49.5 V/us, and an output that never reaches the upper level, which must fail the run. Resistors of known thermal noise in series with the inputs give 19.90 and 20.10 nV/rtHz, either side of the row, and linear stand-ins whose VDD and VSS gains differ by 40 dB show a swapped supply in both orders.
 
 Offset
 ~~~~~~
 
-The offset bench runs the follower at DC with one mismatch sample per run. Over the 40 samples of sign-off the sigma was 0.819 to 0.895 mV and the mean +- 3 sigma reached -2.77 mV (ss_hot), against limits of 2 mV and +-6 mV. With 300 samples, ``signoff sim signoff/opamp.toml offset --schematic --samples 300`` on commit 9c115e5 gave a sigma of 1.023 mV and a mean of -0.18 mV at tt, and 1.059 mV and -0.20 mV at ss_hot, inside the budget's 1.4 mV and 0.5 mV. The 40 fixed seeds read lower than 300, as they do for the pair alone.
+The offset bench runs the follower at DC with one mismatch sample per run. Over 40 samples on the schematic (``make schematic-rows`` on commit ff1edb1) the sigma was 0.792 to 0.864 mV and the mean +- 3 sigma reached -2.73 mV (ss_hot), against limits of 2 mV and +-6 mV. With 500 samples the sigma is 0.989 mV at tt and 1.024 mV at ss_hot, with means of -0.21 and -0.23 mV, inside the budget's 1.4 mV and 0.5 mV (``make offset-500`` on commit 6d09621, whose design is that of commit ff1edb1). The 40 fixed seeds read lower than 500, as they do for the pair alone.
 
-The shares of the budget were worked out again for the smaller gm1. The hand bench gives gm1 from 1.163 mS (ss_hot) to 1.631 mS (ff_cold). At ss_hot, 0.6 mV at the input is 0.28% of the sources' 250 uA and 0.56% of the mirror's 125 uA. The extracted cells read 0.209% for the sources and 0.521% for the mirror over 40 samples (worst corner ff_cold, where the mirror's share is 0.78%), so both stay within their shares, and the project's rows on the cells keep their limits.
+The shares of the budget were worked out again for the smaller gm1. ``benches/stretch_op.sp`` on commit ff1edb1 gives gm1 from 1.198 mS (ss_hot) to 1.680 mS (ff_cold). At ss_hot, 0.6 mV at the input is 0.29% of the sources' 250 uA and 0.58% of the mirror's 125 uA. The extracted cells read 0.171% for the sources and 0.595% for the mirror over 40 samples (worst corner ff_cold, where the mirror's share is 0.81%; sign-off run of ``signoff/primitives.toml`` on commit ff1edb1), so both stay within their shares, and the project's rows on the cells keep their limits.
 
-``make offset-500`` runs the offset bench with 500 samples at tt and ss_hot and writes the page "Op-amp input offset over 500 samples" (``doc/opamp_offset.rst``) with the run's commit. There the sigma is 1.023 mV at tt and 1.059 mV at ss_hot, with means of -0.17 and -0.18 mV, and the hand estimate from the kit's mismatch parameters and the gm ratios of the pair, the sources and the mirror lies within 3% of both. At the input the pair gives 0.80 mV at tt, the sources 0.46 mV and the mirror 0.47 mV, so the sources and the mirror each stay within their 0.6 mV share.
+``make offset-500`` runs the offset bench with 500 samples at tt and ss_hot and writes the page "Op-amp input offset over 500 samples" with the run's commit. Its run on commit 6d09621 is the one quoted above, and the hand estimate from the kit's mismatch parameters and the gm ratios of the pair, the sources and the mirror lies within 3% of both corners (1.002 mV at tt, 1.054 mV at ss_hot). At the input the pair gives 0.77 mV at tt, the sources 0.45 mV and the mirror 0.46 mV, so the sources and the mirror each stay within their 0.6 mV share.
 
 Trend against the load
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The trend bench runs the loop at CL = 1, 2 and 5 pF for the binding row, and ``benches/trend_wide.sp`` runs the same probe at 0.5, 1, 2, 5 and 10 pF for the study. ``make trend`` runs the wide bench at every corner through ``signoff sim signoff/opamp.toml trend_wide --schematic``, picks the corner with the least phase margin at 2 pF (ff_cold), and writes the table below and a plot of phase margin and unity-gain frequency against CL (``build/trend/trend.png``). The figures are from ``make trend`` on commit 6e9ffec. Each cell gives the phase margin and the unity-gain frequency.
+The trend bench runs the loop at CL = 1, 2 and 5 pF for the binding row, and ``benches/trend_wide.sp`` runs the same probe at 0.5, 1, 2, 5 and 10 pF for the study. ``make trend`` runs the wide bench at every corner through ``signoff sim signoff/opamp.toml trend_wide --schematic``, picks the corner with the least phase margin at 2 pF (ff_cold), and writes the table below and a plot of phase margin and unity-gain frequency against CL (``build/trend/trend.png``). The figures are from ``make trend`` on commit ff1edb1. Each cell gives the phase margin and the unity-gain frequency.
 
 .. list-table::
    :header-rows: 1
@@ -507,32 +546,32 @@ The trend bench runs the loop at CL = 1, 2 and 5 pF for the binding row, and ``b
      - ff_cold (deg, MHz)
      - Paper, Table 2 (deg, MHz)
    * - 0.5
-     - 45.8, 176.9
-     - 44.8, 199.9
+     - 49.2, 182.6
+     - 48.3, 206.6
      -
    * - 1
-     - 54.6, 129.1
-     - 53.8, 146.5
+     - 57.0, 132.8
+     - 56.3, 150.7
      - 66, 300
    * - 2
-     - 65.3, 83.8
-     - 64.7, 95.3
+     - 66.7, 86.1
+     - 66.2, 98.0
      - 76, 170
    * - 5
-     - 77.6, 40.1
-     - 77.3, 45.7
+     - 78.2, 41.3
+     - 77.9, 47.1
      - 84, 70
    * - 10
-     - 83.4, 21.2
-     - 83.2, 24.2
+     - 83.7, 21.9
+     - 83.5, 25.0
      -
 
-Phase margin rises with load at every corner, from about 45 deg at 0.5 pF to 83 deg at 10 pF, and the unity-gain frequency falls nearly as 1/CL above 2 pF. This is the behaviour that the paper describes for Fig. 5 of "A High Frequency Op-amp for High Speed Signal Processing" (Section 2): the load sets the dominant pole at OUT, so a larger CL moves the unity-gain frequency away from the fold-node and mirror poles, unlike a two-stage op-amp, whose load sets its non-dominant pole. The figure itself is missing from the copy of the paper, so only its caption and text are compared. The paper's Table 2 gives 66, 76 and 84 deg at 1, 2 and 5 pF with 300, 170 and 70 MHz, which is 11, 11 and 6 deg more than this design at tt and 1.7 to 2.3 times its unity-gain frequency. Its 1.2 um devices run at +-5 V with 350 um wide input devices, and its power is 26 mW against 2.2 mW here. The rise from 1 to 5 pF is 18 deg in the paper and 23 deg here, because this design's margin at 1 pF is lower. The paper's figures are compared only and are never limits.
+Phase margin rises with load at every corner (``make trend`` checks each), at tt and ff_cold from 49.2 and 48.3 deg at 0.5 pF to 83.7 and 83.5 deg at 10 pF, and the unity-gain frequency falls nearly as 1/CL above 2 pF. This is the behaviour that the paper describes for Fig. 5 of "A High Frequency Op-amp for High Speed Signal Processing" (Section 2): the load sets the dominant pole at OUT, so a larger CL moves the unity-gain frequency away from the fold-node and mirror poles, unlike a two-stage op-amp, whose load sets its non-dominant pole. The figure itself is missing from the copy of the paper, so only its caption and text are compared. The paper's Table 2 gives 66, 76 and 84 deg at 1, 2 and 5 pF with 300, 170 and 70 MHz, which is 9, 9 and 6 deg more than this design at tt and 1.7 to 2.3 times its unity-gain frequency. Its 1.2 um devices run at +-5 V with 350 um wide input devices, and its power is 26 mW against 2.2 mW here. The rise from 1 to 5 pF is 18 deg in the paper and 21 deg here, because this design's margin at 1 pF is lower. The paper's figures are compared only and are never limits.
 
 Schematic rows in make test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once the layout exists, ``signoff run`` judges the binding rows on the extracted netlist only, so ``make schematic-rows`` holds the schematic to them as well. It runs ``signoff sim signoff/opamp.toml BENCH --schematic`` for the loop, trend, supply and swing benches at the five corners and the offset bench with ``--samples 40``, each with ``--out build/schematic_rows/BENCH`` so that another run of the same bench can neither block nor empty it. ``python -m pieplace.check.values signoff/opamp.limits.toml FILE...`` then reads the ``[[spec]]`` rows of the locked limits and the ``spec/values.csv`` of each run, and holds the worst figure of every binding row over its corners to the row's minimum and maximum. A row missing at one of its corners fails, as does a values file that is missing, empty or garbled, or a line whose row, corner, unit or sample count does not match the limits. The target runs in ``make test`` and took 34 s on 8 cores. On commit faa21a0, in a tree with uncommitted changes to the renderer, the checkers and the layout writer, every binding row held with the figures below, which equal those of the table above:
+Once the layout exists, ``signoff run`` judges the binding rows on the extracted netlist only, so ``make schematic-rows`` holds the schematic to them as well. It runs ``signoff sim signoff/opamp.toml BENCH --schematic`` for the loop, trend, supply and swing benches at the five corners and the offset bench with ``--samples 40``, each with ``--out build/schematic_rows/BENCH`` so that another run of the same bench can neither block nor empty it. ``python -m pieplace.check.values signoff/opamp.limits.toml FILE...`` then reads the ``[[spec]]`` rows of the locked limits and the ``spec/values.csv`` of each run, and holds the worst figure of every binding row over its corners to the row's minimum and maximum. A row missing at one of its corners fails, as does a values file that is missing, empty or garbled, or a line whose row, corner, unit or sample count does not match the limits. The target runs in ``make test``. On commit ff1edb1 with a clean work tree, every binding row held with the figures below, which are those of the table above:
 
 .. list-table::
    :header-rows: 1
@@ -543,49 +582,49 @@ Once the layout exists, ``signoff run`` judges the binding rows on the extracted
      - Corner
    * - dc_gain
      - at least 60 dB
-     - 73.67
+     - 70.52
      - ss_hot
    * - ugf
      - at least 50 MHz
-     - 68.51
+     - 70.46
      - ss_hot
    * - ugf_raw
      - at least 50 MHz
-     - 68.50
+     - 70.44
      - ss_hot
    * - phase_margin
      - at least 60 deg
-     - 64.67
+     - 66.21
      - ff_cold
    * - phase_margin_raw
      - at least 60 deg
-     - 64.67
+     - 66.21
      - ff_cold
    * - offset_sigma
      - at most 2 mV
-     - 0.895
+     - 0.864
      - ss_hot
    * - offset_3sigma
      - -6 to 6 mV
-     - -2.774
+     - -2.733
      - ss_hot
    * - supply_current
      - at most 2 mA
-     - 0.666
+     - 0.667
      - ff_cold
    * - output_swing
      - at least 1.6 V
-     - 1.748
+     - 1.740
      - ss_hot
    * - pm_rise
      - at least 0 deg
-     - 22.35
+     - 20.64
      - ss_hot
 
 Results after extraction
 ------------------------
 
-``signoff run signoff/opamp.toml`` on commit a2eef1f ended in SIGNOFF PASS. The block has no DRC violation in the kit's deck, its 41 devices and 6 ports match in LVS, its LEF is 105.13 by 117.8 um, and every binding row holds on the extracted netlist at the five corners, with 40 mismatch samples for the offset rows. The faults check caught all four entries: ``short_b_out`` in LVS, ``narrow_m2`` in the mean +- 3 sigma offset row (14.2 to 26.8 mV against +-6 mV), ``narrow_m2_schematic`` and ``opamp_ring_straps`` in ``make check``. The stretch rows were met as well, the area at 12384 um2 (bounding box) against 20000 um2. The schematic figures are from ``make schematic-rows`` on commit 55627da, whose schematic is the same.
+``signoff run signoff/opamp.toml`` on commit ff1edb1, from a clean clone, ended in SIGNOFF PASS. The block has no DRC violation in the kit's deck, its 41 devices and 6 ports match in LVS, its LEF is 95.13 by 114.7 um, and every binding row holds on the extracted netlist at the five corners, with 40 mismatch samples for the offset rows. The faults check caught all four entries: ``short_b_out`` in LVS, ``narrow_m2`` in the mean +- 3 sigma offset row (13.5 to 25.9 mV against +-6 mV), ``narrow_m2_schematic`` and ``opamp_ring_straps`` in ``make check``. The stretch rows were met as well, the area at 10911 um2 (bounding box) against 20000 um2. The schematic figures are from ``make schematic-rows`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -599,120 +638,177 @@ Results after extraction
      - ff_hot
    * - DC gain (dB), schematic
      - 60
-     - 74.8
-     - 75.0
-     - 73.7
-     - 75.7
-     - 74.2
+     - 72.0
+     - 72.2
+     - 70.5
+     - 73.4
+     - 71.5
    * - DC gain (dB), extracted
      - 60
-     - 74.8
-     - 75.0
-     - 73.7
-     - 75.7
-     - 74.2
+     - 72.0
+     - 72.2
+     - 70.5
+     - 73.4
+     - 71.5
    * - Unity-gain frequency (MHz), schematic
      - 50
-     - 83.8
-     - 91.2
-     - 68.5
-     - 95.3
-     - 71.5
+     - 86.1
+     - 93.7
+     - 70.5
+     - 98.0
+     - 73.5
    * - Unity-gain frequency (MHz), extracted
      - 50
-     - 78.4
-     - 85.3
-     - 63.9
-     - 89.4
-     - 67.0
+     - 81.1
+     - 88.2
+     - 66.2
+     - 92.5
+     - 69.3
    * - Phase margin (deg), schematic
      - 60
-     - 65.3
-     - 65.4
-     - 65.9
-     - 64.7
-     - 65.2
+     - 66.7
+     - 66.8
+     - 67.3
+     - 66.2
+     - 66.7
    * - Phase margin (deg), extracted
      - 60
-     - 61.3
-     - 61.4
-     - 61.7
-     - 61.0
-     - 61.4
+     - 63.7
+     - 63.9
+     - 64.2
+     - 63.4
+     - 63.7
    * - Offset sigma, 40 samples (mV), schematic
      - 2
-     - 0.840
-     - 0.825
-     - 0.895
-     - 0.819
-     - 0.883
+     - 0.811
+     - 0.796
+     - 0.864
+     - 0.792
+     - 0.853
    * - Offset sigma, 40 samples (mV), extracted
      - 2
-     - 1.059
-     - 1.064
-     - 1.063
-     - 1.065
-     - 1.062
+     - 0.967
+     - 0.976
+     - 0.963
+     - 0.979
+     - 0.965
    * - Offset mean - 3 sigma, mean + 3 sigma (mV), schematic
      - +-6
-     - -2.60, 2.45
-     - -2.54, 2.41
-     - -2.77, 2.60
-     - -2.53, 2.39
-     - -2.76, 2.54
+     - -2.55, 2.31
+     - -2.49, 2.29
+     - -2.73, 2.45
+     - -2.48, 2.27
+     - -2.72, 2.40
    * - Offset mean - 3 sigma, mean + 3 sigma (mV), extracted
      - +-6
-     - -3.50, 2.85
-     - -3.50, 2.88
-     - -3.51, 2.87
-     - -3.52, 2.87
-     - -3.53, 2.84
+     - -2.82, 2.98
+     - -2.83, 3.02
+     - -2.82, 2.96
+     - -2.85, 3.03
+     - -2.84, 2.95
    * - Supply current (mA), schematic
      - 2
-     - 0.661
-     - 0.660
-     - 0.657
-     - 0.666
      - 0.662
+     - 0.661
+     - 0.658
+     - 0.667
+     - 0.663
    * - Supply current (mA), extracted
      - 2
-     - 0.661
-     - 0.660
-     - 0.657
-     - 0.666
      - 0.662
+     - 0.661
+     - 0.658
+     - 0.667
+     - 0.663
    * - Output swing (V), schematic
      - 1.6
-     - 2.012
-     - 2.149
-     - 1.748
-     - 2.177
-     - 1.789
+     - 1.994
+     - 2.136
+     - 1.740
+     - 2.148
+     - 1.768
    * - Output swing (V), extracted
      - 1.6
-     - 2.012
-     - 2.149
-     - 1.748
-     - 2.177
-     - 1.789
+     - 1.994
+     - 2.137
+     - 1.740
+     - 2.148
+     - 1.768
    * - Phase margin at 5 pF less at 1 pF (deg), schematic
      - 0
-     - 23.0
-     - 23.3
-     - 22.4
-     - 23.5
-     - 22.6
+     - 21.2
+     - 21.4
+     - 20.6
+     - 21.6
+     - 20.8
    * - Phase margin at 5 pF less at 1 pF (deg), extracted
      - 0
-     - 25.0
-     - 25.3
-     - 24.5
-     - 25.3
-     - 24.4
+     - 22.5
+     - 22.7
+     - 22.0
+     - 22.8
+     - 22.1
 
-The offset sigma rises from 0.82 to 0.90 mV on the schematic to 1.06 mV after extraction at every corner. The schematic draws one length and width deviation per device, and the extracted netlist one per finger, so the samples differ, as they do for the pair alone (Primitive cells, section Input pair).
+The stretch rows after extraction, from the same sign-off run:
 
-The extraction lowers the unity-gain frequency by 6 to 7% and the phase margin by 3.6 to 4.2 deg. The wiring capacitance of the fold nodes and of the mirror and output nodes, from the extracted netlist of the same run, is below. The schematic carries no wiring, and the plan's first probe assumed 30 fF on each inner node and 50 fF on OUT. The totals include the coupling to every other net.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - CMRR at 10 Hz (dB)
+     - 71
+     - 111.2
+     - 109.0
+     - 109.2
+     - 120.8
+     - 115.5
+   * - PSRR from VDD at 10 Hz (dB)
+     - 70
+     - 98.9
+     - 101.1
+     - 94.2
+     - 101.3
+     - 94.7
+   * - PSRR from VSS at 10 Hz (dB)
+     - 70
+     - 72.5
+     - 72.6
+     - 71.2
+     - 73.8
+     - 72.1
+   * - Input noise at 1 MHz (nV/rtHz)
+     - 20
+     - 6.72
+     - 5.78
+     - 8.59
+     - 5.54
+     - 8.24
+   * - Slew rate, rising (V/us)
+     - 50, the lesser edge
+     - 110.6
+     - 112.7
+     - 107.0
+     - 112.4
+     - 106.5
+   * - Slew rate, falling (V/us)
+     - 50, the lesser edge
+     - 94.4
+     - 93.4
+     - 93.9
+     - 94.7
+     - 95.2
+
+PSRR from VSS keeps the least margin of the stretch rows, 1.2 dB at ss_hot, as on the schematic.
+
+The offset sigma rises from 0.79 to 0.86 mV on the schematic to 0.96 to 0.98 mV after extraction at every corner. The schematic draws one length and width deviation per device, and the extracted netlist one per finger, so the samples differ, as they do for the pair alone (Primitive cells, section Input pair).
+
+The extraction lowers the unity-gain frequency by about 6% and the phase margin by 2.8 to 3.1 deg. The wiring capacitance of the fold nodes and of the mirror and output nodes, from the extracted netlist of the same run, is below. The schematic carries no wiring, and the plan's first probe assumed 30 fF on each inner node and 50 fF on OUT. The totals include the coupling to every other net.
 
 .. list-table::
    :header-rows: 1
@@ -722,37 +818,37 @@ The extraction lowers the unity-gain frequency by 6 to 7% and the phase margin b
      - To VSS (fF)
      - Total (fF)
    * - A
-     - 34.44
-     - 6.39
-     - 142.04
+     - 33.98
+     - 5.89
+     - 137.11
    * - B
-     - 31.97
-     - 6.53
-     - 138.13
+     - 31.62
+     - 5.69
+     - 133.69
    * - C
-     - 2.24
-     - 51.36
-     - 138.65
+     - 2.46
+     - 48.56
+     - 120.84
    * - OUT
-     - 2.63
-     - 6.56
-     - 72.58
+     - 2.67
+     - 5.85
+     - 60.22
    * - X3
      - 0.00
-     - 26.67
-     - 93.36
+     - 25.78
+     - 79.65
    * - X4
      - 0.00
-     - 25.76
-     - 92.37
+     - 24.96
+     - 78.76
    * - TAIL
-     - 0.27
-     - 23.55
-     - 104.41
+     - 0.26
+     - 22.57
+     - 107.10
 
-Most of this capacitance lies inside the groups. A couples 32.5 fF to B and 28.6 fF to TAIL within the pair, and 34.4 fF to VDD within p_stack, where the cell alone gave 33.95 fF. The block's own routing adds about 0.5 fF to VDD on A and on B. Partners are not yet alike within 2%: A carries 7.7% more than B to VDD, B 2.2% more than A to VSS, and X3 3.5% more than X4 to VSS, from the rows of p_stack and n_stack (``pieplace:layout:stack_wiring`` in ``signoff/pending``). The extraction's end-dummy junction error adds its own capacitance on A and B (``pieplace:extraction:junction_area``).
+Most of this capacitance lies inside the groups. A couples 31.0 fF to B and 29.4 fF to TAIL within the pair, and 34.0 fF to VDD within p_stack, where the cell alone gave 33.48 fF in the sign-off run of ``signoff/primitives.toml`` on commit ff1edb1. The block's own routing adds about 0.5 fF to VDD on A and on B, and about 2 fF to VSS. Partners are not yet alike within 2%: A carries 7.5% more than B to VDD and 3.5% more to VSS, and X3 3.3% more than X4 to VSS (``pieplace:layout:stack_wiring`` in ``signoff/pending``). The difference to VDD comes from the bottom row of p_stack, where the cell alone gives 33.48 fF on A and 31.07 fF on B. The extracted junction area of every signal net equals the drawn one (Primitive cells, section Junction areas), so the device capacitance on A and B is that of the schematic.
 
-The lag of the non-dominant poles at the unity-gain frequency, taken as 90 deg less the phase margin, is 28.7 deg at tt, 28.6 at ss_cold, 28.3 at ss_hot, 29.0 at ff_cold and 28.6 at ff_hot, against the budget's 27 deg. The 60 deg row holds with 1.0 deg to spare at ff_cold, but the budget's 63 deg target and its 65 MHz at ss_hot (63.94 MHz) are not met after extraction (``pieplace:opamp:phase_budget`` and ``pieplace:opamp:ugf_target``). The fold bench puts about 2 deg on each 100 fF at both fold nodes. The block's own routing adds little to A and B against the cells alone (0.5 fF to VDD), so most of the loss comes from the groups' own wiring and the extraction's end-dummy junction error, which the schematic does not carry. Raising the phase margin by 2 deg needs a smaller gm1, which lowers the unity-gain frequency that already falls short at ss_hot, or a compensation capacitor on OUT, which does the same. Both targets together need less capacitance on A, B and C inside the groups. No attempt at this has been run yet.
+The lag of the non-dominant poles at the unity-gain frequency, taken as 90 deg less the phase margin, is 26.3 deg at tt, 26.1 at ss_cold, 25.8 at ss_hot, 26.6 at ff_cold and 26.3 at ff_hot, within the budget's 27 deg. The budget's design targets hold after extraction: a phase margin of 63.43 deg at ff_cold against 63 deg, and 66.23 MHz at ss_hot against 65 MHz. The sizing that took them there is in section Sizing for the phase budget after extraction. The sign-off run on commit a2eef1f, before it, gave 61.0 deg at ff_cold and 63.94 MHz at ss_hot.
 
 Testbenches
 -----------
@@ -821,7 +917,7 @@ Hand analysis
 
 R0 = 1/(gd3/(gm6 rd6) + (gd2 + gd11)/(gm8 rd8)),
 
-the gain gm1 R0 from INN (inverting) or INP to OUT, the dominant pole 1/(2 pi R0 CL) and the unity-gain frequency gm1/(2 pi CL). gd3 is read from M4, its match on the output side. The cascodes' sources sit above their bulk, so the code takes gm + gmb for gm6 and gm8. With gm alone the gain reads 0.756 to 0.779 times the .ac gain and the pole 1.36 to 1.40 times the .ac pole over the corners, outside the 1.2 times that the comparison must show at tt (``tests/test_hand.py::test_gm_alone_misses_tt_factor``). The hand bench on the design of commit 9c115e5 gave:
+the gain gm1 R0 from INN (inverting) or INP to OUT, the dominant pole 1/(2 pi R0 CL) and the unity-gain frequency gm1/(2 pi CL). gd3 is read from M4, its match on the output side. The cascodes' sources sit above their bulk, so the code takes gm + gmb for gm6 and gm8. With gm alone the gain reads 0.768 to 0.787 times the .ac gain and the pole 1.33 to 1.37 times the .ac pole over the corners (hand bench on commit ff1edb1), outside the 1.2 times that the comparison must show at tt (``tests/test_hand.py::test_gm_alone_misses_tt_factor``). ``signoff sim signoff/opamp.toml hand --schematic`` on commit ff1edb1 gave:
 
 .. list-table::
    :header-rows: 1
@@ -833,36 +929,36 @@ the gain gm1 R0 from INN (inverting) or INP to OUT, the dominant pole 1/(2 pi R0
      - Unity-gain frequency, hand and .ac (MHz)
      - Phase from INP and from INN (deg)
    * - tt
-     - 3.85
-     - 74.8, 74.8
-     - 20.6, 19.5
-     - 113.5, 96.5
-     - 0.03, -179.97
+     - 2.70
+     - 72.0, 72.0
+     - 29.4, 27.9
+     - 116.9, 100.4
+     - 0.02, -179.98
    * - ss_cold
-     - 3.65
-     - 75.0, 75.0
-     - 21.8, 20.5
-     - 123.0, 105.2
-     - 0.03, -179.97
+     - 2.54
+     - 72.1, 72.2
+     - 31.4, 29.8
+     - 126.8, 109.4
+     - 0.02, -179.98
    * - ss_hot
-     - 4.15
-     - 73.7, 73.7
-     - 19.2, 18.1
-     - 92.5, 78.5
-     - 0.04, -179.96
+     - 2.78
+     - 70.5, 70.5
+     - 28.6, 27.1
+     - 95.3, 81.7
+     - 0.02, -179.98
    * - ff_cold
-     - 3.75
-     - 75.7, 75.7
-     - 21.2, 20.0
-     - 129.8, 110.6
-     - 0.03, -179.97
+     - 2.76
+     - 73.3, 73.4
+     - 28.8, 27.4
+     - 133.7, 115.0
+     - 0.02, -179.98
    * - ff_hot
-     - 4.16
-     - 74.2, 74.2
-     - 19.1, 18.0
-     - 97.5, 82.4
-     - 0.04, -179.96
+     - 2.94
+     - 71.4, 71.5
+     - 27.1, 25.7
+     - 100.4, 85.7
+     - 0.03, -179.97
 
-``tests/test_hand.py`` holds the gain and the pole within 1.4 times and the unity-gain frequency within 1.3 times at every corner, and all three within 1.2 times at tt. The hand unity-gain frequency reads 1.17 to 1.18 times high, so its 1.2 times at tt holds with little margin. The formula leaves out the capacitance that M6, M8 and the dummies add to OUT and the fold-node poles below the crossing, both of which lower the simulated figure. The sense is held too: at low frequency the phase from INP to OUT lies within 10 deg of 0 and from INN to OUT within 10 deg of 180.
+``tests/test_hand.py`` holds the gain and the pole within 1.4 times and the unity-gain frequency within 1.3 times at every corner, and all three within 1.2 times at tt. The hand unity-gain frequency reads 1.16 to 1.17 times high, so its 1.2 times at tt holds with little margin. The formula leaves out the capacitance that M6, M8 and the dummies add to OUT and the fold-node poles below the crossing, both of which lower the simulated figure. The sense is held too: at low frequency the phase from INP to OUT lies within 10 deg of 0 and from INN to OUT within 10 deg of 180.
 
 Three planted faults, patches in ``tests/faults`` that the test applies to a copy of the project, each fail their comparison: ``hand_gd3_doubled.patch`` (the gain and pole), ``hand_pi.patch`` (pi for 2 pi, the pole and unity-gain frequency) and ``hand_inputs_swapped.patch`` (INP and INN exchanged at the pair, which latches the follower at a rail and fails the sense).

@@ -73,7 +73,7 @@ def check_drawn(cell, gds):
 
 
 def junction_areas(cell, found, where):
-    """Drawn source and drain diffusion of every net, which stands in for the extracted junction area."""
+    """Drawn source and drain diffusion of every net, a count from the drawing beside the extracted junction area."""
     outcome = Outcome(cell.name, "junction")
     areas = {}
     for names, area in found.junctions.items():

@@ -28,14 +28,14 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | cell | group | devices (W by L in um, all fingers of a device together) | pattern | ring |
 |---|---|---|---|---|
-| pair_nmos | input_pair | M1 (INP, drain A), M2 (INN, drain B), 144 by 1.25 each, sg13_hv_nmos | ABBABAAB over BAABABBA | p+ substrate tie, VSS |
+| pair_nmos | input_pair | M1 (INP, drain A), M2 (INN, drain B), 156 by 1.25 each, sg13_hv_nmos | ABBABAAB over BAABABBA | p+ substrate tie, VSS |
 | pair_pmos | p_sources | M10 (drain A), M11 (drain B), 120 by 2 each, sg13_hv_pmos | ABBABAAB | n+ well tie, VDD |
 | array_nmos | tail | M9, 100 by 2 in 20 fingers, sg13_hv_nmos | one device | p+ substrate tie, VSS |
 | n_bias | n_bias | MN0 (diode on NB), MN1 (drain PB), MN2 (drain PC), ratio 2:2:1, MN2 10 by 2, sg13_hv_nmos | AABBCCBBAA | p+ substrate tie, VSS |
-| n_stack | n_stack | M3, M4 at 32 by 2.5 below M5, M6 at 120 by 0.7, sg13_hv_nmos | ABBABAAB in each row | p+ substrate tie, VSS |
-| p_stack | p_stack | MP0, M10, M11 (1:5:5, MP0 20 by 2) below M7, M8 at 80 by 0.5, sg13_hv_pmos | BBCCBBCCBCAACBCCBBCCBB below, ABBABAAB above | n+ well tie, VDD |
+| n_stack | n_stack | M3, M4 at 32 by 2.5 below M5, M6 at 86.4 by 0.5, sg13_hv_nmos | ABBABAAB in each row | p+ substrate tie, VSS |
+| p_stack | p_stack | MP0, M10, M11 (1:5:5, MP0 20 by 2) below M7, M8 at 64 by 0.4, sg13_hv_pmos | BBCCBBCCBCAACBCCBBCCBB below, ABBABAAB above | n+ well tie, VDD |
 | p_casc | p_casc | MP1 (the PC diode), MP2 (the current into NC, gate on PB), 1:2, MP1 4.4 by 2, sg13_hv_pmos | AABBAA | n+ well tie, VDD |
-| n_casc | n_casc | MN3 at 2.8 by 3 in triode below the diode MN4 at 10 by 0.7 on NC, sg13_hv_nmos | one device in each of two rows | p+ substrate tie, VSS |
+| n_casc | n_casc | MN3 at 2.8 by 3 in triode below the diode MN4 at 7.2 by 0.5 on NC, sg13_hv_nmos | one device in each of two rows | p+ substrate tie, VSS |
 
 Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget. The mirror and stack cells have rows of their own: the ratio errors of n_bias and of the 1:5:5 mirror in p_stack at equal drain voltages within +-0.5%, an output resistance of at least 2.6 Mohm for each stack, and the current mismatch of the PMOS sources in p_stack and of the NMOS mirror in n_stack against their shares of the offset budget.
 
