@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from pieplace.analysis import offset
+from pieplace.analysis.rst import list_table
 
 CORNERS = ("tt", "ss_hot")
 SAMPLES = 500
@@ -27,13 +28,6 @@ def read_runs(folder):
         found["hand"] = offset.estimate(point)
         runs[corner] = found
     return runs
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   {'*' if column == 0 else ' '} - {cell}".rstrip() for column, cell in enumerate(row)]
-    return "\n".join(lines) + "\n"
 
 
 def scatter_pct(samples):
@@ -95,7 +89,7 @@ def report(folder):
                      f"{run[SIGNOFF_SAMPLES]['sigma']:.3f}", f"{run[SIGNOFF_SAMPLES]['mean']:.3f}",
                      f"{run['hand']['sigma_mv']:.3f}", f"{hand_ratio(runs, corner):.3f}",
                      "no" if corner in misses else "yes"])
-    text.append(table(["Corner", "Sigma, 500 (mV)", "Mean, 500 (mV)", "Sigma, 40 (mV)", "Mean, 40 (mV)",
+    text.append(list_table(["Corner", "Sigma, 500 (mV)", "Mean, 500 (mV)", "Sigma, 40 (mV)", "Mean, 40 (mV)",
                        "Hand sigma (mV)", "Hand / sigma, 500", "Within 20%"], rows))
     verdict = ("The hand estimate lies within 20% of the 500-sample sigma at both corners."
                if not misses else
@@ -130,7 +124,7 @@ def report(folder):
                          f"{point[f'gm{suffix}'] * 1e3:.3f}", f"{point[f'gm{suffix}'] / point[f'id{suffix}']:.2f}",
                          f"{hand['gates_mv'][term]:.3f}", f"{hand['terms_mv'][term]:.3f}"])
         rows.append([corner, "total", "", "", "", f"{hand['sigma_mv']:.3f}"])
-    text.append(table(["Corner", "Devices, W by L (um)", "gm (mS)", "gm/Id (1/V)", "Gate sigma (mV)",
+    text.append(list_table(["Corner", "Devices, W by L (um)", "gm (mS)", "gm/Id (1/V)", "Gate sigma (mV)",
                        "At the input (mV)"], rows))
     shares = " and ".join(f"{100 * runs[corner]['hand']['cascode_share']:.2f}% at {corner}" for corner in CORNERS)
     text.append(

@@ -238,3 +238,16 @@ def test_one_row_of_members_on_the_same_two_nets_keeps_both_buses():
     cell = parse_cell(text, "twins.spice")
     (row,) = GroupLayout(cell, cell.groups[0]).placed
     assert set(row.buses) == {"A", "VSS"}
+
+
+# a box 100 to the right of another, and one overlapping it in x but 100 above, in both orders
+@pytest.mark.parametrize("one, two", [(Box(0, 0, 100, 100), Box(200, 0, 300, 100)),
+                                      (Box(0, 0, 100, 100), Box(50, 200, 150, 300))])
+@pytest.mark.parametrize("space, apart", [(100, True), (101, False)])
+def test_box_apart_at_the_space_and_just_under_it(one, two, space, apart):
+    assert one.apart(two, space) is apart
+    assert two.apart(one, space) is apart
+
+
+def test_overlapping_boxes_are_not_apart():
+    assert not Box(0, 0, 100, 100).apart(Box(50, 50, 150, 150), 0)

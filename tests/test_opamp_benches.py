@@ -28,12 +28,6 @@ def run(name, case, folder):
     return pair.run(text, folder, figure=PRINTED[name][-1])
 
 
-
-
-
-
-
-
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     done = {}

@@ -48,12 +48,12 @@ def test_worst_corner_of_nothing_fails():
 # rise with load
 
 def test_rising_margin_passes():
-    assert trend.rising(BASE) == []
+    assert trend.not_rising(BASE) == []
 
 
 @pytest.mark.parametrize("margin_5p, falls", [(65.3, [2]), (65.2, [2]), (65.4, [])])
 def test_margin_that_stops_rising_is_named(margin_5p, falls):
-    assert trend.rising(dict(BASE, pm_5p_deg=margin_5p)) == falls
+    assert trend.not_rising(dict(BASE, pm_5p_deg=margin_5p)) == falls
 
 
 # table and plot
@@ -99,4 +99,4 @@ def test_wide_trend_agrees_with_the_trend_bench(benches, load):
 
 
 def test_schematic_margin_rises_with_load(benches):
-    assert trend.rising(benches[trend.BENCH]) == []
+    assert trend.not_rising(benches[trend.BENCH]) == []

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from ..errors import PlacedError
 from .. import intent
+from ..check.values import STATISTIC_WHERE
 from . import hand, pair
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,7 +22,6 @@ DEVICES = {"pair": ("pair_nmos", "M1", "1"), "sources": ("p_stack", "M10", "10")
            "n_cascodes": ("n_stack", "M5", "5")}
 POINT = ("gm1", "id1", "gds1", "gm10", "id10", "gds10", "gm3", "id3", "gds3", "gm7", "id7", "gm5", "id5")
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
-SIGMA_ROW = re.compile(r"^(\w+), sigma of (\d+) samples$")
 
 
 class OffsetError(PlacedError):
@@ -146,9 +146,9 @@ def signoff_sigma(values_csv, corner):
     except OSError as error:
         raise OffsetError(values_csv, f"can't be read ({error.strerror})") from None
     for row in rows:
-        found = SIGMA_ROW.match(row.get("where") or "")
-        if row.get("row") == "offset_sigma" and found and found.group(1) == corner:
-            return float(row["value"]), int(found.group(2))
+        found = STATISTIC_WHERE.match(row.get("where") or "")
+        if row.get("row") == "offset_sigma" and found and found.group(1, 2) == (corner, "sigma"):
+            return float(row["value"]), int(found.group(3))
     raise OffsetError(values_csv, f"no offset_sigma row at {corner}")
 
 

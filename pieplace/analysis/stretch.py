@@ -24,9 +24,9 @@ NOISE_FACTOR = 1.4
 # the follower divides by 1 + A where the open-loop gains divide by A, which is below 0.01 dB at A > 1000
 REJECTION_DB = 1.0
 
-SLEW = ("sr_rise_v_us", "sr_fall_v_us", "sr_v_us")
-NOISE = ("vn_1mhz_nv",)
-REJECTION = ("cmrr_db", "psrr_vdd_db", "psrr_vss_db")
+SLEW = FIGURES["slew"]
+NOISE = FIGURES["noise"]
+REJECTION = FIGURES["cmrr"] + FIGURES["psrr"]
 
 
 def slew_currents(op):

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from pieplace.analysis import hand
+from pieplace.analysis.rst import list_table
 
 BENCH = "trend_wide"
 LOADS_PF = (0.5, 1, 2, 5, 10)
@@ -41,24 +42,21 @@ def worst_corner(by_corner):
     return min(by_corner, key=lambda corner: by_corner[corner][name])
 
 
-def rising(figures):
+def not_rising(figures):
     """Loads at which the phase margin falls on the next larger load."""
     return [load for load, larger in zip(LOADS_PF, LOADS_PF[1:])
             if figures[margin_name(larger)] <= figures[margin_name(load)]]
 
 
 def table(by_corner, corners):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - CL (pF)"]
-    lines += [f"     - {corner} (deg, MHz)" for corner in corners]
-    lines += ["     - Paper, Table 2 (deg, MHz)"]
+    header = ["CL (pF)", *(f"{corner} (deg, MHz)" for corner in corners), "Paper, Table 2 (deg, MHz)"]
+    rows = []
     for load in LOADS_PF:
-        lines.append(f"   * - {load:g}")
-        for corner in corners:
-            figures = by_corner[corner]
-            lines.append(f"     - {figures[margin_name(load)]:.1f}, {figures[unity_name(load)]:.1f}")
+        cells = [f"{by_corner[corner][margin_name(load)]:.1f}, {by_corner[corner][unity_name(load)]:.1f}"
+                 for corner in corners]
         paper = PAPER.get(load)
-        lines.append(f"     - {paper[0]}, {paper[1]}" if paper else "     -")
-    return "\n".join(lines) + "\n"
+        rows.append([f"{load:g}", *cells, f"{paper[0]}, {paper[1]}" if paper else ""])
+    return list_table(header, rows)
 
 
 def plot(by_corner, corners, path):
@@ -110,10 +108,10 @@ def main(argv=None):
     print(table(by_corner, corners), end="")
     print(f"worst corner at {BINDING_PF} pF: {worst}")
     for corner in hand.CORNERS:
-        falls = rising(by_corner[corner])
+        falls = not_rising(by_corner[corner])
         print(f"{corner}: " + (f"phase margin does not rise after {falls} pF" if falls else "phase margin rises with CL"))
     print(f"wrote {args.folder / 'trend.png'} and {args.folder / 'trend.rst'}")
-    return 1 if any(rising(figures) for figures in by_corner.values()) else 0
+    return 1 if any(not_rising(figures) for figures in by_corner.values()) else 0
 
 
 if __name__ == "__main__":

@@ -46,11 +46,9 @@ class Placed:
         return self.pins.get(net, "")
 
 
-def _clear(box, shapes, layer, net, space):
-    """No shape of the layer within space of box, except shapes of net itself where net is given."""
-    return all((net and shape.net == net) or box.x1 + space <= shape.box.x0 or shape.box.x1 + space <= box.x0
-               or box.y1 + space <= shape.box.y0 or shape.box.y1 + space <= box.y0
-               for shape in shapes if shape.layer == layer)
+def _clear(box, shapes, layer, space):
+    """No shape of the layer within space of box, whatever its net."""
+    return all(box.apart(shape.box, space) for shape in shapes if shape.layer == layer)
 
 
 def _square(x, y, size):
@@ -244,18 +242,16 @@ class BlockLayout:
                 x = snap_down(x)
                 stack = self.stack(layer, x, y, local)
                 # clear of the group's own metal of the same net too, so that no notch is left
-                if not all(_clear(shape.box, shapes, shape.layer, "", SPACE) for shape in stack
+                if not all(_clear(shape.box, shapes, shape.layer, SPACE) for shape in stack
                            if shape.layer in ("m2", "m3")):
                     continue
-                if not all(_clear(shape.box, shapes, shape.layer, "", nm(VN_B)) for shape in stack
+                if not all(_clear(shape.box, shapes, shape.layer, nm(VN_B)) for shape in stack
                            if shape.layer in ("via1", "via2")):
                     continue
                 bx, by = x + placed.dx, y + placed.dy
                 branch = Box(min(bx, trunk) - WIRE // 2, by - WIRE // 2, max(bx, trunk) + WIRE // 2,
                              by - WIRE // 2 + WIRE)
-                if all(other == net or branch.y1 + SPACE <= taken.y0 or taken.y1 + SPACE <= branch.y0
-                       or branch.x1 + SPACE <= taken.x0 or taken.x1 + SPACE <= branch.x0
-                       for other, taken in self.branches):
+                if all(other == net or branch.apart(taken, SPACE) for other, taken in self.branches):
                     yield bx, by, stack, branch
 
     def lay_pad(self, placed, local, net, choice):

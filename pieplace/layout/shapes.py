@@ -30,6 +30,11 @@ class Box:
     def moved(self, dx, dy):
         return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
+    def apart(self, other, space):
+        """At least space between this box and other, in x or in y."""
+        return (self.x1 + space <= other.x0 or other.x1 + space <= self.x0
+                or self.y1 + space <= other.y0 or other.y1 + space <= self.y0)
+
     def flipped(self, axis):
         """Mirrored in y, so that y = 0 and y = axis change places."""
         return Box(self.x0, axis - self.y1, self.x1, axis - self.y0)
