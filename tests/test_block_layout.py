@@ -158,6 +158,21 @@ def copy_project(folder):
     return folder
 
 
+@pytest.fixture(scope="module")
+def sources(tmp_path_factory):
+    return copy_project(tmp_path_factory.mktemp("sources"))
+
+
+# a patch that lands only with fuzz or at an offset may plant its bug elsewhere once the sources change again
+@pytest.mark.parametrize("name", sorted(path.stem for path in FAULTS.glob("*.patch")))
+def test_fault_patch_applies_exactly(sources, name):
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(FAULTS / f"{name}.patch")], cwd=sources,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert not re.search(r"fuzz|offset", done.stdout, re.I), done.stdout
+    assert (FAULTS / f"{name}.patch").read_text().startswith("deliberate test bug:")
+
+
 @pytest.mark.parametrize("name", BLOCK_FAULTS)
 def test_patched_copy_renders_and_writes_its_block(tmp_path, name):
     # the patched copy must build, so that sign-off and not the writer catches the fault
