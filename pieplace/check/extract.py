@@ -64,7 +64,8 @@ class Extraction:
     taps: dict = field(default_factory=dict)
     subcells: list = field(default_factory=list)
     junctions: dict = field(default_factory=dict)
-    top_metal: object = None
+    layout: object = None
+    top: int = 0
 
 
 def _region(l2n, layout, name, text=False):
@@ -101,10 +102,8 @@ def extract(path, top_name):
     l2n.extract_netlist()
 
     netlist = l2n.netlist()
-    result = Extraction(layout.dbu)
+    result = Extraction(layout.dbu, layout=layout, top=top.cell_index())
     result.subcells = sorted({layout.cell(index).name for index in top.called_cells()})
-    metal1 = layout.find_layer(*layer("Metal1.drawing"))
-    result.top_metal = db.Region(top.shapes(metal1)) if metal1 is not None else db.Region()
     walked = set()
     circuit = netlist.circuit_by_name(top_name)
     if circuit is not None:
@@ -227,3 +226,49 @@ def _walk(l2n, derived, circuit, names, trans, dbu, result, walked):
                     found.update(names.get(outer.cluster_id, ()))
             inner[net.cluster_id] = tuple(sorted(found))
         _walk(l2n, derived, child, inner, trans * instance.trans.to_itrans(dbu), dbu, result, walked)
+
+
+def _flat(layout, top, name, text=False):
+    index = layout.find_layer(*layer(name))
+    if index is None:
+        return db.Texts() if text else db.Region()
+    shapes = db.RecursiveShapeIterator(layout, top, index)
+    return db.Texts(shapes) if text else db.Region(shapes)
+
+
+def rail_reach(found, rings):
+    """Metal1 of every labelled net, per label, when metal and vias alone conduct and the rings' own metal is
+    taken out, so that a strap reaches a label only along its own path and never through a ring.
+
+    The whole hierarchy below the named cell is read flat, in its database units.
+    """
+    layout, top = found.layout, found.layout.cell(found.top)
+    removed = db.Region()
+    for ring in rings:
+        removed += ring
+    metals = [_flat(layout, top, f"{name}.drawing") for name in METALS]
+    metals[0] = (metals[0] - removed).merged()
+    vias = [_flat(layout, top, f"{name}.drawing") for name in VIAS]
+    texts = [_flat(layout, top, f"{name}.text", text=True) for name in METALS]
+
+    l2n = db.LayoutToNetlist(top.name, layout.dbu)
+    for number, region in enumerate(metals):
+        l2n.register(region, f"metal{number}")
+        l2n.connect(region)
+    for number, region in enumerate(vias):
+        l2n.register(region, f"via{number}")
+        l2n.connect(region)
+    for number, text in enumerate(texts):
+        l2n.register(text, f"text{number}")
+        l2n.connect(metals[number], text)
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        l2n.connect(lower, via)
+        l2n.connect(via, upper)
+    l2n.extract_netlist()
+
+    reach = {}
+    for circuit in l2n.netlist().each_circuit():
+        for net in circuit.each_net():
+            for name in _own(net):
+                reach.setdefault(name, db.Region()).insert(l2n.shapes_of_net(net, metals[0], True))
+    return metals[0], reach

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import intent
 from . import Outcome
-from .extract import ExtractionError, extract
+from .extract import ExtractionError, extract, rail_reach
 
 TIES = {"sg13_hv_nmos": "ptap", "sg13_lv_nmos": "ptap", "sg13_hv_pmos": "ntap", "sg13_lv_pmos": "ntap"}
 
@@ -49,7 +49,10 @@ def check_block_layout(spice, gds):
     outcomes, found, placed = check_drawn(cell, gds)
     if found is None:
         return outcomes
-    return outcomes + [check_straps(cell, group, [item for item in placed if item.group == group.name], found)
+    rings = {group.name: ring_of(cell, group, [item for item in placed if item.group == group.name], found)
+             for group in cell.groups}
+    metal, reach = rail_reach(found, [ring.metal for ring in rings.values() if ring])
+    return outcomes + [check_straps(cell, group, rings[group.name], metal, reach)
                        for group in cell.groups]
 
 
@@ -197,9 +200,17 @@ def check_centroid(cell, group, placed, dbu):
             centres.append((number, fingers))
     if group.primitive == "cascode_stack":
         for (first, one), (second, two) in zip(centres, centres[1:]):
-            if centroid_offset(one, two)[0]:
-                outcome.failures.append(f"rows of set {first} and set {second} are centred at x = "
-                                        f"{_units(centroid(one)[0])} and {_units(centroid(two)[0])} database units")
+            directions = {finger.vertical for finger in one + two}
+            if len(directions) > 1:
+                outcome.failures.append(f"rows of set {first} and set {second} run in different directions")
+                continue
+
+            # gates that run in y stand in rows along x
+            axis = 0 if directions.pop() else 1
+            if centroid_offset(one, two)[axis]:
+                outcome.failures.append(f"rows of set {first} and set {second} are centred at {'xy'[axis]} = "
+                                        f"{_units(centroid(one)[axis])} and {_units(centroid(two)[axis])} "
+                                        "database units")
     if centres and outcome.passed:
         x, y = centroid(centres[0][1])
         outcome.note = f"at ({float(x) * dbu:.4f}, {float(y) * dbu:.4f}) um"
@@ -292,29 +303,19 @@ def check_ring(cell, group, placed, found):
         return outcome
     kind = kinds.pop()
     word = "substrate tie" if kind == "ptap" else "well tie"
-    ties = [tie for tie in found.taps.get(f"{cell.name}_{group.name}", []) if tie.kind == kind]
-    if not ties:
+    ring = ring_of(cell, group, placed, found)
+    if ring is None:
         outcome.failures.append(f"no {word} in subcell {cell.name}_{group.name}")
         return outcome
-    gates = db.Region()
-    for item in placed:
-        gates.insert(db.Box(*item.finger.box))
-    diffusion, metal = db.Region(), db.Region()
-    for tie in ties:
-        diffusion += tie.shapes
-        metal += tie.metal
-    diffusion.merge()
-
-    # the ring's Metal1 is the part that lies over the tie, which leaves out straps that cross the group
-    for layer, region in ((word, diffusion), (f"Metal1 over the {word}", metal & diffusion)):
+    gates = _gates(placed)
+    for layer, region in ((word, ring.diffusion), (f"Metal1 over the {word}", ring.metal)):
         if not encircling(region, gates):
             outcome.failures.append(f"the {layer} does not close a loop around every gate of the group")
-    hole = encircling(diffusion, gates)
-    if hole:
+    if ring.hole:
         contacts = db.Region()
-        for tie in ties:
+        for tie in ring.ties:
             contacts += tie.contacts
-        counts = side_counts(hole.bbox(), contacts)
+        counts = side_counts(ring.hole.bbox(), contacts)
         bare = [side for side, count in counts.items() if not count]
         if bare:
             outcome.failures.append(f"the {word} has no contact on its {' and '.join(bare)} "
@@ -322,13 +323,47 @@ def check_ring(cell, group, placed, found):
                                     f"({', '.join(f'{side} {count}' for side, count in counts.items())})")
         else:
             outcome.note = "contacts " + ", ".join(f"{side} {count}" for side, count in counts.items())
-    for tie in ties:
+    for tie in ring.ties:
         if tie.names != (group.ring,):
             text = ", ".join(tie.names) if tie.names else "no labelled net"
             outcome.failures.append(f"a piece of the {word} reaches {text} through contacts and metal, "
                                     f"not the ring net {group.ring}")
             break
     return outcome
+
+
+@dataclass(frozen=True)
+class Ring:
+    """A group's tie in its subcell, the Metal1 of the tie's net over it and the hole that holds every gate, in
+    database units of the named cell."""
+
+    ties: tuple
+    diffusion: object
+    metal: object
+    hole: object
+
+
+def _gates(placed):
+    gates = db.Region()
+    for item in placed:
+        gates.insert(db.Box(*item.finger.box))
+    return gates
+
+
+def ring_of(cell, group, placed, found):
+    """The ring of a group subcell, or None where the subcell has no tie of its members' polarity."""
+    kinds = {TIES.get(cell.devices[item.device].model) for item in placed if not item.dummy}
+    ties = [tie for tie in found.taps.get(f"{cell.name}_{group.name}", []) if tie.kind in kinds]
+    if not ties:
+        return None
+    diffusion, metal = db.Region(), db.Region()
+    for tie in ties:
+        diffusion += tie.shapes
+        metal += tie.metal
+    diffusion.merge()
+
+    # the ring's Metal1 is the part that lies over the tie, which leaves out straps that cross the group
+    return Ring(tuple(ties), diffusion, metal & diffusion, encircling(diffusion, _gates(placed)))
 
 
 def encircling(region, gates):
@@ -360,36 +395,31 @@ def side_counts(inner, contacts):
 
 
 STRAPS_PER_SIDE = 2
-STRAP_REACH = 1000
+OPPOSITE = (("left", "right"), ("bottom", "top"))
 
 
-def check_straps(cell, group, placed, found):
-    """Metal1 straps of the block's top cell from the ring out to the rail, counted on each side of the ring."""
+def check_straps(cell, group, ring, metal, reach):
+    """Straps from the ring to the label of its rail, counted on each side of the ring.
+
+    A strap is Metal1 that leaves the ring's own metal and reaches the rail's label through metal and vias with
+    no ring conducting, so a strap that stops short, loses a via or ends on a spine that reaches no label does not
+    count. Two opposite sides must have STRAPS_PER_SIDE straps each, whichever way the block is turned.
+    """
     outcome = Outcome(cell.name, "straps", group.name)
-    kinds = {TIES.get(cell.devices[item.device].model) for item in placed if not item.dummy}
-    ties = [tie for tie in found.taps.get(f"{cell.name}_{group.name}", []) if tie.kind in kinds]
-    if not ties:
+    if ring is None:
         outcome.failures.append(f"no tie found in subcell {cell.name}_{group.name}")
         return outcome
-    diffusion, metal = db.Region(), db.Region()
-    for tie in ties:
-        diffusion += tie.shapes
-        metal += tie.metal
-    outer = diffusion.bbox()
-    counts = {"left": 0, "right": 0, "bottom": 0, "top": 0}
-    for strap in found.top_metal.merged().interacting(metal & diffusion).each():
-        box = strap.bbox()
-        if box.left < outer.left - STRAP_REACH:
-            counts["left"] += 1
-        if box.right > outer.right + STRAP_REACH:
-            counts["right"] += 1
-        if box.bottom < outer.bottom - STRAP_REACH:
-            counts["bottom"] += 1
-        if box.top > outer.top + STRAP_REACH:
-            counts["top"] += 1
+    if ring.hole is None:
+        outcome.failures.append("the tie does not close a loop around the group, so its sides can't be told")
+        return outcome
+    junctions = db.Region()
+    for strap in metal.interacting(ring.metal).overlapping(reach.get(group.ring, db.Region())).each():
+        junctions += db.Region(strap).sized(1) & ring.metal
+    counts = side_counts(ring.hole.bbox(), junctions)
     found_text = ", ".join(f"{side} {count}" for side, count in counts.items())
-    for side in ("left", "right"):
-        if counts[side] < STRAPS_PER_SIDE:
+    if not any(all(counts[side] >= STRAPS_PER_SIDE for side in pair) for pair in OPPOSITE):
+        nearest = max(OPPOSITE, key=lambda pair: sum(counts[side] for side in pair))
+        for side in (side for side in nearest if counts[side] < STRAPS_PER_SIDE):
             outcome.failures.append(f"the ring has {counts[side]} straps to its rail {group.ring} on its {side} side, "
                                     f"under {STRAPS_PER_SIDE} ({found_text})")
     if outcome.passed:
