@@ -402,31 +402,68 @@ def _parse_device(words, where):
     return Device(words[0][1:], *terminals[:4], terminals[4], round(width, 6), round(length, 6), int(fingers))
 
 
+def _row_sets(group):
+    """Per pattern row, the indices of the matched sets whose members its letters name."""
+    letters = group.letters
+    set_of = {name: index for index, matched in enumerate(group.sets) for name in matched.devices}
+    return [{set_of[letters[letter]] for letter in row} for row in group.pattern]
+
+
+def _letter_counts(group, index, owners):
+    """Per member of set index, how often its letter stands in the rows that name that set alone."""
+    text = "".join(row for row, sets in zip(group.pattern, owners) if sets == {index})
+    letter_of = {name: letter for letter, name in group.letters.items()}
+    return {name: text.count(letter_of[name]) for name in group.sets[index].devices}
+
+
+def pattern_faults(group, devices):
+    """Every fault of the pattern rows against the sets and finger counts, in the order plan_rows meets them: a row
+    that mixes matched sets, a member in no row of its set, and finger counts that are not one common multiple of the
+    letter counts of their set.
+
+    A set with a letter in a mixed row is judged no further, because its rows are not known. A member missing from
+    devices is left out of the finger counts, and the caller reports it.
+    """
+    faults = []
+    owners = _row_sets(group)
+    mixed = set()
+    for number, (row, sets) in enumerate(zip(group.pattern, owners)):
+        if len(sets) != 1:
+            faults.append(f"pattern row {number} ({row}) mixes matched sets")
+            mixed |= sets
+    for index in range(len(group.sets)):
+        if index in mixed:
+            continue
+        repeats = set()
+        for name, count in _letter_counts(group, index, owners).items():
+            if count == 0:
+                faults.append(f"member {name} appears in no pattern row of set {index}")
+            elif name in devices and devices[name].fingers % count:
+                faults.append(f"{name} has {devices[name].fingers} fingers, not a whole number of "
+                              f"pattern repeats of {count}")
+            elif name in devices:
+                repeats.add(devices[name].fingers // count)
+        if len(repeats) > 1:
+            faults.append(f"the fingers of set {index} do not fill its pattern equally")
+    return faults
+
+
 def plan_rows(group, devices, source="<netlist>"):
     """The group's rows of active fingers, in pattern order, with each finger turned to share diffusion where it can."""
     where = f"{source}: group {group.name}"
+    faults = pattern_faults(group, devices)
+    if faults:
+        raise IntentError(where, faults[0])
     letters = group.letters
-    set_of = {name: index for index, matched in enumerate(group.sets) for name in matched.devices}
-    row_sets = []
-    for number, row in enumerate(group.pattern):
-        owners = {set_of[letters[letter]] for letter in row}
-        if len(owners) != 1:
-            raise IntentError(where, f"pattern row {number} ({row}) mixes matched sets")
-        row_sets.append(owners.pop())
+    owners = _row_sets(group)
+    row_sets = [next(iter(sets)) for sets in owners]
     repeats = {}
     for index, matched in enumerate(group.sets):
-        text = "".join(row for row, owner in zip(group.pattern, row_sets) if owner == index)
         for name in matched.devices:
-            count = text.count(next(letter for letter, member in letters.items() if member == name))
-            device = devices.get(name)
-            if device is None:
+            if name not in devices:
                 raise IntentError(where, f"member {name} is not a device of the cell")
-            if count == 0 or device.fingers % count:
-                raise IntentError(where, f"{name} has {device.fingers} fingers, not a whole number of "
-                                  f"pattern repeats of {count}")
-            repeats.setdefault(index, set()).add(device.fingers // count)
-        if len(repeats.get(index, ())) != 1:
-            raise IntentError(where, f"the fingers of set {index} do not fill its pattern equally")
+        first = matched.devices[0]
+        repeats[index] = devices[first].fingers // _letter_counts(group, index, owners)[first]
         kinds = {(devices[name].model, devices[name].length, devices[name].finger_width) for name in matched.devices}
         if len(kinds) > 1:
             described = "; ".join(f"{name} {devices[name].model} L={devices[name].length:g} um, "
@@ -434,7 +471,7 @@ def plan_rows(group, devices, source="<netlist>"):
             raise IntentError(where, f"set {index} mixes models, lengths or finger widths ({described})")
     rows = []
     for number, (row, owner) in enumerate(zip(group.pattern, row_sets)):
-        names = [letters[letter] for letter in row * next(iter(repeats[owner]))]
+        names = [letters[letter] for letter in row * repeats[owner]]
         first = devices[names[0]]
         fingers = _turn([devices[name] for name in names], group.sets[owner], devices, where,
                         f"pattern row {number} ({row})")

@@ -391,7 +391,8 @@ def test_schematic_checker_refuses_unlike_sets(tmp_path, device, change, reason)
 
 def test_ratio_of_one_to_five_passes_and_one_to_four_fails(tmp_path):
     text = (".subckt mirror IN O1 O2 VSS\n"
-            "* pieplace:match group=bias primitive=mirror set=MA:1,MB:5,MC:5 pattern=BCACB dummies=MD1,MD2 ring=VSS\n"
+            "* pieplace:match group=bias primitive=mirror set=MA:1,MB:5,MC:5 pattern=BCBCBACBCBC dummies=MD1,MD2 "
+            "ring=VSS\n"
             "XMA IN IN VSS VSS sg13_hv_nmos w=2u l=2u ng=2\nXMB O1 IN VSS VSS sg13_hv_nmos w=10u l=2u ng=10\n"
             "XMC O2 IN VSS VSS sg13_hv_nmos w=10u l=2u ng=10\n"
             "XMD1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=2u ng=1\nXMD2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=2u ng=1\n.ends\n")
@@ -399,6 +400,9 @@ def test_ratio_of_one_to_five_passes_and_one_to_four_fails(tmp_path):
     assert "MC 8 for ratio 5" in schematic(text.replace("w=10u l=2u ng=10\n.ends", "w=8u l=2u ng=8\n.ends")
                                            .replace("XMC O2 IN VSS VSS sg13_hv_nmos w=10u l=2u ng=10",
                                                     "XMC O2 IN VSS VSS sg13_hv_nmos w=8u l=2u ng=8"), tmp_path)
+    # BCACB holds B and C twice to A once, so 2, 10 and 10 fingers fill it 2, 5 and 5 times
+    assert "the fingers of set 0 do not fill its pattern equally" in schematic(text.replace("BCBCBACBCBC", "BCACB"),
+                                                                                tmp_path)
 
 
 def test_loose_device_and_missing_members_fail_the_schematic_checker(tmp_path):

@@ -6,7 +6,8 @@ from . import Outcome
 
 
 def check_schematic(path):
-    """Groups of a rendered netlist: members and dummies exist, one ring net, and each matched set alike."""
+    """Groups of a rendered netlist: members and dummies exist, one ring net, each matched set alike, and pattern
+    rows that fit the sets and finger counts."""
     try:
         cell = intent.read_cell(path)
     except intent.IntentError as error:
@@ -74,4 +75,7 @@ def check_group(cell, group):
         if len(units) > 1:
             found = ", ".join(f"{name} {devices[name].fingers} for ratio {ratio}" for name, ratio in present)
             failures.append(f"{where}: {label} has finger counts out of the stated ratio ({found})")
+
+    # pattern rows against sets and fingers, as the layout writer holds them
+    failures += [f"{where}: {fault}" for fault in intent.pattern_faults(group, devices)]
     return failures
