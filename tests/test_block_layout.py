@@ -15,7 +15,7 @@ from pieplace.layout.block import BlockLayout, draw_block
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "build" / "spice" / "opamp.spice"
 FAULTS = ROOT / "tests" / "faults"
-BLOCK_FAULTS = ("short_b_out", "narrow_m2", "opamp_ring_straps")
+BLOCK_FAULTS = ("short_b_out", "narrow_m2", "opamp_ring_straps", "opamp_straps_short")
 
 
 @pytest.fixture(scope="module")
