@@ -53,9 +53,10 @@ check: views
 	cells=$$($(PYTHON) -m pieplace cells $(SIZING)) && blocks=$$($(PYTHON) -m pieplace cells $(BLOCKS)) \
 	  && $(PYTHON) -m pieplace.check $$cells --blocks $$blocks
 
-# a score, run at review: random faults planted in a copy, and how many the checkers catch
+# a score, run at review: random faults planted in a copy of the cells and blocks, and how many the checkers catch
 fault-draw: views
-	$(PYTHON) tests/faults/draw.py --seed "$(SEED)" --count "$(COUNT)" $$($(PYTHON) -m pieplace cells $(SIZING))
+	$(PYTHON) tests/faults/draw.py --seed "$(SEED)" --count "$(COUNT)" $$($(PYTHON) -m pieplace cells $(SIZING)) \
+	  --blocks $$($(PYTHON) -m pieplace cells $(BLOCKS))
 
 # a study, run at review: phase margin of the follower from 0.5 to 10 pF at every corner, plotted for tt and the worst
 trend: views
