@@ -15,6 +15,7 @@ VSS_GROUPS = ("input_pair", "n_stack", "tail", "n_bias", "n_casc")
 STACKS = ("n_stack", "p_stack", "n_casc")
 UPRIGHT = "left 3, right 3, bottom 0, top 0"
 LEFT_BARE = "the ring has 0 straps to its rail VSS on its left side, under 2 (left 0, right 3, bottom 0, top 0)"
+OPEN_LEFT = "a strap leaves the ring on its left side at y = "
 
 
 def keyed(outcomes):
@@ -79,14 +80,26 @@ def test_wrapped_copy_places_the_block_once_under_a_new_top(tmp_path, name, tran
 def test_straps_cut_from_the_spine_fail(tmp_path, alter):
     outcomes = block(alter(GDS, tmp_path / "opamp.gds", "opamp", "opamp_input_pair"))
     assert failing(outcomes) == [("input_pair", "straps")], failures(outcomes)
-    assert outcomes[("input_pair", "straps")].failures == [LEFT_BARE]
+    first, *rest = outcomes[("input_pair", "straps")].failures
+    assert first == LEFT_BARE
+    assert len(rest) == 3 and all(line.startswith(OPEN_LEFT) for line in rest), rest
+
+
+def test_one_spine_via_removed_leaves_an_open_strap(tmp_path):
+    # two straps still reach the spine, which the count allows, but the third hangs open
+    outcomes = block(remove_spine_vias(GDS, tmp_path / "opamp.gds", "opamp", "opamp_input_pair", count=1))
+    assert failing(outcomes) == [("input_pair", "straps")], failures(outcomes)
+    (line,) = outcomes[("input_pair", "straps")].failures
+    assert line.startswith(OPEN_LEFT) and line.endswith("um and reaches no label VSS")
 
 
 def test_left_vss_spine_removed_fails_every_vss_ring(tmp_path):
     outcomes = block(remove_spine(GDS, tmp_path / "opamp.gds", "opamp", "opamp_input_pair"))
     assert failing(outcomes) == sorted((group, "straps") for group in VSS_GROUPS), failures(outcomes)
     for group in VSS_GROUPS:
-        assert outcomes[(group, "straps")].failures == [LEFT_BARE], group
+        first, *rest = outcomes[(group, "straps")].failures
+        assert first == LEFT_BARE, group
+        assert len(rest) == 3 and all(line.startswith(OPEN_LEFT) for line in rest), rest
     for group in ("p_stack", "p_casc"):
         assert outcomes[(group, "straps")].note == UPRIGHT
 

@@ -236,12 +236,20 @@ def _flat(layout, top, name, text=False):
     return db.Texts(shapes) if text else db.Region(shapes)
 
 
-def rail_reach(found, rings):
-    """Metal1 of every labelled net, per label, when metal and vias alone conduct and the rings' own metal is
-    taken out, so that a strap reaches a label only along its own path and never through a ring.
+@dataclass
+class Rails:
+    """Metal1 with every ring's own metal taken out, and per label the part of it on nets that reach the label
+    through metal and vias alone, flat in database units of the named cell."""
 
-    The whole hierarchy below the named cell is read flat, in its database units.
-    """
+    metal: object
+    reach: dict
+    rings: object
+    dbu: float
+
+
+def rail_reach(found, rings):
+    """Which Metal1 reaches which label when metal and vias alone conduct and no ring does, so that a strap
+    reaches a label only along its own path. The whole hierarchy below the named cell is read."""
     layout, top = found.layout, found.layout.cell(found.top)
     removed = db.Region()
     for ring in rings:
@@ -271,4 +279,4 @@ def rail_reach(found, rings):
         for net in circuit.each_net():
             for name in _own(net):
                 reach.setdefault(name, db.Region()).insert(l2n.shapes_of_net(net, metals[0], True))
-    return metals[0], reach
+    return Rails(metals[0], reach, removed.merged(), layout.dbu)

@@ -51,8 +51,8 @@ def check_block_layout(spice, gds):
         return outcomes
     rings = {group.name: ring_of(cell, group, [item for item in placed if item.group == group.name], found)
              for group in cell.groups}
-    metal, reach = rail_reach(found, [ring.metal for ring in rings.values() if ring])
-    return outcomes + [check_straps(cell, group, rings[group.name], metal, reach)
+    rails = rail_reach(found, [ring.metal for ring in rings.values() if ring])
+    return outcomes + [check_straps(cell, group, rings[group.name], rails)
                        for group in cell.groups]
 
 
@@ -376,21 +376,28 @@ def encircling(region, gates):
     return None
 
 
+def side_of(inner, centre):
+    """The side of a ring around the box inner on which a point lies, or None beyond a corner of inner."""
+    across = inner.bottom <= centre.y <= inner.top
+    along = inner.left <= centre.x <= inner.right
+    if across and centre.x < inner.left:
+        return "left"
+    if across and centre.x > inner.right:
+        return "right"
+    if along and centre.y < inner.bottom:
+        return "bottom"
+    if along and centre.y > inner.top:
+        return "top"
+    return None
+
+
 def side_counts(inner, contacts):
     """Contacts on each side of a ring around the box inner. A contact beyond a corner of inner is on no side."""
     counts = {"left": 0, "right": 0, "bottom": 0, "top": 0}
     for contact in contacts.each():
-        centre = contact.bbox().center()
-        across = inner.bottom <= centre.y <= inner.top
-        along = inner.left <= centre.x <= inner.right
-        if across and centre.x < inner.left:
-            counts["left"] += 1
-        elif across and centre.x > inner.right:
-            counts["right"] += 1
-        elif along and centre.y < inner.bottom:
-            counts["bottom"] += 1
-        elif along and centre.y > inner.top:
-            counts["top"] += 1
+        side = side_of(inner, contact.bbox().center())
+        if side:
+            counts[side] += 1
     return counts
 
 
@@ -398,12 +405,13 @@ STRAPS_PER_SIDE = 2
 OPPOSITE = (("left", "right"), ("bottom", "top"))
 
 
-def check_straps(cell, group, ring, metal, reach):
+def check_straps(cell, group, ring, rails):
     """Straps from the ring to the label of its rail, counted on each side of the ring.
 
     A strap is Metal1 that leaves the ring's own metal and reaches the rail's label through metal and vias with
     no ring conducting, so a strap that stops short, loses a via or ends on a spine that reaches no label does not
-    count. Two opposite sides must have STRAPS_PER_SIDE straps each, whichever way the block is turned.
+    count. Two opposite sides must have STRAPS_PER_SIDE straps each, whichever way the block is turned. Metal1
+    that leaves the ring outwards and reaches neither the rail's label nor another ring is an open strap.
     """
     outcome = Outcome(cell.name, "straps", group.name)
     if ring is None:
@@ -412,16 +420,34 @@ def check_straps(cell, group, ring, metal, reach):
     if ring.hole is None:
         outcome.failures.append("the tie does not close a loop around the group, so its sides can't be told")
         return outcome
+    inner = ring.hole.bbox()
+    pieces = rails.metal.interacting(ring.metal)
+    reach = rails.reach.get(group.ring, db.Region())
+
     junctions = db.Region()
-    for strap in metal.interacting(ring.metal).overlapping(reach.get(group.ring, db.Region())).each():
+    for strap in pieces.overlapping(reach).each():
         junctions += db.Region(strap).sized(1) & ring.metal
-    counts = side_counts(ring.hole.bbox(), junctions)
+    counts = side_counts(inner, junctions)
     found_text = ", ".join(f"{side} {count}" for side, count in counts.items())
     if not any(all(counts[side] >= STRAPS_PER_SIDE for side in pair) for pair in OPPOSITE):
         nearest = max(OPPOSITE, key=lambda pair: sum(counts[side] for side in pair))
         for side in (side for side in nearest if counts[side] < STRAPS_PER_SIDE):
             outcome.failures.append(f"the ring has {counts[side]} straps to its rail {group.ring} on its {side} side, "
                                     f"under {STRAPS_PER_SIDE} ({found_text})")
+
+    # metal inside the ring's outer edge is the group's own
+    others = rails.rings - ring.metal
+    open_straps = pieces.not_overlapping(reach).not_interacting(others).not_inside(db.Region(ring.diffusion.bbox()))
+    places = []
+    for strap in open_straps.each():
+        centre = (db.Region(strap).sized(1) & ring.metal).bbox().center()
+        side = side_of(inner, centre)
+        along = centre.y if side in ("left", "right") else centre.x
+        places.append((side or "", along, centre))
+    for side, along, centre in sorted(places, key=lambda place: place[:2]):
+        where = f"on its {side} side at {'y' if side in ('left', 'right') else 'x'} = {along * rails.dbu:.3f} um" \
+            if side else f"at a corner, at ({centre.x * rails.dbu:.3f}, {centre.y * rails.dbu:.3f}) um"
+        outcome.failures.append(f"a strap leaves the ring {where} and reaches no label {group.ring}")
     if outcome.passed:
         outcome.note = found_text
     return outcome

@@ -138,10 +138,12 @@ def cut_straps(source, target, top, subcell, gap=1000):
     return target
 
 
-def remove_spine_vias(source, target, top, subcell):
-    """Copy without the Via1 where the left straps of a group's ring meet their spine."""
+def remove_spine_vias(source, target, top, subcell, count=None):
+    """Copy without the Via1 where the left straps of a group's ring meet their spine, or only the lowest count of
+    them."""
     layout = read(source)
-    for via in spine_vias(layout, top, subcell):
+    vias = sorted(spine_vias(layout, top, subcell), key=lambda via: via.bbox().bottom)
+    for via in vias[:count]:
         via.delete()
     layout.write(str(target))
     return target
