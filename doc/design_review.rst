@@ -101,7 +101,7 @@ Plan review
      - Magic joins every p+ tie through the substrate, so an NMOS ring with no strap to VSS still extracts on VSS, and the primitive cells label VSS on the group's own metal, which the ring rule accepts.
      - low
      - In the block the rail labels sit on the rails only, the checker counts each ring side's straps to its rail, and a planted fault removes the straps of one ring.
-     - Within a cell the ring rule now counts the tie's contacts on each side of the loop: ``tests/test_check.py::test_ring_contacted_at_one_place_fails`` (the earlier listed miss) and ``tests/test_check_foreign.py::test_ring_without_contacts_on_every_side_fails`` fail a ring with contacts on one, two or three sides, and ``test_ring_contacted_on_every_side_passes`` passes four. In the block the rail labels sit on the rails only, ``make check`` counts the straps that leave each ring on each side (``tests/test_block.py::test_check_command_passes_the_built_op_amp``), and the fault ``opamp_ring_straps`` removes the straps of n_stack's ring, which the faults check of ``signoff run signoff/opamp.toml`` on commit ff1edb1 reports caught by ``make check``.
+     - Within a cell the ring rule now counts the tie's contacts on each side of the loop: ``tests/test_check.py::test_ring_contacted_at_one_place_fails`` (the earlier listed miss) and ``tests/test_check_foreign.py::test_ring_without_contacts_on_every_side_fails`` fail a ring with contacts on one, two or three sides, and ``test_ring_contacted_on_every_side_passes`` passes four. In the block the rail labels sit on the rails only, ``make check`` counts the straps that leave each ring on each side and reach the rail's label through metal and vias (``tests/test_block.py::test_check_command_passes_the_built_op_amp``, and row B4), and the fault ``opamp_ring_straps`` removes the straps of n_stack's ring, which the faults check of ``signoff run signoff/opamp.toml`` on commit ff1edb1 reports caught by ``make check``.
 
 Second reading
 --------------
@@ -171,6 +171,58 @@ Cases that the project never saw were run on main at commit 7545c1c. The pair tu
      - The dummies rule holds the planner's condition on the drawn cell: the two end dummies share a net common to every member of the set, or the same terminal of two partners, one at each end.
      - ``tests/test_check_foreign.py::test_both_end_dummies_on_a_fail`` and ``test_turned_pair_with_both_end_dummies_on_a_fails`` fail the dummies rule, and ``test_end_dummies_on_each_partner_pass`` passes a row ending on A and on B. Every built cell still passes ``make check`` and ``tests/test_invariants.py``.
 
+Probes of the block checks
+--------------------------
+
+Cases that the project never saw were run on main at commit 0ff7f98, with the layout checker's block mode and the fault draw. The clean op-amp passed, one M1 finger moved by 5 nm failed, and every ring gap and missing strap side tried in the op-amp failed. Four answers of the checker were wrong, the draw did not reach the block, and the schematic checker missed a rule that the writer applies. Each is repaired. The cases are copies of the built GDS and netlists, written at test time by the generators ``tests/cases/layout_copies.py`` and ``tests/cases/match_copies.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 6 38 30
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - Straps read from the top cell only
+     - The op-amp placed unchanged as the only instance under a new top cell named opamp, upright or mirrored, fails all seven strap checks with no strap on any side.
+     - medium
+     - The strap rule reads the whole hierarchy below the cell named as the block, flat.
+     - ``tests/test_check_block.py::test_wrapped_block_passes`` at R0 and M90 passes every check with three straps on the left and right of every ring, and ``test_wrapped_copy_places_the_block_once_under_a_new_top`` shows the copy's hierarchy.
+   * - B2
+     - Straps only on the left and right sides
+     - The op-amp turned by 90 degrees fails all seven strap checks with three straps at the bottom and three at the top of every ring.
+     - medium
+     - Two opposite sides, left and right or bottom and top, must have two straps each.
+     - ``tests/test_check_block.py::test_turned_block_passes`` at 90 and 270 degrees. ``tests/test_straps.py`` holds the rule on small drawn rings: two straps on each of two opposite sides pass, one short on any side fails, two on sides that meet at a corner fail, and the failure names the short sides of the fuller pair in all four orders.
+   * - B3
+     - Stack rows compared in x only
+     - p_stack, n_stack and n_casc turned by 90 degrees, as cells and inside the block, fail the centroid rule on the stacking coordinate.
+     - medium
+     - The rows of a stack share their centre along the row, in x where the gates run in y and in y where they run in x.
+     - ``tests/test_check_block.py::test_stack_turned_passes`` for the three stack cells and ``test_turned_block_passes`` for the block. ``test_stack_with_its_upper_row_moved_one_grid_step_fails`` moves every gate of the upper row by 5 nm along the row, upright and turned, and only the centroid fails, with the coordinate named. ``test_moved_row_is_read_back_five_nanometres_along`` reads the move back from the copy.
+   * - B4
+     - A strap counted without reaching its rail
+     - Any top-cell Metal1 that touched a ring and left it by 1 um counted. With each left strap of input_pair cut in its middle, its Via1 at the VSS spine removed, or the left VSS spine removed, every check passed.
+     - medium
+     - A strap counts only where its Metal1, vias and upper metal reach the label of the ring net with the Metal1 of every ring, contacts, substrate and wells taken out, and Metal1 that leaves a ring outwards and reaches neither the label nor another ring fails as an open strap. The fault ``opamp_straps_short`` stops input_pair's left straps 2 um short of the spine.
+     - ``tests/test_check_block.py::test_straps_cut_from_the_spine_fail`` (cut to stubs, spine vias removed) fails input_pair's straps alone, and ``test_left_vss_spine_removed_fails_every_vss_ring`` fails the five VSS rings and passes the two VDD rings, each failing side with its three open straps. ``test_one_spine_via_removed_leaves_an_open_strap`` fails the one strap that lost its via while two still count. ``tests/test_straps.py`` fails a cut strap, a strap without its via, straps to a removed spine, straps to a rail labelled otherwise or not at all, and straps whose only path crosses another ring, and it fails one open strap on any side where two others still count and passes Metal1 of the group inside its ring. The faults check of ``signoff run signoff/opamp.toml`` on commit 5f1e0d2, on a clean clone, reports ``opamp_straps_short`` caught by ``make check`` with its own text, and the run ends in SIGNOFF PASS.
+   * - B5
+     - The fault draw never reaches the block
+     - ``make fault-draw`` planted faults in the primitive cells only and ran only the cell checks, and given the op-amp, ``tests/faults/draw.py`` stopped in the netlist reader and left its temporary folder behind.
+     - medium
+     - The draw takes the op-amp's groups with the block checks, adds straps cut short, one via at a spine removed and one spine removed, and works in a temporary folder that goes on any exit.
+     - ``tests/test_fault_draw.py``: the block's places cover its seven groups and the strap kinds, each strap plant changes exactly what it reports, a block trial of each kind runs Magic and the checkers, and the folder goes on a crash. The draw at a new seed is reported in Checkers, section Random draw.
+   * - B6
+     - The schematic checker ignores the pattern
+     - p_stack's two ``set=`` fields written in the other order give a bottom row that mixes matched sets. The writer refuses it and ``make check`` passed it.
+     - medium
+     - The schematic checker holds the pattern rows as the writer reads them: one matched set a row, every member in a row of its set, and finger counts one common multiple of the letter counts. Both use one function of ``pieplace.intent``.
+     - ``tests/test_check_pattern.py::test_sets_in_the_other_order_mix_the_bottom_row`` and ``test_sets_in_the_other_order_fail_the_opamp`` fail the cell and the block with the writer's own text, ``test_member_in_no_row_fails`` and ``test_finger_counts_must_fill_the_pattern_alike`` hold the other two rules with cases on both sides, and every built cell and the op-amp still pass.
+
 Listed misses
 -------------
 
@@ -184,5 +236,7 @@ These cases of the project's own fail today. They stay in the tests, marked as e
      - Miss
    * - ``tests/test_opamp_benches.py::test_output_open_at_dc_fails[open-offset]`` and ``[open-supply]``
      - A stand-in op-amp whose output has no DC path leaves ngspice a singular matrix at the operating point. ngspice falls back to a transient operating point and prints a figure, so the offset and supply benches print -1650 mV and 0.05 mA instead of failing. The loop, trend and swing benches fail on the same case only because the gain is zero.
+   * - ``tests/test_straps.py::test_straps_that_rise_from_the_ring_on_vias_count``
+     - A ring strapped by Via1 straight up from its own Metal1, with the strap in Metal2, reads no strap, because the strap rule counts only Metal1 that leaves the ring. The library's block straps every ring in Metal1, so no built layout has such a strap.
    * - ``tests/test_opamp_benches.py::test_output_open_at_dc_fails[coupled-loop]``, ``[coupled-trend]``, ``[coupled-offset]`` and ``[coupled-supply]``
      - The same with the output fed only through a capacitor. The loop and trend benches then report a phase margin of 90 deg and a unity-gain frequency of 77.7 MHz, and the offset bench -1.77 mV, all within their limits. Only the swing bench fails.

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine, from the project's root (`.ci
 
 `make views` writes `build/spice/CELL.spice`, `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell of `cells/primitives.yaml`. It also renders the op-amp's schematic, `build/spice/opamp.spice`, from `cells/opamp.yaml`, and draws the op-amp whole from its group subcells into `build/gds/opamp.gds` and `build/lef/opamp.lef`. Nothing under `build/` is committed.
 
-`make check` runs the library's own checkers on every built cell: the schematic checker on the rendered netlist, and the layout checker, which extracts the GDS with KLayout and holds each group to a common centroid, dummies at both row ends, a closed guard ring tied to its rail, and finger counts and orientations in the stated ratio. For each block it runs the schematic checker on the rendered block, which must parse and whose every cell must pass as it would alone (`opamp schematic: pass (7 cells, 41 devices, each in one group)`), and the layout checker on the block's GDS, with every group subcell held to the same invariants and each ring's Metal1 straps to its rail counted on each side. `make schematic-rows` runs the op-amp's binding benches on the schematic at every corner (offset with 40 samples) and holds the worst figure of each binding row to `signoff/opamp.limits.toml` with `python -m pieplace.check.values`, so the schematic stays judged once sign-off judges the layout. `make fault-draw SEED=N COUNT=K` plants K random layout faults in a copy and prints how many the checkers caught; it is a score, not a gate. Two studies run outside `make test`: `make offset-500` runs the op-amp's offset bench with 500 mismatch samples at tt and ss_hot and writes `doc/opamp_offset.rst`, and `make trend` runs the phase margin of the op-amp's follower from 0.5 to 10 pF at every corner and plots it in `build/trend/trend.png`.
+`make check` runs the library's own checkers on every built cell: the schematic checker on the rendered netlist, and the layout checker, which extracts the GDS with KLayout and holds each group to a common centroid, dummies at both row ends, a closed guard ring tied to its rail, and finger counts and orientations in the stated ratio. For each block it runs the schematic checker on the rendered block, which must parse and whose every cell must pass as it would alone (`opamp schematic: pass (7 cells, 41 devices, each in one group)`), and the layout checker on the block's GDS, with every group subcell held to the same invariants and the straps of each ring counted on each side where their metal and vias reach the label of its rail, read through the whole hierarchy below the block's cell, so that a placed, turned or mirrored block is judged alike. `make schematic-rows` runs the op-amp's binding benches on the schematic at every corner (offset with 40 samples) and holds the worst figure of each binding row to `signoff/opamp.limits.toml` with `python -m pieplace.check.values`, so the schematic stays judged once sign-off judges the layout. `make fault-draw SEED=N COUNT=K` plants K random layout faults, one at a time, in a copy of the primitive cells and of the op-amp (its groups, straps and spines as well) and prints how many the checkers caught and which survived; it is a score, not a gate. Two studies run outside `make test`: `make offset-500` runs the op-amp's offset bench with 500 mismatch samples at tt and ss_hot and writes `doc/opamp_offset.rst`, and `make trend` runs the phase margin of the op-amp's follower from 0.5 to 10 pF at every corner and plots it in `build/trend/trend.png`.
 
 The project needs these tools on the machine, besides the Python packages that `make views` installs:
 
@@ -63,6 +63,6 @@ Each group is written into the rendered SPICE as one comment line, which ngspice
 
 ## Op-amp
 
-The folded-cascode op-amp is signed off by `signoff/opamp.toml`, which includes the locked `signoff/opamp.limits.toml`. Sign-off runs DRC, LVS and extraction on the drawn block and holds every row to the extracted netlist at the five corners, and `make schematic-rows` holds the schematic to the binding rows. Its faults (B shorted to OUT, M2 drawn 20% narrower, one ring's straps removed) are entries of the same configuration. Its testbenches are in `benches/`: loop gain with a raw-data script (`benches/loop_post.py`), phase margin against load, offset over mismatch samples, supply current and output swing for the binding rows, and CMRR, PSRR from each supply, input-referred noise and slew rate for the stretch rows. `signoff sim signoff/opamp.toml BENCH --schematic` runs one of them, and the hand, headroom, fold, open-loop and operating-point benches, which read the schematic's device parameters and inner nodes or serve a study or a test, run only that way. `pieplace.analysis.hand` compares the paper's output-resistance formula with the `.ac` results of the hand bench.
+The folded-cascode op-amp is signed off by `signoff/opamp.toml`, which includes the locked `signoff/opamp.limits.toml`. Sign-off runs DRC, LVS and extraction on the drawn block and holds every row to the extracted netlist at the five corners, and `make schematic-rows` holds the schematic to the binding rows. Its faults (B shorted to OUT, M2 drawn 20% narrower, one ring's straps removed, one ring's left straps stopped short of their spine) are entries of the same configuration. Its testbenches are in `benches/`: loop gain with a raw-data script (`benches/loop_post.py`), phase margin against load, offset over mismatch samples, supply current and output swing for the binding rows, and CMRR, PSRR from each supply, input-referred noise and slew rate for the stretch rows. `signoff sim signoff/opamp.toml BENCH --schematic` runs one of them, and the hand, headroom, fold, open-loop and operating-point benches, which read the schematic's device parameters and inner nodes or serve a study or a test, run only that way. `pieplace.analysis.hand` compares the paper's output-resistance formula with the `.ac` results of the hand bench.
 
 The reference manual in `doc/` holds the primitive cells, the op-amp's design, the checkers and the design review table. The notes for developers cover the locked files and the pending list.
