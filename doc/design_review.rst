@@ -238,5 +238,7 @@ These cases of the project's own fail today. They stay in the tests, marked as e
      - A stand-in op-amp whose output has no DC path leaves ngspice a singular matrix at the operating point. ngspice falls back to a transient operating point and prints a figure, so the offset and supply benches print -1650 mV and 0.05 mA instead of failing. The loop, trend and swing benches fail on the same case only because the gain is zero.
    * - ``tests/test_straps.py::test_straps_that_rise_from_the_ring_on_vias_count``
      - A ring strapped by Via1 straight up from its own Metal1, with the strap in Metal2, reads no strap, because the strap rule counts only Metal1 that leaves the ring. The library's block straps every ring in Metal1, so no built layout has such a strap.
+   * - ``tests/test_check_block.py::test_block_wrapped_in_a_cell_named_after_it_passes``
+     - The op-amp placed under a new top cell named opamp, with its own cell renamed opamp_core, fails the groups rule ("subcell opamp_core is no group of the netlist"), because every subcell named after the block and a suffix is taken for a group. The cases of row B1 name the inner cell wrapped_opamp.
    * - ``tests/test_opamp_benches.py::test_output_open_at_dc_fails[coupled-loop]``, ``[coupled-trend]``, ``[coupled-offset]`` and ``[coupled-supply]``
      - The same with the output fed only through a capacitor. The loop and trend benches then report a phase margin of 90 deg and a unity-gain frequency of 77.7 MHz, and the offset bench -1.77 mV, all within their limits. Only the swing bench fails.

@@ -65,6 +65,13 @@ def test_turned_block_passes(tmp_path, name):
     assert {group: outcome.note for group, outcome in straps(outcomes).items()} == dict.fromkeys(GROUPS, turned)
 
 
+@pytest.mark.xfail(strict=True, reason="the groups rule takes every subcell named opamp_SOMETHING for a group, so "
+                                       "a wrapper's inner cell of such a name fails it")
+def test_block_wrapped_in_a_cell_named_after_it_passes(tmp_path):
+    outcomes = block(wrap(GDS, tmp_path / "opamp.gds", "opamp", "opamp_core", "r0"))
+    assert failing(outcomes) == [], failures(outcomes)
+
+
 @pytest.mark.parametrize("name, trans", [("r0", "r0 0,0"), ("m90", "m90 0,0")])
 def test_wrapped_copy_places_the_block_once_under_a_new_top(tmp_path, name, trans):
     layout = read(wrap(GDS, tmp_path / "opamp.gds", "opamp", "wrapped_opamp", name))

@@ -158,8 +158,8 @@ def test_one_open_strap_fails_where_the_count_still_holds(side):
 
 def test_straps_to_a_removed_spine_are_not_counted():
     outcome = counted({"left": 3, "right": 3}, unspined=("left",))
-    assert outcome.failures == ["the ring has 0 straps to its rail VSS on its left side, under 2 "
-                                "(left 0, right 3, bottom 0, top 0)"] + [open_strap("left", y) for y in (1.666, 5.0, 8.333)]
+    bare = "the ring has 0 straps to its rail VSS on its left side, under 2 (left 0, right 3, bottom 0, top 0)"
+    assert outcome.failures == [bare] + [open_strap("left", y) for y in (1.666, 5.0, 8.333)]
 
 
 @pytest.mark.parametrize("label", [None, "VDD"], ids=["no label", "another rail"])
