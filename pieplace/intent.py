@@ -52,6 +52,18 @@ class MatchedSet:
         return tuple((first, second) for index, (first, ratio) in enumerate(self.members)
                      for second, other in self.members[index + 1:] if ratio == other)
 
+    @property
+    def swap(self):
+        """Each member mapped to its partner, and a member of a ratio of its own to itself, where every ratio is held
+        by one or two members; otherwise empty, as no mirror image is then defined."""
+        ratios = [ratio for _, ratio in self.members]
+        if len(self.members) < 2 or any(ratios.count(ratio) > 2 for ratio in ratios):
+            return {}
+        found = {name: name for name in self.devices}
+        for first, second in self.partners:
+            found[first], found[second] = second, first
+        return found
+
 
 @dataclass(frozen=True)
 class Group:
@@ -535,7 +547,7 @@ def _turn(row, matched, devices, where, label):
     index = {name: place for place, name in enumerate(matched.devices)}
     ratio = dict(matched.members)
     sources = {devices[name].source for name in matched.devices}
-    swap = dict(zip(matched.devices, reversed(matched.devices))) if len(matched.devices) == 2 else {}
+    swap = matched.swap
     names = [device.name for device in row]
     symmetric = bool(swap) and len(row) % 2 == 0 and names == [swap[name] for name in reversed(names)]
 

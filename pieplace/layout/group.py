@@ -354,6 +354,18 @@ class GroupLayout:
             else:
                 self.paint("m1", Box(column.x0, column.y0, self.ring_metal["right"].x1, column.y1), net)
 
+    def partner_nets(self):
+        """Source and drain nets that partners hold alike, each mapped to its partner's, as A to B in the input pair."""
+        found = {}
+        for matched in self.group.sets:
+            for pair in matched.partners:
+                one, two = (self.cell.devices[name] for name in pair)
+                for terminal in ("drain", "source"):
+                    first, second = getattr(one, terminal), getattr(two, terminal)
+                    if first != second and first not in found and second not in found:
+                        found[first], found[second] = second, first
+        return found
+
     # bus nets in several rows, and the ring net, rise in Metal3 near both ends of the rows
     # the right end takes the shared nets in reverse, so that partners trade neighbours between the ends
     def draw_bus_risers(self):
@@ -377,13 +389,23 @@ class GroupLayout:
             ends = None
         places = [("left", x, net) for x, net in zip(starts, nets)]
         places += [("right", x, net) for x, net in zip(ends or [], first + shared[::-1])]
+
+        # partner risers span the same heights, so that they cross the same buses and carry as much metal
+        spans = {}
+        for net in shared:
+            crossed = [bus for row in self.placed for bus in row.buses.get(net, [])]
+            spans[net] = (min(bus.y0 for bus in crossed) - nm(MN_C1), max(bus.y1 for bus in crossed) + nm(MN_C1))
+        for net, partner in self.partner_nets().items():
+            if net in spans and partner in spans:
+                spans[net] = spans[partner] = (min(spans[net][0], spans[partner][0]),
+                                               max(spans[net][1], spans[partner][1]))
         for side, x0, net in places:
             x1 = x0 + SD_RISER
             crossed = [bus for row in self.placed for bus in row.buses.get(net, [])]
             for bus in crossed:
                 self.paint("via2", Box(x0, bus.y0, x1, bus.y1), net)
-            low = min(bus.y0 for bus in crossed) - nm(MN_C1)
-            high = max(bus.y1 for bus in crossed) + nm(MN_C1)
+            low, high = spans.get(net, (min(bus.y0 for bus in crossed) - nm(MN_C1),
+                                        max(bus.y1 for bus in crossed) + nm(MN_C1)))
             if net == ring:
                 for edge in ("bottom", "top"):
                     landing = self.land_on_ring(self.ring_metal[edge], x0, x1, side, net)
