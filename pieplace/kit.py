@@ -69,6 +69,9 @@ VN_C = 0.005        # 5.20 Vn.c Metaln enclosure of Vian
 LU_A = 20.0         # 7.2 LU.a P+Activ in NWell to an NWell tie
 LU_B = 20.0         # 7.2 LU.b N+Activ in PWell to a substrate tie
 
+# extraction: sidehalo of the kit's Magic extract style, in um, within which a neighbour shields a wire's fringe
+SIDE_HALO = 8.0
+
 # narrowest hv diffusion: one contact across it, and TGO.a on both sides must still reach TGO.f
 HV_ACTIVE = round(max(CNT_A + 2 * CNT_C, TGO_F - 2 * TGO_A), 6)
 

@@ -1,9 +1,9 @@
 from dataclasses import dataclass, field
 
 from ..intent import flat_nets, read_block
-from ..kit import MN_C1, MN_E, VN_B, nm
+from ..kit import M1_E, MN_C1, MN_E, SIDE_HALO, VN_B, nm
 from .group import RING_METAL, VIA2, GroupLayout
-from .row import VIA1, snap_down
+from .row import VIA1, snap_down, snap_up
 from .shapes import Box, Drawing, Label, LayoutError, Shape
 from .tcl import write_tcl
 
@@ -22,6 +22,9 @@ TRUNK_PITCH = 1500
 SPINE = 1000
 STRAPS_PER_SIDE = 3
 STEP = 100
+CLEAR = 5000
+STRAP_CLEAR = 1500
+MIDDLE = 3000
 
 
 @dataclass
@@ -31,6 +34,7 @@ class Placed:
     dx: int = 0
     dy: int = 0
     pads: dict = field(default_factory=dict)
+    vias: dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -69,8 +73,8 @@ class BlockLayout:
         self.groups = self.lay_out_groups()
         self.partners = {}
         self.axis = self.find_axis()
-        self.stack_groups()
         self.sides = self.choose_sides()
+        self.stack_groups()
         # the channels stand at equal distances from the axis, so that partner trunks mirror each other
         half = max(max(self.axis - placed.outline().x0, placed.outline().x1 - self.axis) for placed in self.groups)
         self.left_edge, self.right_edge = self.axis - half, self.axis + half
@@ -105,18 +109,37 @@ class BlockLayout:
     # each group centred on the axis, from the top down
     def stack_groups(self):
         y = 0
-        for placed in self.groups:
+        for above, placed in zip([None] + self.groups, self.groups):
             inner = placed.layout.inner
             placed.dx = self.axis - snap_down((inner.x0 + inner.x1) // 2)
             placed.dy = 0
             outline = placed.outline()
+            if above is not None:
+                y -= self.gap(above, placed)
             placed.dy = y - outline.y1
-            y = placed.outline().y0 - GROUP_GAP
+            y = placed.outline().y0
             self.top.uses.append((placed.layout.drawing.name, placed.dx, placed.dy))
+
+    def gap(self, above, below):
+        """GROUP_GAP, or more where a group holds fold-node metal: that metal keeps the neighbour beyond the
+        extraction's side halo, so that the neighbour shields neither partner more than the other."""
+        inset = []
+        for placed, facing in ((above, "y0"), (below, "y1")):
+            outline = placed.outline()
+            local = {name for name, net in placed.pins.items() if net in self.middle_nets()}
+            boxes = [shape.box for shape in placed.layout.drawing.shapes if shape.net in local]
+            if boxes:
+                inset.append(min(box.y0 for box in boxes) - outline.y0 + placed.dy if facing == "y0"
+                             else outline.y1 - max(box.y1 for box in boxes) - placed.dy)
+        return max(GROUP_GAP, snap_up(nm(SIDE_HALO) - min(inset))) if inset else GROUP_GAP
+
+    def middle_nets(self):
+        return {net for net, (side, _) in self.sides.items() if side == "middle"}
 
     def choose_sides(self):
         """Partner nets on opposite sides at mirrored places, the first member's on the left, and the other nets
-        alternating. A mirror's input and output (partner nets of which only one is a gate net, as C and OUT) are
+        alternating. Partner nets inside the block (the fold nodes A and B) run instead over the column at mirrored
+        places near the axis, where the groups beneath them are alike and no other trunk runs beside them. A mirror's input and output (partner nets of which only one is a gate net, as C and OUT) are
         not alike, so they run side by side instead, outermost on the side of the output, the output outside."""
         sides = {}
         routed = self.nets_to_route()
@@ -137,7 +160,9 @@ class BlockLayout:
                         if (a in gates) != (b in gates):
                             beside.append((a, b) if a in gates else (b, a))
                             continue
-                        sides[a], sides[b] = ("left", len(sides) // 2), ("right", len(sides) // 2)
+                        where = ("middle", "middle") if {a, b}.isdisjoint(self.block.ports) else ("left", "right")
+                        index = len([net for net, (side, _) in sides.items() if side == where[0]])
+                        sides[a], sides[b] = (where[0], index), (where[1], index)
                         self.partners[a] = b
         count = {"left": len({k for s, k in sides.values() if s == "left"}),
                  "right": len({k for s, k in sides.values() if s == "right"})}
@@ -175,11 +200,19 @@ class BlockLayout:
 
     def trunk_x(self, net):
         side, index = self.sides[net]
+        if side == "middle":
+            offset = self.offsets[index]
+            return self.axis - offset if net in self.partners else self.axis + offset
         distance = 2 * CHANNEL_GAP + 2 * SPINE + CHANNEL_GAP // 2 + SPINE + index * TRUNK_PITCH
         return self.left_edge - distance if side == "left" else self.right_edge + distance
 
     # a pad on each group for each routed net, and a Metal4 branch from it out to the net's trunk
     def route_signals(self):
+        self.offsets = {}
+        for net, partner in self.partners.items():
+            side, index = self.sides[net]
+            if side == "middle":
+                self.offsets[index] = self.middle_offset(net, partner)
         reach = {}
         for placed in self.groups:
             local = {net: name for name, net in placed.pins.items()}
@@ -189,18 +222,24 @@ class BlockLayout:
                     continue
                 partner = self.partners.get(net)
                 if partner in local and partner not in done:
-                    before = (reach[net][-1] - reach[partner][-1]) if net in reach and partner in reach else 0
-                    ys = self.pad_pair(placed, (local[net], net), (local[partner], partner), before)
+                    before = (reach[net][-1][1] - reach[partner][-1][1]) if net in reach and partner in reach else 0
+                    at = self.trunk_x(net) if self.sides[net][0] == "middle" else None
+                    ys = self.pad_pair(placed, (local[net], net), (local[partner], partner), before, at)
                     for name, y in zip((net, partner), ys):
-                        reach.setdefault(name, []).append(y)
+                        reach.setdefault(name, []).append((placed, y))
                     done |= {net, partner}
                     continue
-                reach.setdefault(net, []).append(self.pad(placed, local[net], net))
+                reach.setdefault(net, []).append((placed, self.pad(placed, local[net], net)))
                 done.add(net)
+        for net, found in reach.items():
+            for placed, y in found:
+                placed.vias[net] = y
+        self.match_stretches(reach)
 
         # partner trunks span the same heights, so that they mirror each other whole
         spans = {}
-        for net, ys in reach.items():
+        for net, found in reach.items():
+            ys = [y for placed, y in found] + [placed.vias[net] for placed, _ in found]
             low, high = min(ys) - WIRE // 2, max(ys) + WIRE // 2
             if high - low < TRUNK_MIN:
                 low, high = (low + high) // 2 - TRUNK_MIN // 2, (low + high) // 2 + TRUNK_MIN // 2
@@ -209,15 +248,57 @@ class BlockLayout:
             if net in spans and partner in spans:
                 both = (min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1]))
                 spans[net] = spans[partner] = both
-        for net, ys in reach.items():
+        for net, found in reach.items():
             x = self.trunk_x(net)
             low, high = spans[net]
             trunk = Box(x - WIRE // 2, low, x - WIRE // 2 + WIRE, high)
             self.top.paint("m5", trunk, net)
-            for y in ys:
-                self.top.paint("via4", _square(x, y, VIA2), net)
+            for placed, _ in found:
+                self.top.paint("via4", _square(x, placed.vias[net], VIA2), net)
             port = self.block.ports.index(net) + 1 if net in self.block.ports else 0
             self.top.labels.append(Label(net, "m5", trunk, port))
+
+    def middle_offset(self, net, partner):
+        """The least distance from the axis, from MIDDLE up, at which both partners find a pad in every group that
+        carries them, so that each trunk runs straight down over the column."""
+        groups = [placed for placed in self.groups if {net, partner} & set(placed.pins.values())]
+        widest = max(max(self.axis - placed.outline().x0, placed.outline().x1 - self.axis) for placed in groups)
+        for offset in range(MIDDLE, widest, STEP):
+            self.offsets[self.sides[net][1]] = offset
+            if all(next(self.choices(placed, local, name, at=self.trunk_x(name)), None) is not None
+                   for placed in groups for local, name in placed.pins.items() if name in (net, partner)):
+                return offset
+        raise LayoutError(f"block {self.block.name}: no two places at mirrored distances from the axis take pads of "
+                          f"{net} and {partner} in every group that carries them")
+
+    def match_stretches(self, reach):
+        """The shorter of two partner trunks between two groups takes a hairpin at one end: its branch runs on in
+        Metal4 under the trunk, away from the other group, and lands there, so that the path from pad to pad is as
+        long as its partner's."""
+        for net, partner in self.partners.items():
+            if net not in reach or partner not in reach:
+                continue
+            ours = {placed.name: y for placed, y in reach[net]}
+            theirs = {placed.name: y for placed, y in reach[partner]}
+            groups = [placed for placed, _ in reach[net] if placed.name in theirs]
+            for upper, lower in zip(groups, groups[1:]):
+                lengths = {net: ours[upper.name] - ours[lower.name], partner: theirs[upper.name] - theirs[lower.name]}
+                short = min(lengths, key=lengths.get)
+                depth = snap_down((max(lengths.values()) - lengths[short]) // 2)
+                if depth and not self.hairpin(short, lower, -depth) and not self.hairpin(short, upper, depth):
+                    raise LayoutError(f"block {self.block.name}: no room for a hairpin of {depth / 1000} um on "
+                                      f"the trunk of {short} beside group {lower.name} or {upper.name}")
+
+    def hairpin(self, net, placed, depth):
+        y = placed.vias[net]
+        x = self.trunk_x(net)
+        piece = Box(x - WIRE // 2, min(y, y + depth) - WIRE // 2, x - WIRE // 2 + WIRE, max(y, y + depth) + WIRE // 2)
+        if not all(other == net or piece.apart(taken, SPACE) for other, taken in self.branches):
+            return False
+        self.top.paint("m4", piece, net)
+        self.branches.append((net, piece))
+        placed.vias[net] = y + depth
+        return True
 
     def choices(self, placed, local, net, at=None):
         """Every place for a pad of the net on the group, in the block's coordinates, nearest the trunk's side first,
@@ -230,6 +311,18 @@ class BlockLayout:
                        if local in found]
         if not candidates:
             raise LayoutError(f"group {placed.name}: net {local} ({net}) has no bus or gate strap to take a pad")
+
+        # a branch keeps clear of other partners' branches on its side where it can, so that neither partner has a
+        # neighbour that the other lacks
+        paired = {one: two for one, two in self.partners.items()} | {two: one for one, two in self.partners.items()}
+        clear = [taken for other, taken in self.branches if other in paired and other not in (net, paired.get(net))
+                 and self.sides[other][0] == side]
+
+        def distance(candidate):
+            y = (candidate[1].y0 + candidate[1].y1) // 2 + placed.dy
+            return min([abs(y - (taken.y0 + taken.y1) // 2) for taken in clear] + [CLEAR])
+
+        candidates.sort(key=lambda candidate: -distance(candidate))
 
         trunk = self.trunk_x(net)
         for layer, box in candidates:
@@ -251,6 +344,8 @@ class BlockLayout:
                 bx, by = x + placed.dx, y + placed.dy
                 branch = Box(min(bx, trunk) - WIRE // 2, by - WIRE // 2, max(bx, trunk) + WIRE // 2,
                              by - WIRE // 2 + WIRE)
+                if abs(bx - trunk) < PAD:
+                    branch = _landing(bx, by)
                 if all(other == net or branch.apart(taken, SPACE) for other, taken in self.branches):
                     yield bx, by, stack, branch
 
@@ -269,20 +364,36 @@ class BlockLayout:
         side, _ = self.sides[net]
         raise LayoutError(f"group {placed.name}: no room for a pad on net {local} ({net}) towards the {side}")
 
-    def pad_pair(self, placed, first, second, before=0):
+    def pad_pair(self, placed, first, second, before=0, at=None):
         """Pads of two partner nets at mirrored places about the axis, so that their branches are as long, or each
-        where it fits when no mirrored pair of places is free. Of the mirrored pairs of places, the one taken keeps
-        the first net's pad as far above the second's as in the group before (before, in nm), so that the stretches
-        of the two trunks between the groups are as long."""
+        where it fits when no mirrored pair of places is free. Of the mirrored pairs of places, the one taken stands
+        symmetric about the middle of the rows it takes, as the rows of a pair are turned half round from each other,
+        and then keeps the first net's pad as far above the second's as in the group before (before, in nm), so that
+        the trunks need the shortest hairpin."""
         found = []
-        for choice in self.choices(placed, *first):
-            other = next(self.choices(placed, *second, at=2 * self.axis - choice[0]), None)
-            if other is not None:
-                found.append((abs(choice[1] - other[1] - before), len(found), choice, other))
+        for choice in self.choices(placed, *first, at=at):
+            for other in self.choices(placed, *second, at=2 * self.axis - choice[0]):
+                low, high = self.rows_between(placed, choice[1], other[1])
+                found.append((abs(choice[1] + other[1] - low - high), abs(choice[1] - other[1] - before), len(found),
+                              choice, other))
         if found:
-            _, _, choice, other = min(found)
+            *_, choice, other = min(found)
             return self.lay_pad(placed, *first, choice), self.lay_pad(placed, *second, other)
+        if at is not None:
+            raise LayoutError(f"group {placed.name}: no mirrored places for pads of {first[1]} and {second[1]} at "
+                              f"{abs(at - self.axis) / 1000} um from the axis")
         return self.pad(placed, *first), self.pad(placed, *second)
+
+    @staticmethod
+    def rows_between(placed, one, two):
+        """Lowest and highest y of the rows that hold the two heights, in the block's coordinates."""
+        spans = []
+        for row in placed.layout.placed:
+            low = min(shape.box.y0 for shape in row.shapes) + placed.dy
+            high = max(shape.box.y1 for shape in row.shapes) + placed.dy
+            if low <= one <= high or low <= two <= high:
+                spans.append((low, high))
+        return min(low for low, _ in spans), max(high for _, high in spans)
 
     @staticmethod
     def stack(layer, x, y, net):
@@ -324,17 +435,37 @@ class BlockLayout:
         metal = placed.layout.ring_metal
         ys = []
         low, high = metal["left"].y0 + placed.dy, metal["left"].y1 + placed.dy
-        for number in range(STRAPS_PER_SIDE):
-            y = snap_down(low + (high - low) * (2 * number + 1) // (2 * STRAPS_PER_SIDE))
-            for x, edge in ((left, metal["left"].x0 + placed.dx), (right, metal["right"].x1 + placed.dx)):
-                x0, x1 = (x - VIA1 // 2 - nm(MN_C1), edge + RING_METAL) if x < edge else (edge - RING_METAL,
-                                                                                            x + VIA1 // 2 + nm(MN_C1))
+        for x, edge in ((left, metal["left"].x0 + placed.dx), (right, metal["right"].x1 + placed.dx)):
+            x0, x1 = (x - VIA1 // 2 - nm(MN_C1), edge + RING_METAL) if x < edge else (edge - RING_METAL,
+                                                                                        x + VIA1 // 2 + nm(MN_C1))
+            for y in self.strap_heights(low, high, x0, x1):
                 self.top.paint("m1", Box(x0, y - RING_METAL // 2, x1, y - RING_METAL // 2 + RING_METAL), net)
                 self.top.paint("via1", _square(x, y, VIA1), net)
                 if layer == "m3":
                     self.top.paint("m2", _landing(x, y), net)
                     self.top.paint("via2", _square(x, y, VIA2), net)
-            ys.append(y)
+                ys.append(y)
+        return ys
+
+    def strap_heights(self, low, high, x0, x1):
+        """Even spacing along a ring side, each strap moved off the partners' branches that pass over it, so that
+        no partner runs along a strap that its partner lacks."""
+        paired = set(self.partners) | set(self.partners.values())
+        over = [(taken.y0 + taken.y1) // 2 for other, taken in self.branches
+                if other in paired and taken.x0 < x1 and x0 < taken.x1]
+        ys = []
+        for number in range(STRAPS_PER_SIDE):
+            nominal = snap_down(low + (high - low) * (2 * number + 1) // (2 * STRAPS_PER_SIDE))
+            places = [nominal + step * sign for step in range(0, high - low, STEP) for sign in (1, -1)]
+            for y in places:
+                if not low + RING_METAL <= y <= high - RING_METAL:
+                    continue
+                if all(abs(y - branch) >= STRAP_CLEAR for branch in over) and \
+                        all(abs(y - taken) >= RING_METAL + nm(M1_E) for taken in ys):
+                    ys.append(y)
+                    break
+            else:
+                ys.append(nominal)
         return ys
 
 
