@@ -12,7 +12,7 @@ VCM INP 0 {vdd/2}
 .control
 op
 let m1_mv = 1000*(@n.xdut.xpair.xm1.nsg13_hv_nmos[vds] - @n.xdut.xpair.xm1.nsg13_hv_nmos[vdss])
-let m9_mv = 1000*(@n.xdut.xtail.xm9.nsg13_hv_nmos[vds] - @n.xdut.xtail.xm9.nsg13_hv_nmos[vdss])
+let m9_mv = 1000*(@n.xdut.xbias.xm9.nsg13_hv_nmos[vds] - @n.xdut.xbias.xm9.nsg13_hv_nmos[vdss])
 let m3_mv = 1000*(@n.xdut.xn_stack.xm3.nsg13_hv_nmos[vds] - @n.xdut.xn_stack.xm3.nsg13_hv_nmos[vdss])
 let m4_mv = 1000*(@n.xdut.xn_stack.xm4.nsg13_hv_nmos[vds] - @n.xdut.xn_stack.xm4.nsg13_hv_nmos[vdss])
 let m5_mv = 1000*(@n.xdut.xn_stack.xm5.nsg13_hv_nmos[vds] - @n.xdut.xn_stack.xm5.nsg13_hv_nmos[vdss])
@@ -23,7 +23,7 @@ let m10_mv = 1000*(@n.xdut.xp_stack.xm10.nsg13_hv_pmos[vds] - @n.xdut.xp_stack.x
 let m11_mv = 1000*(@n.xdut.xp_stack.xm11.nsg13_hv_pmos[vds] - @n.xdut.xp_stack.xm11.nsg13_hv_pmos[vdss])
 let pc = v(xdut.pc)
 let nc = v(xdut.nc)
-let tail_ua = 1e6*@n.xdut.xtail.xm9.nsg13_hv_nmos[ids]
+let tail_ua = 1e6*@n.xdut.xbias.xm9.nsg13_hv_nmos[ids]
 let pc_ua = 1e6*@n.xdut.xp_casc.xmp1.nsg13_hv_pmos[ids]
 let nc_ua = 1e6*@n.xdut.xp_casc.xmp2.nsg13_hv_pmos[ids]
 print m1_mv m9_mv m3_mv m4_mv m5_mv m6_mv m7_mv m8_mv m10_mv m11_mv pc nc tail_ua pc_ua nc_ua

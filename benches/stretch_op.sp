@@ -24,7 +24,7 @@ let gm3 = @n.xdut.xn_stack.xm3.nsg13_hv_nmos[gm]
 let gm10 = @n.xdut.xp_stack.xm10.nsg13_hv_pmos[gm]
 
 * tail and source currents
-let id9 = @n.xdut.xtail.xm9.nsg13_hv_nmos[ids]
+let id9 = @n.xdut.xbias.xm9.nsg13_hv_nmos[ids]
 let id10 = @n.xdut.xp_stack.xm10.nsg13_hv_pmos[ids]
 let id11 = @n.xdut.xp_stack.xm11.nsg13_hv_pmos[ids]
 print cl tk gm1 gm3 gm10 id9 id10 id11
