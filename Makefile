@@ -14,7 +14,7 @@ BLOCK_SPICE := $(patsubst cells/%.yaml,build/spice/%.spice,$(BLOCKS))
 BLOCK_TCL := $(patsubst cells/%.yaml,build/tcl/%.tcl,$(BLOCKS))
 BLOCK_GDS := $(patsubst cells/%.yaml,build/gds/%.gds,$(BLOCKS))
 
-.PHONY: views check fault-draw trend schematic-rows test offset-500 clean
+.PHONY: views check fault-draw trend schematic-rows coupling test offset-500 clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
@@ -80,11 +80,19 @@ schematic-rows: $(BLOCK_SPICE) $(VENV)/.installed
 	  || status=1; \
 	exit $$status
 
+# partner nets of the op-amp against each rail in the extracted netlist of the last signoff run
+COUPLED := build/signoff/opamp/netlists/opamp.spice
+
+coupling: $(VENV)/.installed
+	$(PYTHON) -m pieplace.check.coupling $(COUPLED) a:b xn_stack_x3:xn_stack_x4
+
+# coupling reads the netlist that the signoff loop has just extracted, so it runs after the loop
 test: views
 	status=0; $(PYTHON) -m pytest -q -rxX || status=1; \
 	$(MAKE) --no-print-directory check || status=1; \
 	$(MAKE) --no-print-directory schematic-rows || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory coupling || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # a study, run at review: 500 mismatch samples of the offset bench at tt and ss_hot, beside the 40 of sign-off
