@@ -20,7 +20,7 @@ def test_opamp_renders_and_parses_with_every_device_in_one_group(tmp_path):
     spec = sizing.load_blocks(ROOT / "cells" / "opamp.yaml").blocks["opamp"]
     block = intent.read_block(path)
     assert block.name == "opamp" and block.ports == ("VDD", "VSS", "INP", "INN", "OUT", "IREF")
-    assert len(block.cells) == 7
+    assert len(block.cells) == 6
     assert [(item.name, item.cell, item.nets) for item in block.instances] == \
         [(item.name, item.cell, item.nets) for item in spec.instances]
     for cell in block.cells.values():
@@ -28,7 +28,7 @@ def test_opamp_renders_and_parses_with_every_device_in_one_group(tmp_path):
         assert sorted(named) == sorted(cell.devices), cell.name
     outcome = check_block(path)
     assert outcome.passed, outcome.failures
-    assert outcome.lines() == [f"opamp schematic: pass (7 cells, {block.devices} devices, each in one group)"]
+    assert outcome.lines() == [f"opamp schematic: pass (6 cells, {block.devices} devices, each in one group)"]
 
 
 def test_opamp_file_is_its_cells_as_rendered_then_one_line_per_instance(tmp_path):
@@ -58,7 +58,7 @@ def test_opamp_shares_no_dummy_name_between_groups(tmp_path):
     (path,) = render.write_cells(ROOT / "cells" / "opamp.yaml", tmp_path)
     groups = [group for cell in intent.read_block(path).cells.values() for group in cell.groups]
     dummies = [name for group in groups for name in group.dummies]
-    assert len(groups) == 7 and len(set(dummies)) == len(dummies)
+    assert len(groups) == 6 and len(set(dummies)) == len(dummies)
     for group in groups:
         assert all(name.endswith(f"_{group.name}") for name in group.dummies), group.dummies
 

@@ -32,7 +32,7 @@ def drawn(block):
 
 def test_groups_stand_in_one_column_from_p_stack_down(drawn):
     names = [placed.name for placed in drawn.groups]
-    assert names == ["p_stack", "input_pair", "n_stack", "tail", "n_bias", "n_casc", "p_casc"]
+    assert names == ["p_stack", "input_pair", "n_stack", "n_bias", "n_casc", "p_casc"]
     tops = [placed.outline().y1 for placed in drawn.groups]
     bottoms = [placed.outline().y0 for placed in drawn.groups]
     assert all(below < above for below, above in zip(tops[1:], bottoms))
@@ -46,16 +46,27 @@ def test_groups_are_centred_on_the_pair_axis(drawn):
 
 def test_subcells_carry_the_block_and_group_names(block):
     names = [drawing.name for drawing in draw_block(block)]
-    assert names == ["opamp_p_stack", "opamp_input_pair", "opamp_n_stack", "opamp_tail", "opamp_n_bias",
-                     "opamp_n_casc", "opamp_p_casc", "opamp"]
+    assert names == ["opamp_p_stack", "opamp_input_pair", "opamp_n_stack", "opamp_n_bias", "opamp_n_casc",
+                     "opamp_p_casc", "opamp"]
 
 
 # routing
 
-@pytest.mark.parametrize("first, second", [("A", "B"), ("INP", "INN")])
-def test_partner_trunks_mirror_each_other(drawn, first, second):
-    assert drawn.sides[first][0] == "left" and drawn.sides[second][0] == "right"
-    assert drawn.trunk_x(first) + drawn.trunk_x(second) == 2 * drawn.axis
+def test_ports_among_partners_run_on_opposite_sides(drawn):
+    assert drawn.sides["INP"][0] == "left" and drawn.sides["INN"][0] == "right"
+    assert drawn.trunk_x("INP") + drawn.trunk_x("INN") == 2 * drawn.axis
+
+
+def test_fold_nodes_run_over_the_column_at_mirrored_places(drawn, block):
+    assert drawn.sides["A"][0] == drawn.sides["B"][0] == "middle"
+    assert drawn.trunk_x("A") + drawn.trunk_x("B") == 2 * drawn.axis
+    assert drawn.trunk_x("A") < drawn.axis
+    top = draw_block(block)[-1]
+    branches = [shape.box for shape in top.shapes if shape.layer == "m4" and shape.net in ("A", "B")]
+    assert all(box.width <= block_module.PAD for box in branches)
+    for placed in drawn.groups:
+        if "A" in placed.pads:
+            assert placed.pads["A"][0] == drawn.trunk_x("A") and placed.pads["B"][0] == drawn.trunk_x("B")
 
 
 @pytest.mark.parametrize("first, second", [("A", "B"), ("INP", "INN")])
@@ -70,12 +81,81 @@ def test_partner_pads_and_trunks_mirror_each_other(drawn, block, first, second):
     assert trunks[first].x0 + trunks[second].x1 == 2 * drawn.axis
 
 
+def test_partner_pads_stand_half_round_from_each_other_on_the_pair(drawn):
+    # the pair's second row is its first turned half round, so A's pad on one row answers B's on the other
+    (pair,) = [placed for placed in drawn.groups if placed.name == "input_pair"]
+    low, high = drawn.rows_between(pair, pair.pads["A"][1], pair.pads["B"][1])
+    assert pair.pads["A"][1] + pair.pads["B"][1] == low + high
+
+
+def stretches(drawn, upper, lower):
+    """Path from pad to pad along each fold node: the trunk between its landings, and a hairpin at either end."""
+    groups = {placed.name: placed for placed in drawn.groups}
+    up, down = groups[upper], groups[lower]
+    return {net: up.vias[net] - down.vias[net] + abs(up.pads[net][1] - up.vias[net])
+            + abs(down.pads[net][1] - down.vias[net]) for net in ("A", "B")}
+
+
 def test_partner_stretches_between_the_pair_and_p_stack_are_alike(drawn):
-    # the pads of A and B on the pair stand as far apart in height as on p_stack, to within the places the buses
-    # give: 1.7 um here, where the first free places gave 4.85 um
-    pads = {placed.name: placed.pads for placed in drawn.groups}
-    stretch = {net: pads["p_stack"][net][1] - pads["input_pair"][net][1] for net in ("A", "B")}
-    assert abs(stretch["A"] - stretch["B"]) <= 2000, stretch
+    found = stretches(drawn, "p_stack", "input_pair")
+    assert abs(found["A"] - found["B"]) <= 100, found
+    groups = {placed.name: placed for placed in drawn.groups}
+    # without the hairpin the pads alone leave them several um apart
+    pads = {net: groups["p_stack"].pads[net][1] - groups["input_pair"].pads[net][1] for net in ("A", "B")}
+    assert abs(pads["A"] - pads["B"]) > 1000, pads
+
+
+def test_hairpin_is_drawn_under_the_shorter_trunk(drawn, block):
+    top = draw_block(block)[-1]
+    groups = {placed.name: placed for placed in drawn.groups}
+    for net in ("A", "B"):
+        for name in ("p_stack", "input_pair"):
+            pad, via = groups[name].pads[net][1], groups[name].vias[net]
+            pieces = [shape.box for shape in top.shapes if shape.layer == "m4" and shape.net == net
+                      and shape.box.x0 <= drawn.trunk_x(net) <= shape.box.x1]
+            assert any(box.y0 <= min(pad, via) and box.y1 >= max(pad, via) for box in pieces), (net, name)
+            assert any(shape.layer == "via4" and shape.net == net and shape.box.y0 < via < shape.box.y1
+                       for shape in top.shapes), (net, name)
+
+
+class Hairpins:
+    """Stand-in for the block: two partners P and Q over two groups, and the hairpins asked of it."""
+
+    def __init__(self, upper, lower, room=("lower", "upper")):
+        self.block = type("Block", (), {"name": "stand_in"})
+        self.partners = {"P": "Q"}
+        self.groups = [type("Group", (), {"name": "upper"}), type("Group", (), {"name": "lower"})]
+        self.reach = {net: [(self.groups[0], upper[net]), (self.groups[1], lower[net])] for net in ("P", "Q")}
+        self.room = room
+        self.asked = []
+
+    def hairpin(self, net, placed, depth):
+        self.asked.append((net, placed.name, depth))
+        return placed.name in self.room
+
+
+@pytest.mark.parametrize("upper, lower, asked", [
+    ({"P": 20000, "Q": 20000}, {"P": 0, "Q": 3000}, [("Q", "lower", -1500)]),
+    ({"P": 20000, "Q": 20000}, {"P": 3000, "Q": 0}, [("P", "lower", -1500)]),
+    ({"P": 20000, "Q": 23000}, {"P": 0, "Q": 0}, [("P", "lower", -1500)]),
+    ({"P": 20000, "Q": 20000}, {"P": 0, "Q": 0}, []),
+])
+def test_shorter_partner_takes_the_hairpin_in_either_order(upper, lower, asked):
+    stand_in = Hairpins(upper, lower)
+    BlockLayout.match_stretches(stand_in, stand_in.reach)
+    assert stand_in.asked == asked
+
+
+def test_hairpin_goes_to_the_upper_group_where_the_lower_has_no_room():
+    stand_in = Hairpins({"P": 20000, "Q": 20000}, {"P": 0, "Q": 3000}, room=("upper",))
+    BlockLayout.match_stretches(stand_in, stand_in.reach)
+    assert stand_in.asked == [("Q", "lower", -1500), ("Q", "upper", 1500)]
+
+
+def test_no_room_for_a_hairpin_is_refused():
+    stand_in = Hairpins({"P": 20000, "Q": 20000}, {"P": 0, "Q": 3000}, room=())
+    with pytest.raises(LayoutError, match="no room for a hairpin of 1.5 um on the trunk of Q"):
+        BlockLayout.match_stretches(stand_in, stand_in.reach)
 
 
 def test_mirror_input_and_output_run_side_by_side(drawn, block):
@@ -209,7 +289,7 @@ def draw_with_straps(tmp_path, monkeypatch, count):
 def test_ring_straps_against_the_rule(tmp_path, monkeypatch, count, passes):
     outcomes = draw_with_straps(tmp_path, monkeypatch, count)
     straps = [outcome for (group, check), outcome in outcomes.items() if check == "straps"]
-    assert len(straps) == 7
+    assert len(straps) == 6
     assert all(outcome.passed == passes for outcome in straps), [outcome.failures for outcome in straps]
     if not passes:
         assert ("the ring has 1 straps to its rail VSS on its left side, under 2 (left 1, right 1, bottom 0, top 0)"

@@ -10,8 +10,8 @@ from cases.layout_copies import (cut_straps, left_straps, move_row, poly_rows, r
 BUILD = Path(__file__).resolve().parents[1] / "build"
 SPICE = BUILD / "spice" / "opamp.spice"
 GDS = BUILD / "gds" / "opamp.gds"
-GROUPS = ("p_stack", "input_pair", "n_stack", "tail", "n_bias", "n_casc", "p_casc")
-VSS_GROUPS = ("input_pair", "n_stack", "tail", "n_bias", "n_casc")
+GROUPS = ("p_stack", "input_pair", "n_stack", "n_bias", "n_casc", "p_casc")
+VSS_GROUPS = ("input_pair", "n_stack", "n_bias", "n_casc")
 STACKS = ("n_stack", "p_stack", "n_casc")
 UPRIGHT = "left 3, right 3, bottom 0, top 0"
 LEFT_BARE = "the ring has 0 straps to its rail VSS on its left side, under 2 (left 0, right 3, bottom 0, top 0)"
@@ -126,7 +126,8 @@ def test_cut_leaves_a_stub_on_the_ring_and_the_rest_on_the_spine(tmp_path):
         outer, stub = sorted((piece for piece in pieces if piece.overlaps(strap)), key=lambda piece: piece.left)
         assert (outer.left, stub.right) == (strap.left, strap.right)
         assert stub.left - outer.right == 1000
-        assert outer.right + stub.left == strap.left + strap.right
+        # the cut is centred to the database unit below, as a strap may span an odd number of them
+        assert strap.left + strap.right - 1 <= outer.right + stub.left <= strap.left + strap.right
     vias = [via.bbox() for via in spine_vias(before, "opamp", "opamp_input_pair")]
     assert len(vias) == 3
     assert all(any(via.inside(piece) for piece in pieces) for via in vias)

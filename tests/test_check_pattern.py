@@ -10,7 +10,7 @@ from cases.match_copies import refinger, repattern, swap_sets
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "build" / "spice"
 CELLS = list(sizing.load(ROOT / "cells" / "primitives.yaml").cells)
-BOTTOM = "BBCCBBCCBCAACBCCBBCCBB"
+BOTTOM = "BCCBCCBBBBAACCCCBBCBBC"
 
 
 def failures(path):
@@ -55,8 +55,8 @@ def test_sets_in_the_other_order_fail_the_opamp(tmp_path):
 
 
 @pytest.mark.parametrize("cell, pattern, message", [
-    ("n_bias", "BBCCBB", "member MN0 appears in no pattern row of set 0"),
-    ("n_bias", "AABBBBAA", "member MN2 appears in no pattern row of set 0"),
+    ("n_bias", "DDDDDBBDDDDDCCDDDDDBBDDDDD", "member MN0 appears in no pattern row of set 0"),
+    ("n_bias", "DDDAADDDBBDDDDDDDDBBDDDAADDD", "member MN2 appears in no pattern row of set 0"),
     ("p_stack", f"{BOTTOM}/DDDDDDDD", "member M8 appears in no pattern row of set 1"),
 ])
 def test_member_in_no_row_fails(tmp_path, cell, pattern, message):
@@ -65,8 +65,8 @@ def test_member_in_no_row_fails(tmp_path, cell, pattern, message):
     assert refusal(path) == f"{path}: group {cell}: {message}"
 
 
-# p_stack's cascodes fill DEEDEDDE twice (4 letters each, 8 fingers each), and n_bias fills AABBCCBBAA once
-# (4, 4 and 2 letters, 4, 4 and 2 fingers); a changed ratio keeps the ratio rule met, so only the pattern rule fails
+# p_stack's cascodes fill DEEDEDDE twice (4 letters each, 8 fingers each), and n_bias fills its row once
+# (4, 4, 2 and 20 letters and fingers); a changed ratio keeps the ratio rule met, so only the pattern rule fails
 @pytest.mark.parametrize("cell, changes, messages", [
     ("p_stack", [("M7", 12, None), ("M8", 12, None)], []),
     ("p_stack", [("M7", 4, None), ("M8", 4, None)], []),
@@ -74,16 +74,16 @@ def test_member_in_no_row_fails(tmp_path, cell, pattern, message):
     ("p_stack", [("M7", 8, 8), ("M8", 9, 9)], ["M8 has 9 fingers, not a whole number of pattern repeats of 4"]),
     ("p_stack", [("M7", 12, 3), ("M8", 8, 2)], ["the fingers of set 1 do not fill its pattern equally"]),
     ("p_stack", [("M7", 8, 2), ("M8", 12, 3)], ["the fingers of set 1 do not fill its pattern equally"]),
-    ("n_bias", [("MN0", 8, None), ("MN1", 8, None), ("MN2", 4, None)], []),
+    ("n_bias", [("MN0", 8, None), ("MN1", 8, None), ("MN2", 4, None), ("M9", 40, None)], []),
     ("n_bias", [("MN0", 8, 4)], ["the fingers of set 0 do not fill its pattern equally"]),
     ("n_bias", [("MN2", 4, 2)], ["the fingers of set 0 do not fill its pattern equally"]),
     ("n_bias", [("MN0", 5, None)], [
-        "set 0 (MN0,MN1,MN2) has finger counts out of the stated ratio (MN0 5 for ratio 2, MN1 4 for ratio 2, "
-        "MN2 2 for ratio 1)",
+        "set 0 (MN0,MN1,MN2,M9) has finger counts out of the stated ratio (MN0 5 for ratio 2, MN1 4 for ratio 2, "
+        "MN2 2 for ratio 1, M9 20 for ratio 10)",
         "MN0 has 5 fingers, not a whole number of pattern repeats of 4"]),
     ("n_bias", [("MN2", 3, None)], [
-        "set 0 (MN0,MN1,MN2) has finger counts out of the stated ratio (MN0 4 for ratio 2, MN1 4 for ratio 2, "
-        "MN2 3 for ratio 1)",
+        "set 0 (MN0,MN1,MN2,M9) has finger counts out of the stated ratio (MN0 4 for ratio 2, MN1 4 for ratio 2, "
+        "MN2 3 for ratio 1, M9 20 for ratio 10)",
         "MN2 has 3 fingers, not a whole number of pattern repeats of 2"]),
 ])
 def test_finger_counts_must_fill_the_pattern_alike(tmp_path, cell, changes, messages):

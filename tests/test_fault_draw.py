@@ -11,7 +11,7 @@ from pieplace.layout.block import BlockLayout
 
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "build" / "spice" / "opamp.spice"
-GROUPS = ("p_stack", "input_pair", "n_stack", "tail", "n_bias", "n_casc", "p_casc")
+GROUPS = ("p_stack", "input_pair", "n_stack", "n_bias", "n_casc", "p_casc")
 SEED = 1
 
 
@@ -84,7 +84,7 @@ def test_straps_cut_end_short_of_their_spine(block, name, net):
     assert all(draw.centre(shape.box)[0] == draw.centre(spine)[0] for shape in gone if shape.layer != "m1")
 
 
-@pytest.mark.parametrize("name, net, layers", [("tail", "VSS", ("via1",)), ("p_stack", "VDD", ("via1", "via2"))])
+@pytest.mark.parametrize("name, net, layers", [("n_bias", "VSS", ("via1",)), ("p_stack", "VDD", ("via1", "via2"))])
 def test_spine_via_removed_takes_one_via_only(block, name, net, layers):
     layout, before, said = planted(block, "spine_via_removed", name)
     gone, added = changes(before, layout.top.shapes)
