@@ -14,7 +14,7 @@ BLOCK_SPICE := $(patsubst cells/%.yaml,build/spice/%.spice,$(BLOCKS))
 BLOCK_TCL := $(patsubst cells/%.yaml,build/tcl/%.tcl,$(BLOCKS))
 BLOCK_GDS := $(patsubst cells/%.yaml,build/gds/%.gds,$(BLOCKS))
 
-.PHONY: views check fault-draw trend schematic-rows coupling test offset-500 clean
+.PHONY: views check fault-draw trend schematic-rows coupling test offset-500 opamp-rc clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
@@ -117,6 +117,20 @@ offset-500: $(BLOCK_SPICE) $(VENV)/.installed
 	  cp -r build/signoff/opamp.sim.offset_op/spec $(OFFSET)/offset_op_$$corner; \
 	done
 	$(PYTHON) doc/opamp_offset.py $(OFFSET) doc/opamp_offset.rst
+
+# a study, run at review: the op-amp's whole sign-off on its extraction with wire resistance, beside the
+# capacitance-only run of make test, and the phase margin that each net's resistance costs at three corners
+# the run empties build/signoff/opamp, so its report is copied out, and the next plain run writes that folder again
+RC := build/opamp_rc
+
+opamp-rc: views
+	rm -rf $(RC) && mkdir -p $(RC)
+	git rev-parse --short HEAD > $(RC)/commit && git status --porcelain > $(RC)/status && nproc > $(RC)/cores
+	signoff run signoff/opamp.toml -D parasitics=rc > $(RC)/signoff.log 2>&1; echo $$? > $(RC)/exit
+	tail -n 1 $(RC)/signoff.log
+	cp -r build/signoff/opamp/spec build/signoff/opamp/report.json $(RC)/
+	$(PYTHON) -m pieplace.analysis.shorted build/signoff/opamp $(RC)/shorted -j $$(nproc)
+	test "$$(cat $(RC)/exit)" = 0
 
 clean:
 	rm -rf build spec

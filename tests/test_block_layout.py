@@ -63,7 +63,8 @@ def test_fold_nodes_run_over_the_column_at_mirrored_places(drawn, block):
     assert drawn.trunk_x("A") < drawn.axis
     top = draw_block(block)[-1]
     branches = [shape.box for shape in top.shapes if shape.layer == "m4" and shape.net in ("A", "B")]
-    assert all(box.width <= block_module.PAD for box in branches)
+    # no branch runs across the column: each is a landing under its trunk
+    assert all(box.width <= block_module.wire(block_module.CUTS) for box in branches)
     for placed in drawn.groups:
         if "A" in placed.pads:
             assert placed.pads["A"][0] == drawn.trunk_x("A") and placed.pads["B"][0] == drawn.trunk_x("B")
@@ -116,6 +117,104 @@ def test_hairpin_is_drawn_under_the_shorter_trunk(drawn, block):
             assert any(box.y0 <= min(pad, via) and box.y1 >= max(pad, via) for box in pieces), (net, name)
             assert any(shape.layer == "via4" and shape.net == net and shape.box.y0 < via < shape.box.y1
                        for shape in top.shapes), (net, name)
+
+
+# resistance of the signal paths
+
+def vias_at(top, layer, net, x, y):
+    """Via boxes of the net on the layer that hold the point."""
+    return [shape.box for shape in top.shapes if shape.layer == layer and shape.net == net
+            and shape.box.x0 <= x <= shape.box.x1 and shape.box.y0 <= y <= shape.box.y1]
+
+
+def cuts_across(box):
+    """Cuts that Magic's squares rule puts in a row across the box: Vn.a wide, Vn.b apart, Vn.c inside."""
+    return (box.width - 2 * 5 + 220) // (190 + 220)
+
+
+def test_via_side_holds_the_cuts_it_is_drawn_for():
+    for count in (1, 2, 3, 4):
+        box = block_module._array(0, 0, count)
+        assert cuts_across(box) == count
+        # one nm less and Magic fits one cut fewer
+        assert (box.width - 1 - 2 * 5 + 220) // (190 + 220) == count - 1
+
+
+def test_signal_pads_stand_on_via_arrays_and_bias_pads_on_single_cuts(drawn, block):
+    top = draw_block(block)[-1]
+    pair = next(placed for placed in drawn.groups if placed.name == "input_pair")
+    for net in ("A", "B", "INP", "INN"):
+        assert pair.cuts[net] == block_module.CUTS, net
+        x, y = pair.pads[net]
+        (via3,) = vias_at(top, "via3", net, x, y)
+        assert cuts_across(via3) == block_module.CUTS and via3.width == via3.height, net
+        (via4,) = vias_at(top, "via4", net, drawn.trunk_x(net), pair.vias[net])
+        assert cuts_across(via4) == block_module.CUTS, net
+    assert pair.cuts["TAIL"] == 1
+    assert list(drawn.sizes("PC")) == [1] and list(drawn.sizes("INN")) == [3, 2, 1]
+
+
+def test_trunks_are_wide_enough_for_any_via_array(block):
+    top = draw_block(block)[-1]
+    trunks = [shape.box for shape in top.shapes if shape.layer == "m5"]
+    assert trunks and all(box.width == block_module.wire(block_module.CUTS) for box in trunks)
+
+
+def test_strap_pads_take_a_row_of_via1_along_the_strap(drawn, block):
+    top = draw_block(block)[-1]
+    pair = next(placed for placed in drawn.groups if placed.name == "input_pair")
+    for net in ("INP", "INN"):
+        x, host = pair.pads[net][0], pair.hosts[net]
+        (via1,) = vias_at(top, "via1", net, x, host)
+        assert cuts_across(via1) == block_module.CUTS * block_module.STRAP_CUTS
+        assert via1.height == block_module.via_side(1)
+        # the upper vias stand off the strap, on the side away from the row
+        assert pair.pads[net][1] != host
+
+
+def test_input_gates_are_fed_at_both_straps_at_mirrored_places(drawn, block):
+    pair = next(placed for placed in drawn.groups if placed.name == "input_pair")
+    straps = {net: sorted((box.y0 + box.y1) // 2 + pair.dy for row in pair.layout.placed
+                          for found in (row.straps, row.top_straps) for name, box in found.items() if name == net)
+              for net in ("INP", "INN")}
+    assert all(len(found) == 2 for found in straps.values())
+    further = {net: [y for name, y, cuts in drawn.further if name == net] for net in ("INP", "INN")}
+    assert all(len(found) == 1 for found in further.values())
+    assert all(cuts == block_module.CUTS for _, _, cuts in drawn.further)
+    top = draw_block(block)[-1]
+    for net in ("INP", "INN"):
+        # a via4 on the trunk for each pad, and the trunk over both
+        ys = [pair.vias[net]] + further[net]
+        for y in ys:
+            assert vias_at(top, "via4", net, drawn.trunk_x(net), y), (net, y)
+    # the pads of the two nets answer each other about the pair's middle, as its rows do
+    low, high = drawn.rows_between(pair, pair.hosts["INP"], pair.hosts["INN"])
+    assert pair.hosts["INP"] + pair.hosts["INN"] == low + high
+    assert further["INP"][0] + further["INN"][0] == pair.pads["INP"][1] + pair.pads["INN"][1]
+
+
+@pytest.mark.parametrize("height, rows", [(None, 3), (block_module.via_side(3), 3), (block_module.via_side(3) - 1, 2),
+                                          (block_module.via_side(1), 1)])
+def test_via2_on_a_bus_takes_the_rows_that_the_bus_holds(height, rows):
+    shapes, y = BlockLayout.stack("m2", 0, 0, "N", 3, height)
+    (via2,) = [shape.box for shape in shapes if shape.layer == "via2"]
+    assert via2.height == block_module.via_side(rows) and via2.width == block_module.via_side(3) and y == 0
+
+
+def test_bus_too_narrow_for_a_via_takes_no_pad():
+    assert BlockLayout.stack("m2", 0, 0, "N", 3, block_module.via_side(1) - 1) == (None, 0)
+
+
+@pytest.mark.parametrize("away", [-1, 1])
+def test_strap_landing_reaches_away_from_the_row(away):
+    shapes, y = BlockLayout.stack("m1", 0, 0, "N", 3, None, away)
+    (landing,) = [shape.box for shape in shapes if shape.layer == "m2"]
+    (via1,) = [shape.box for shape in shapes if shape.layer == "via1"]
+    assert via1.y0 < 0 < via1.y1
+    if away < 0:
+        assert landing.y1 == via1.y1 + 50 and y < 0
+    else:
+        assert landing.y0 == via1.y0 - 50 and y > 0
 
 
 class Hairpins:

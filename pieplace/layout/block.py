@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ..intent import flat_nets, read_block
-from ..kit import M1_E, MN_C1, MN_E, SIDE_HALO, VN_B, nm
+from ..kit import M1_E, MN_C1, MN_E, SIDE_HALO, VN_A, VN_B, VN_C, nm
 from .group import RING_METAL, VIA2, GroupLayout
 from .row import VIA1, snap_down, snap_up
 from .shapes import Box, Drawing, Label, LayoutError, Shape
@@ -14,12 +14,19 @@ COLUMN = ("p_stack", "input_pair", "n_stack", "tail", "n_bias", "n_casc", "p_cas
 # a wire is a via and its end caps wide, and a landing as wide and long enough for the Mn.d area of 0.144 um2
 WIRE = VIA2 + 2 * nm(MN_C1)
 PAD = 500
+# a pad's vias are arrays of up to CUTS by CUTS cuts, fewer where the group's metal leaves no room; the kit's Magic
+# extraction gives each cut of Via1 to Via4 9 ohm, so that a stack of single cuts adds 36 ohm to a net
+CUTS = 3
+# Via1 on a gate strap is one row, as the strap is one cut high, and so twice as long
+STRAP_CUTS = 2
+# a ring strap meets its spine in a row of as many cuts as the spine's width holds
+SPINE_CUTS = 4
 TRUNK_MIN = 2000
 SPACE = nm(MN_E)
 GROUP_GAP = 4000
 CHANNEL_GAP = 2000
 TRUNK_PITCH = 1500
-SPINE = 1000
+SPINE = 2000
 STRAPS_PER_SIDE = 3
 STEP = 100
 CLEAR = 5000
@@ -35,6 +42,8 @@ class Placed:
     dy: int = 0
     pads: dict = field(default_factory=dict)
     vias: dict = field(default_factory=dict)
+    cuts: dict = field(default_factory=dict)
+    hosts: dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -55,12 +64,31 @@ def _clear(box, shapes, layer, space):
     return all(box.apart(shape.box, space) for shape in shapes if shape.layer == layer)
 
 
-def _square(x, y, size):
-    return Box(x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+def _landing(x, y, cuts=1, across=None):
+    """Metal round a via array of cuts by cuts (across wide, where given), with its end caps, and no smaller than a
+    single via's landing."""
+    width, height = max(PAD, via_side(across or cuts) + 2 * nm(MN_C1)), wire(cuts)
+    return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
 
 
-def _landing(x, y):
-    return Box(x - PAD // 2, y - WIRE // 2, x - PAD // 2 + PAD, y - WIRE // 2 + WIRE)
+def via_side(cuts):
+    """Side of a via box that Magic fills with cuts in a row: each cut Vn.a, Vn.b apart, Vn.c inside the box."""
+    return nm(cuts * VN_A + (cuts - 1) * VN_B + 2 * VN_C)
+
+
+def wire(cuts):
+    """Width of a wire that lands on a via array of cuts by cuts."""
+    return via_side(cuts) + 2 * nm(MN_C1)
+
+
+def _array(x, y, cuts, rows=None):
+    """A via box of cuts across and rows (cuts unless given) high, centred on x and y."""
+    width, height = via_side(cuts), via_side(cuts if rows is None else rows)
+    return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
+
+
+# trunks are as wide as the widest pad's wire, so that any via array lands on them
+TRUNK = wire(CUTS)
 
 
 class BlockLayout:
@@ -174,6 +202,7 @@ class BlockLayout:
             side = "left" if count["left"] <= count["right"] else "right"
             sides[net] = (side, count[side])
             count[side] += 1
+        self.beside = beside
         for gate, output in beside:
             for net in (gate, output):
                 sides[net] = ("right", count["right"])
@@ -236,11 +265,20 @@ class BlockLayout:
                 placed.vias[net] = y
         self.match_stretches(reach)
 
+        # the gates of partner devices are fed at every strap they have, so that no strap hangs on a group's riser
+        self.further = []
+        for placed in self.groups:
+            local = {net: name for name, net in placed.pins.items()}
+            for net, partner in self.partners.items():
+                if net in local and partner in local and self.sides[net][0] != "middle":
+                    self.pad_straps(placed, (local[net], net), (local[partner], partner))
+
         # partner trunks span the same heights, so that they mirror each other whole
         spans = {}
         for net, found in reach.items():
             ys = [y for placed, y in found] + [placed.vias[net] for placed, _ in found]
-            low, high = min(ys) - WIRE // 2, max(ys) + WIRE // 2
+            ys += [y for name, y, _ in self.further if name == net]
+            low, high = min(ys) - TRUNK // 2, max(ys) + TRUNK // 2
             if high - low < TRUNK_MIN:
                 low, high = (low + high) // 2 - TRUNK_MIN // 2, (low + high) // 2 + TRUNK_MIN // 2
             spans[net] = (low, high)
@@ -251,10 +289,13 @@ class BlockLayout:
         for net, found in reach.items():
             x = self.trunk_x(net)
             low, high = spans[net]
-            trunk = Box(x - WIRE // 2, low, x - WIRE // 2 + WIRE, high)
+            trunk = Box(x - TRUNK // 2, low, x - TRUNK // 2 + TRUNK, high)
             self.top.paint("m5", trunk, net)
             for placed, _ in found:
-                self.top.paint("via4", _square(x, placed.vias[net], VIA2), net)
+                self.top.paint("via4", _array(x, placed.vias[net], placed.cuts[net]), net)
+            for name, y, cuts in self.further:
+                if name == net:
+                    self.top.paint("via4", _array(x, y, cuts), net)
             port = self.block.ports.index(net) + 1 if net in self.block.ports else 0
             self.top.labels.append(Label(net, "m5", trunk, port))
 
@@ -292,7 +333,9 @@ class BlockLayout:
     def hairpin(self, net, placed, depth):
         y = placed.vias[net]
         x = self.trunk_x(net)
-        piece = Box(x - WIRE // 2, min(y, y + depth) - WIRE // 2, x - WIRE // 2 + WIRE, max(y, y + depth) + WIRE // 2)
+        width = wire(placed.cuts[net])
+        piece = Box(x - width // 2, min(y, y + depth) - width // 2, x - width // 2 + width,
+                    max(y, y + depth) + width // 2)
         if not all(other == net or piece.apart(taken, SPACE) for other, taken in self.branches):
             return False
         self.top.paint("m4", piece, net)
@@ -300,17 +343,20 @@ class BlockLayout:
         placed.vias[net] = y + depth
         return True
 
-    def choices(self, placed, local, net, at=None):
-        """Every place for a pad of the net on the group, in the block's coordinates, nearest the trunk's side first,
-        or only those at the block's x given as at."""
+    def choices(self, placed, local, net, at=None, sizes=None, hosts=None):
+        """Every place for a pad of the net on the group, in the block's coordinates, with vias of CUTS by CUTS cuts
+        where they fit and of fewer only where none does (or of the sizes given), nearest the trunk's side first,
+        or only those at the block's x given as at, or on the buses and straps given as hosts."""
         side, _ = self.sides[net]
         layout = placed.layout
         shapes = layout.drawing.shapes
-        candidates = [("m2", bus) for row in layout.placed for bus in row.buses.get(local, [])]
-        candidates += [("m1", found[local]) for row in layout.placed for found in (row.straps, row.top_straps)
-                       if local in found]
+        candidates = [("m2", bus, -1) for row in layout.placed for bus in row.buses.get(local, [])]
+        candidates += [("m1", found[local], -1 if found[local].y1 <= row.gates[0].y0 else 1)
+                       for row in layout.placed for found in (row.straps, row.top_straps) if local in found]
         if not candidates:
             raise LayoutError(f"group {placed.name}: net {local} ({net}) has no bus or gate strap to take a pad")
+        if hosts is not None:
+            candidates = [(layer, box, away) for layer, box, away in candidates if box in hosts]
 
         # a branch keeps clear of other partners' branches on its side where it can, so that neither partner has a
         # neighbour that the other lacks
@@ -325,38 +371,80 @@ class BlockLayout:
         candidates.sort(key=lambda candidate: -distance(candidate))
 
         trunk = self.trunk_x(net)
-        for layer, box in candidates:
-            y = snap_down((box.y0 + box.y1) // 2)
-            margin = nm(MN_C1) + PAD // 2
-            xs = range(box.x0 + margin, box.x1 - margin + 1, STEP)
-            if at is not None:
-                xs = [at - placed.dx] if box.x0 + margin <= at - placed.dx <= box.x1 - margin else []
-            for x in (xs if side == "left" else reversed(xs)):
-                x = snap_down(x)
-                stack = self.stack(layer, x, y, local)
-                # clear of the group's own metal of the same net too, so that no notch is left
-                if not all(_clear(shape.box, shapes, shape.layer, SPACE) for shape in stack
-                           if shape.layer in ("m2", "m3")):
-                    continue
-                if not all(_clear(shape.box, shapes, shape.layer, nm(VN_B)) for shape in stack
-                           if shape.layer in ("via1", "via2")):
-                    continue
-                bx, by = x + placed.dx, y + placed.dy
-                branch = Box(min(bx, trunk) - WIRE // 2, by - WIRE // 2, max(bx, trunk) + WIRE // 2,
-                             by - WIRE // 2 + WIRE)
-                if abs(bx - trunk) < PAD:
-                    branch = _landing(bx, by)
-                if all(other == net or branch.apart(taken, SPACE) for other, taken in self.branches):
-                    yield bx, by, stack, branch
+        for cuts in sizes or self.sizes(net):
+            for layer, box, away in candidates:
+                y = snap_down((box.y0 + box.y1) // 2)
+                margin = max(via_side(cuts * (STRAP_CUTS if layer == "m1" else 1)), PAD) // 2 + nm(MN_C1)
+                xs = range(box.x0 + margin, box.x1 - margin + 1, STEP)
+                if at is not None:
+                    xs = [at - placed.dx] if box.x0 + margin <= at - placed.dx <= box.x1 - margin else []
+                for x in (xs if side == "left" else reversed(xs)):
+                    x = snap_down(x)
+                    stack, top = self.stack(layer, x, y, local, cuts, box.height, away)
+                    if stack is None:
+                        break
+                    # clear of the group's own metal of the same net too, so that no notch is left
+                    if not all(_clear(shape.box, shapes, shape.layer, SPACE) for shape in stack
+                               if shape.layer in ("m2", "m3")):
+                        continue
+                    if not all(_clear(shape.box, shapes, shape.layer, nm(VN_B)) for shape in stack
+                               if shape.layer in ("via1", "via2")):
+                        continue
+                    bx, by = x + placed.dx, top + placed.dy
+                    width = wire(cuts)
+                    branch = Box(min(bx, trunk) - width // 2, by - width // 2, max(bx, trunk) + width // 2,
+                                 by - width // 2 + width)
+                    if abs(bx - trunk) < PAD:
+                        branch = _landing(bx, by, cuts)
+                    if all(other == net or branch.apart(taken, SPACE) for other, taken in self.branches):
+                        yield bx, by, stack, branch, cuts, y + placed.dy
 
-    def lay_pad(self, placed, local, net, choice):
-        bx, by, stack, branch = choice
+    def sizes(self, net):
+        """Cuts across a pad's vias, most first: arrays on the nets that carry the signal (the block's ports and the
+        partner nets, as the fold nodes and the mirror's input and output), where the wire's resistance costs phase
+        margin, and single cuts on the bias nets, which carry no signal and leave the arrays room."""
+        signal = set(self.block.ports) | set(self.partners) | set(self.partners.values())
+        signal |= {net for pair in self.beside for net in pair}
+        return range(CUTS, 0, -1) if net in signal else [1]
+
+    def lay_pad(self, placed, local, net, choice, further=False):
+        bx, by, stack, branch, cuts, host = choice
         for shape in stack:
             self.top.paint(shape.layer, shape.box.moved(placed.dx, placed.dy), net)
         self.top.paint("m4", branch, net)
         self.branches.append((net, branch))
-        placed.pads[local] = (bx, by)
+        if further:
+            self.further.append((net, by, cuts))
+        else:
+            placed.pads[local] = (bx, by)
+            placed.cuts[net] = cuts
+            placed.hosts[local] = host
         return by
+
+    def pad_straps(self, placed, first, second):
+        """Further pads of two partner gate nets, one on each strap of the group that holds no pad yet, at mirrored
+        places, each pair as pad_pair takes it; none where the two have unequal numbers of such straps (as a gate net
+        partnered with a drain net, which has none)."""
+        def unpadded(local, net):
+            y = placed.hosts[local] - placed.dy
+            return [found[local] for row in placed.layout.placed for found in (row.straps, row.top_straps)
+                    if local in found and not found[local].y0 <= y <= found[local].y1]
+
+        if len(unpadded(*first)) != len(unpadded(*second)):
+            return
+        for strap in unpadded(*first):
+            found = []
+            for choice in self.choices(placed, *first, hosts=[strap]):
+                for other in self.choices(placed, *second, at=2 * self.axis - choice[0], sizes=[choice[4]],
+                                          hosts=unpadded(*second)):
+                    low, high = self.rows_between(placed, choice[5], other[5])
+                    found.append((abs(choice[5] + other[5] - low - high), -choice[4], len(found), choice, other))
+            if not found:
+                raise LayoutError(f"group {placed.name}: no mirrored places for further pads of {first[1]} and "
+                                  f"{second[1]} on their gate straps")
+            *_, choice, other = min(found)
+            self.lay_pad(placed, *first, choice, further=True)
+            self.lay_pad(placed, *second, other, further=True)
 
     def pad(self, placed, local, net):
         for choice in self.choices(placed, local, net):
@@ -365,17 +453,17 @@ class BlockLayout:
         raise LayoutError(f"group {placed.name}: no room for a pad on net {local} ({net}) towards the {side}")
 
     def pad_pair(self, placed, first, second, before=0, at=None):
-        """Pads of two partner nets at mirrored places about the axis, so that their branches are as long, or each
-        where it fits when no mirrored pair of places is free. Of the mirrored pairs of places, the one taken stands
-        symmetric about the middle of the rows it takes, as the rows of a pair are turned half round from each other,
-        and then keeps the first net's pad as far above the second's as in the group before (before, in nm), so that
-        the trunks need the shortest hairpin."""
+        """Pads of two partner nets at mirrored places about the axis, with vias of as many cuts, so that their
+        branches are alike, or each where it fits when no mirrored pair of places is free. Of the mirrored pairs of
+        places, the one taken stands symmetric about the middle of the rows it takes, as the rows of a pair are
+        turned half round from each other, then has the most cuts, and then keeps the first net's pad as far above
+        the second's as in the group before (before, in nm), so that the trunks need the shortest hairpin."""
         found = []
         for choice in self.choices(placed, *first, at=at):
-            for other in self.choices(placed, *second, at=2 * self.axis - choice[0]):
-                low, high = self.rows_between(placed, choice[1], other[1])
-                found.append((abs(choice[1] + other[1] - low - high), abs(choice[1] - other[1] - before), len(found),
-                              choice, other))
+            for other in self.choices(placed, *second, at=2 * self.axis - choice[0], sizes=[choice[4]]):
+                low, high = self.rows_between(placed, choice[5], other[5])
+                found.append((abs(choice[5] + other[5] - low - high), -choice[4], abs(choice[1] - other[1] - before),
+                              len(found), choice, other))
         if found:
             *_, choice, other = min(found)
             return self.lay_pad(placed, *first, choice), self.lay_pad(placed, *second, other)
@@ -396,14 +484,28 @@ class BlockLayout:
         return min(low for low, _ in spans), max(high for _, high in spans)
 
     @staticmethod
-    def stack(layer, x, y, net):
-        """Vias and landings from a bus on Metal2, or a strap on Metal1, up to Metal4, in the group's coordinates."""
+    def stack(layer, x, y, net, cuts=1, height=None, away=-1):
+        """Vias and landings from a bus on Metal2, or a strap on Metal1, up to Metal4, in the group's coordinates,
+        and the height of the upper vias: Via1 a row of cuts along the strap under a Metal2 landing that reaches
+        away from the row (away is -1 below it, 1 above), Via2 as many rows as the bus holds (None where it holds
+        none of that width), and Via3 an array of cuts by cuts."""
         shapes = []
         if layer == "m1":
-            shapes += [Shape("via1", _square(x, y, VIA1), net), Shape("m2", _landing(x, y), net)]
-        shapes += [Shape("via2", _square(x, y, VIA2), net), Shape("m3", _landing(x, y), net),
-                   Shape("via3", _square(x, y, VIA2), net)]
-        return shapes
+            across = cuts * STRAP_CUTS
+            via1 = _array(x, y, across, 1)
+            # the landing's edge towards the row lies an end cap beyond the via, and the rest reaches away
+            edge = y - away * (VIA1 // 2 + nm(MN_C1))
+            y = edge + away * (wire(cuts) // 2)
+            shapes += [Shape("via1", via1, net), Shape("m2", _landing(x, y, cuts, across), net)]
+            rows = cuts
+        else:
+            fits = [count for count in range(cuts, 0, -1) if height is None or via_side(count) <= height]
+            if not fits:
+                return None, y
+            rows = fits[0]
+        shapes += [Shape("via2", _array(x, y, cuts, rows), net), Shape("m3", _landing(x, y, cuts), net),
+                   Shape("via3", _array(x, y, cuts), net)]
+        return shapes, y
 
     # VSS on Metal2 spines and a rail below the column, VDD on Metal3 spines and a rail above it
     def draw_supplies(self):
@@ -436,14 +538,14 @@ class BlockLayout:
         ys = []
         low, high = metal["left"].y0 + placed.dy, metal["left"].y1 + placed.dy
         for x, edge in ((left, metal["left"].x0 + placed.dx), (right, metal["right"].x1 + placed.dx)):
-            x0, x1 = (x - VIA1 // 2 - nm(MN_C1), edge + RING_METAL) if x < edge else (edge - RING_METAL,
-                                                                                        x + VIA1 // 2 + nm(MN_C1))
+            reach = via_side(SPINE_CUTS) // 2 + nm(MN_C1)
+            x0, x1 = (x - reach, edge + RING_METAL) if x < edge else (edge - RING_METAL, x + reach)
             for y in self.strap_heights(low, high, x0, x1):
                 self.top.paint("m1", Box(x0, y - RING_METAL // 2, x1, y - RING_METAL // 2 + RING_METAL), net)
-                self.top.paint("via1", _square(x, y, VIA1), net)
+                self.top.paint("via1", _array(x, y, SPINE_CUTS, 1), net)
                 if layer == "m3":
-                    self.top.paint("m2", _landing(x, y), net)
-                    self.top.paint("via2", _square(x, y, VIA2), net)
+                    self.top.paint("m2", _landing(x, y, 1, SPINE_CUTS), net)
+                    self.top.paint("via2", _array(x, y, SPINE_CUTS, 1), net)
                 ys.append(y)
         return ys
 
