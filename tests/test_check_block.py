@@ -3,9 +3,10 @@ from pathlib import Path
 import pytest
 
 from pieplace.check.layout import check_block_layout, check_layout
+from pieplace.layout.block import SPINE_CUTS
 
 from cases.layout_copies import (cut_straps, left_straps, move_row, poly_rows, read, remove_spine, remove_spine_vias,
-                                 shapes_on, spine_vias, turn, wrap)
+                                 shapes_on, spine_vias, strap_vias, turn, wrap)
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
 SPICE = BUILD / "spice" / "opamp.spice"
@@ -129,17 +130,22 @@ def test_cut_leaves_a_stub_on_the_ring_and_the_rest_on_the_spine(tmp_path):
         # the cut is centred to the database unit below, as a strap may span an odd number of them
         assert strap.left + strap.right - 1 <= outer.right + stub.left <= strap.left + strap.right
     vias = [via.bbox() for via in spine_vias(before, "opamp", "opamp_input_pair")]
-    assert len(vias) == 3
+    assert [len(cuts) for cuts in strap_vias(before, "opamp", "opamp_input_pair")] == [SPINE_CUTS] * 3
     assert all(any(via.inside(piece) for piece in pieces) for via in vias)
 
 
-def test_spine_vias_removed_are_the_three_on_the_straps(tmp_path):
+def test_spine_vias_removed_are_the_cuts_of_the_three_straps(tmp_path):
     before = read(GDS)
     vias = {via.bbox() for via in spine_vias(before, "opamp", "opamp_input_pair")}
     after = read(remove_spine_vias(GDS, tmp_path / "opamp.gds", "opamp", "opamp_input_pair"))
-    assert len(vias) == 3
+    assert len(vias) == 3 * SPINE_CUTS
     assert set(boxes(before, "Via1.drawing")) - set(boxes(after, "Via1.drawing")) == vias
-    assert len(boxes(before, "Via1.drawing")) - len(boxes(after, "Via1.drawing")) == 3
+    assert len(boxes(before, "Via1.drawing")) - len(boxes(after, "Via1.drawing")) == 3 * SPINE_CUTS
+
+
+def test_one_strap_loses_all_its_cuts(tmp_path):
+    after = read(remove_spine_vias(GDS, tmp_path / "opamp.gds", "opamp", "opamp_input_pair", count=1))
+    assert [len(cuts) for cuts in strap_vias(after, "opamp", "opamp_input_pair")] == [0] + [SPINE_CUTS] * 2
 
 
 def test_spine_removed_above_the_rail_only(tmp_path):

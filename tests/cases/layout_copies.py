@@ -138,13 +138,20 @@ def cut_straps(source, target, top, subcell, gap=1000):
     return target
 
 
+def strap_vias(layout, top, subcell):
+    """The spine's Via1 cuts of each left strap of a group's ring, strap by strap from the bottom up."""
+    straps = sorted((strap.bbox() for strap in left_straps(layout, top, subcell)), key=lambda box: box.bottom)
+    vias = spine_vias(layout, top, subcell)
+    return [[via for via in vias if via.bbox().overlaps(strap)] for strap in straps]
+
+
 def remove_spine_vias(source, target, top, subcell, count=None):
-    """Copy without the Via1 where the left straps of a group's ring meet their spine, or only the lowest count of
-    them."""
+    """Copy without the Via1 cuts where the left straps of a group's ring meet their spine, or only those of the
+    lowest count of straps."""
     layout = read(source)
-    vias = sorted(spine_vias(layout, top, subcell), key=lambda via: via.bbox().bottom)
-    for via in vias[:count]:
-        via.delete()
+    for cuts in strap_vias(layout, top, subcell)[:count]:
+        for via in cuts:
+            via.delete()
     layout.write(str(target))
     return target
 
