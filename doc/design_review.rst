@@ -89,7 +89,7 @@ Plan review
      - M9 in array_nmos had 8 fingers against MN0's 4 at 50 uA, so the tail sank 100 uA, and nothing held its ratio to MN0.
      - medium
      - M9 sits in n_bias at its ratio to MN0, where the ratio bench and the checker hold it.
-     - M9 now has 20 fingers of 5 by 2 um and carries 248 to 250 uA on the schematic (``benches/headroom.sp``, the op-amp's design document, section Cascodes and bias), and the slew bench gives 93 V/us or more after extraction. M9 is still drawn in array_nmos, so no ratio row holds it (``pieplace:opamp:tail_in_n_bias``).
+     - M9 has 20 fingers of 5 by 2 um and carries 248 to 250 uA on the schematic (``benches/headroom.sp``, the op-amp's design document, section Cascodes and bias). Since commit 23baeaf it stands in the row of n_bias, where the ratio row and the layout checker hold it (row L1).
    * - 13
      - Dummy names collide between groups
      - The renderer numbered dummies MD1, MD2 afresh in every group, so two groups in one cell named MD1 twice and the parser refused the cell.
@@ -222,6 +222,46 @@ Cases that the project never saw were run on main at commit 0ff7f98, with the la
      - medium
      - The schematic checker holds the pattern rows as the writer reads them: one matched set a row, every member in a row of its set, and finger counts one common multiple of the letter counts. Both use one function of ``pieplace.intent``.
      - ``tests/test_check_pattern.py::test_sets_in_the_other_order_mix_the_bottom_row`` and ``test_sets_in_the_other_order_fail_the_opamp`` fail the cell and the block with the writer's own text, ``test_member_in_no_row_fails`` and ``test_finger_counts_must_fill_the_pattern_alike`` hold the other two rules with cases on both sides, and every built cell and the op-amp still pass.
+
+Layout repairs
+--------------
+
+Four items of the op-amp's layout fell short of its plan after sign-off on commit ff1edb1, each listed in ``signoff/pending`` until it was met. Each is repaired, and none is listed now. The figures are from the run of ``make test`` on commit 82f0d3e in a clean clone, and from ``make opamp-rc`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 6 38 30
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The tail outside n_bias
+     - M9 was drawn in array_nmos, so no ratio row and no finger-count check held it to five times MN0.
+     - medium
+     - M9 stands in n_bias at ratio 10 against MN0's 2, in the row DDAADDDDBBDDDDCCDDDDBBDDDDAADD, and array_nmos stays a primitive cell that the op-amp does not place. The ratio bench prints M9's error beside MN1's and MN2's, and the largest of the three with its sign.
+     - The row ``n_bias_ratio_error`` of ``signoff run signoff/primitives.toml`` holds the largest error within +-0.5% at the five corners on the extracted cell (3.6e-10% at most). ``tests/test_mirror_bench.py`` runs stand-in cells with M9 drawn wider or narrower. The layout checker holds n_bias's finger counts in the ratio in ``make check``, and every binding row of the op-amp holds after extraction in ``signoff run signoff/opamp.toml``.
+   * - L2
+     - Partners not wired alike
+     - A coupled 7.5% more than B to VDD and 3.5% more to VSS, and X3 3.3% more than X4 to VSS, against the plan's 2%.
+     - medium
+     - p_stack's bottom row BCCBCCBBBBAACCCCBBCBBC maps onto itself with M10 and M11 swapped, partner risers span the same heights, the fold nodes run over the column at mirrored places with their pads symmetric about the pair's rows, and the groups next to the pair stand beyond the extraction's 8 um side halo.
+     - ``make coupling``, run by ``make test``, gives 0.02% to VDD and 0.52% to VSS on A and B, and 0.00% on X3 and X4. ``tests/test_coupling.py`` holds the check at 1.9% and 2.1% with the heavier partner first and second, and fails a missing netlist and one without the net. Each attempt is in the op-amp's design document, section Partners wired alike.
+   * - L3
+     - Unequal trunk stretches
+     - The trunks of A and B between the input pair and p_stack were 21.69 and 23.39 um long.
+     - medium
+     - The shorter path takes a hairpin in Metal4 under its own trunk at one end, away from the other group, so that both paths from pad to pad are as long.
+     - Both are 24.65 um on commit 82f0d3e. ``tests/test_block_layout.py::test_partner_stretches_between_the_pair_and_p_stack_are_alike`` holds them within 0.1 um, and ``test_shorter_partner_takes_the_hairpin_in_either_order``, ``test_hairpin_goes_to_the_upper_group_where_the_lower_has_no_room`` and ``test_no_room_for_a_hairpin_is_refused`` the choice of the hairpin.
+   * - L4
+     - Phase margin with wire resistance
+     - With the wires' resistance extracted, the phase margin on commit 96a2af8 fell to 61.67 deg at ff_cold and below 63 deg at every corner, against the budget's target of 63 deg after extraction.
+     - medium
+     - Via arrays of 3 by 3 cuts on the pads of the signal nets, trunks and branches 1.12 um wide, each gate strap of the input pair fed by its own pad, and 2 um spines with rows of cuts at the ring straps.
+     - ``make opamp-rc`` on commit 82f0d3e, the sign-off with wire resistance, passes every row and gives 63.01 deg at ff_cold and 63.36 to 63.84 deg at the other corners, against 63.31 to 64.04 deg with capacitance only. Its study of each net shorted in turn gives what each net's resistance still costs. ``tests/test_shorted.py`` holds the study's reading of the netlist and the loop log, the shorting of one net, its tied and farthest resistance against a hand count on a small netlist, the largest and farthest resistor in both orders, and the check that its unshorted copy gives signoff's own phase margin within 0.005 deg, and it fails a missing or garbled input. Each attempt is in the op-amp's design document, section Phase margin with wire resistance.
 
 Listed misses
 -------------

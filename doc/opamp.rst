@@ -48,18 +48,12 @@ Cells and devices
      - input pair, gates INP and INN, drains A and B
      - 156 by 1.25, 24
      - 125 each
-   * - tail
-     - array_nmos
-     - M9
-     - tail source, gate on IREF
-     - 100 by 2, 20
-     - 250
    * - bias
      - n_bias
-     - MN0, MN1, MN2
-     - IREF diode, copy into the PMOS diode, copy into the PC diode
-     - 20, 20 and 10 by 2
-     - 50, 50, 25
+     - MN0, MN1, MN2, M9
+     - IREF diode, copy into the PMOS diode, copy into the PC diode, tail source
+     - 20, 20, 10 and 100 by 2 (4, 4, 2 and 20 fingers)
+     - 50, 50, 25, 250
    * - p_stack
      - p_stack
      - MP0, M10, M11
@@ -97,7 +91,7 @@ Cells and devices
      - 2.8 by 3 and 7.2 by 0.5
      - 23
 
-Every bias voltage is made from IREF inside the block. MN0 takes the reference, and M9 copies it five times into the tail. MN1 draws 50 uA out of MP0, which M10 and M11 copy five times. MN2 pulls 25 uA out of the diode MP1, whose gate is PC. MP2 feeds 23 uA into the stack of MN4 over MN3, whose common gate is NC. MN3 runs in triode, so NC sits one cascode gate-source voltage (MN4, at the 0.5 um length of M5) above a drop that tracks the saturation voltage of the mirror.
+Every bias voltage is made from IREF inside the block. MN0 takes the reference, and M9, in the same row of n_bias, copies it five times into the tail, so that the ratio bench and the layout checker of n_bias hold it. MN1 draws 50 uA out of MP0, which M10 and M11 copy five times. MN2 pulls 25 uA out of the diode MP1, whose gate is PC. MP2 feeds 23 uA into the stack of MN4 over MN3, whose common gate is NC. MN3 runs in triode, so NC sits one cascode gate-source voltage (MN4, at the 0.5 um length of M5) above a drop that tracks the saturation voltage of the mirror.
 
 The dummies of each cell are part of the schematic and load their nets as drawn. An end dummy shares its inner diffusion with the finger beside it, so its drain is on that finger's net, and its gate, its outer side and its bulk are on the ring's net (VSS in an NMOS cell, VDD in a PMOS cell).
 
@@ -319,15 +313,19 @@ Shorter cascodes give back about 1 deg each, which pays for a wider pair and its
 Layout
 ------
 
-``pieplace.layout.block`` reads the rendered SPICE of the block, its instances and match lines, and writes the Magic Tcl of ``opamp``. Every group is drawn again as a subcell named ``opamp_GROUP`` by the same group writer as in the primitive cells, so the block holds no device of its own and every group keeps its ring. The subcells stand in one column, each centred on the vertical axis through the centre of the input pair's ring, from the top: p_stack, the input pair, n_stack, the tail, n_bias, n_casc and p_casc, with 4 um between neighbouring groups.
+``pieplace.layout.block`` reads the rendered SPICE of the block, its instances and match lines, and writes the Magic Tcl of ``opamp``. Every group is drawn again as a subcell named ``opamp_GROUP`` by the same group writer as in the primitive cells, so the block holds no device of its own and every group keeps its ring. The subcells stand in one column, each centred on the vertical axis through the centre of the input pair's ring, from the top: p_stack, the input pair, n_stack, n_bias, n_casc and p_casc. Neighbouring groups stand 4 um apart, or further where one of them holds metal of the fold nodes A and B. Magic's extraction in the kit counts coupling to a neighbour up to 8 um sideways (its side halo), so a group closer than that to the fold-node metal shields one partner more than the other. p_stack and n_stack therefore stand 6.05 um from the input pair.
 
-Each net that two groups share, and each port, gets one pad in every group that carries it. A pad is a stack of vias on a source or drain bus of the net (Metal2) or on a gate strap (Metal1), up to Metal4, at a place along the bus or strap that keeps its landings clear of the group's own Metal2 and Metal3 and its vias clear of the group's vias. A Metal4 branch runs from the pad, at the height of its bus, out to a Metal5 trunk of the net beside the column. Partner nets of like kind get trunks on opposite sides at mirrored places (A and B, INP and INN, the first member's on the left), and the other nets alternate. A mirror's input and output are not alike (C is a gate net, OUT is not), so C and OUT run side by side on the right, outermost, with OUT outside. Each pad is taken as near its trunk's side as the group allows, so that a branch crosses no other net's pad. A group's pads of A and B, and of INP and INN, are taken at mirrored places about the axis, so their branches are as long, with the same vias. Of the mirrored pairs of places, the one taken keeps A's pad as far above B's as on the group before, so that the stretches of trunk between the two groups come out alike. Partner trunks span the same heights. No mirrored pair of places on the input pair's buses stands exactly as far apart in height as the pads of A and B on p_stack, so the stretch between the pair and p_stack is 21.69 um on A and 23.39 um on B (``pieplace:layout:opamp_routing`` in ``signoff/pending``).
+Each net that two groups share, and each port, gets a pad in every group that carries it. A pad is a stack of vias on a source or drain bus of the net (Metal2) or on a gate strap (Metal1), up to Metal4, at a place along the bus or strap that keeps its landings clear of the group's own Metal2 and Metal3 and its vias clear of the group's vias. A Metal4 branch runs from the pad to a Metal5 trunk of the net. On the nets that carry the signal (the ports and the partner nets, with C and OUT) each via of the stack is an array of 3 by 3 cuts, and the branches and trunks are 1.12 um wide, which holds such an array with its end caps. Via1 on a gate strap is a row of six cuts along the strap, because the strap is one cut high, and the Metal2 landing above it reaches away from the row. Via2 on a bus takes as many rows of cuts as the bus holds. Where no array fits, the pad takes 2 by 2 cuts or a single cut. The bias nets (PB, PC, NC and TAIL) carry no signal and take single cuts, which leaves the arrays their room. The kit's extraction gives every cut of Via1 to Via4 9 ohm, so a stack of single cuts adds 36 ohm to a net. Section Phase margin with wire resistance gives what the arrays are worth.
 
-VSS runs on Metal2 spines on both sides of the column and a rail below it, and VDD on Metal3 spines further out and a rail above it. Every ring is strapped to its spines by three Metal1 straps on each side, at even spacing along the side, and VDD and VSS are labelled on their rails only. Magic joins every substrate tie through the substrate, so LVS can't see a missing strap. ``make check`` therefore checks the block as one cell, with every group subcell held to the four invariants, and counts the top cell's Metal1 straps that leave each ring on each side, at least two on the left and two on the right. It prints, for example::
+The ports' trunks run beside the column. INP and INN stand on opposite sides at mirrored places, IREF, PB, PC, TAIL and NC alternate, and C and OUT run side by side on the right, outermost, with OUT outside, because a mirror's input and output are not alike (C is a gate net, OUT is not). Each pad is taken as near its trunk's side as the group allows. The input pair's pads of INP and INN stand at mirrored places about the axis, with the same vias. Each of INP and INN has a gate strap on both rows of the pair, and each strap gets its own pad and branch, at mirrored places again, so that neither strap is fed only through the group's Metal2 riser.
+
+The fold nodes A and B are nets inside the block, and their trunks run straight down over the column, 3 um left and right of the axis, from the input pair to p_stack. Their pads stand directly under the trunks at mirrored places. Of the mirrored pairs of places, the one taken lies symmetric about the middle of the rows it takes, as the pair's second row is its first turned half round, so that A's pad on one row answers B's on the other. The pads of A and B on p_stack and on the input pair are not as far apart in height, so the shorter path takes a hairpin. Its branch runs on in Metal4 under its own trunk, away from the other group, and lands there. On commit 82f0d3e both paths from pad to pad are 24.65 um, B's with a hairpin of 2.84 um at the input pair, where the pads alone leave them 5.68 um apart. The branches of other nets keep 5 um clear of the fold nodes' branches where they can, and the ring straps 1.5 um, so that neither partner has a neighbour that the other lacks. ``tests/test_block_layout.py`` holds the stretches within 0.1 um, the hairpin under the shorter trunk in either order, and the via arrays, strap rows and fed straps of the input gates.
+
+VSS runs on Metal2 spines on both sides of the column and a rail below it, and VDD on Metal3 spines further out and a rail above it. The spines and rails are 2 um wide. Every ring is strapped to its spines by three Metal1 straps on each side, at even spacing along the side, each landing on its spine with a row of four cuts. VDD and VSS are labelled on their rails only. Magic joins every substrate tie through the substrate, so LVS can't see a missing strap. ``make check`` therefore checks the block as one cell, with every group subcell held to the four invariants, and counts the top cell's Metal1 straps that leave each ring on each side, at least two on the left and two on the right. It prints, for example::
 
     opamp input_pair straps: pass (left 3, right 3, bottom 0, top 0)
 
-Nets inside one group (X3 and X4 in n_stack, NY in n_casc) are labelled on the group's own metal in the top cell, as in a cell, and a finger in a group's subcell is mapped to that group's devices first, because dummies with the same nets sit in several groups. The ports are labelled on their trunks and rails in the schematic's order. ``tests/test_block_layout.py`` holds the column, the centring on the axis, the subcell names, the mirrored partner trunks, C and OUT side by side, the stretches of A and B between the pair and p_stack within 2 um of each other, the labels and the three straps on each side of each ring, and refuses a group the column has no place for.
+Nets inside one group (X3 and X4 in n_stack, NY in n_casc) are labelled on the group's own metal in the top cell, as in a cell, and a finger in a group's subcell is mapped to that group's devices first, because dummies with the same nets sit in several groups. The ports are labelled on their trunks and rails in the schematic's order. ``tests/test_block_layout.py`` also holds the column, the centring on the axis, the subcell names, the mirrored partner trunks, C and OUT side by side, the labels and the three straps on each side of each ring, and refuses a group the column has no place for.
 
 The block's faults are patches in ``tests/faults`` and entries of ``signoff/opamp.toml``. ``tests/test_block_layout.py`` applies each to a copy and shows that the copy renders and writes its block.
 
@@ -346,6 +344,225 @@ The block's faults are patches in ``tests/faults`` and entries of ``signoff/opam
    * - ``opamp_ring_straps``
      - the ring of n_stack drawn without its straps
      - the layout checker's strap count (and its ring rule, since the tie then reaches no labelled net)
+   * - ``opamp_straps_short``
+     - the left straps of the input pair's ring end 2 um short of the VSS spine, with no via to it
+     - the layout checker's strap count
+
+Partners wired alike
+~~~~~~~~~~~~~~~~~~~~
+
+The plan asks that each partner net couple to each rail within 2% of its partner. ``make coupling`` sums every capacitor between a partner net and a rail in the extracted op-amp of the last sign-off run and fails above 2% (Checkers, section Coupling to the rails). On commit ff1edb1 A coupled 33.98 fF to VDD and B 31.62 fF (7.5%), A 5.89 fF and B 5.69 fF to VSS (3.5%), and X3 25.78 fF and X4 24.96 fF to VSS (3.3%). Each attempt below was extracted by the op-amp's sign-off on a working copy, with the couplings summed as ``make coupling`` sums them, except the last, which is the run of ``make test`` on commit 82f0d3e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - A and B to VDD (fF)
+     - A and B to VSS (fF)
+     - X3 and X4 to VSS (fF)
+   * - none (commit ff1edb1)
+     - 33.98, 31.62 (7.5%)
+     - 5.89, 5.69 (3.5%)
+     - 25.78, 24.96 (3.3%)
+   * - p_stack's bottom row BCCBCCBBBBAACCCCBBCBBC and partner risers over the same heights (commit 4a5123e), the trunks of A and B beside the column, PB's trunk moved off A's side
+     - not recorded
+     - 6.72, 6.23 (7.9%)
+     - not recorded
+   * - the pads of A and B on the input pair at places symmetric about the middle of its rows
+     - not recorded
+     - 6.57, 6.40 (2.6%)
+     - not recorded
+   * - the trunks of A and B over the column, 3 um either side of the axis, with the pads under them
+     - not recorded
+     - 4.19, 4.47 (6.5%)
+     - not recorded
+   * - p_stack and n_stack 6.05 um from the input pair, beyond the side halo (commit 48b423c)
+     - not recorded
+     - 0.25%
+     - not recorded
+   * - via arrays, wide trunks and 2 um spines (commit 82f0d3e, ``make test``)
+     - 35.023, 35.016 (0.02%)
+     - 4.721, 4.746 (0.52%)
+     - 25.603, 25.603 (0.00%)
+
+The bottom row of p_stack was its own mirror image (BBCCBBCCBCAACBCCBBCCBB), so a mirror mapped M10 onto M10, and A and B saw different neighbours. The new row is the mirror image of itself with M10 and M11 swapped, keeps an exact geometric centroid of M10, M11 and MP0, and ends on the drains A and B. A first candidate of that kind, BBACCCCBBCCBBCCBBBBACC, is centred by finger count, but the layout checker's centroid rule failed the drawn row, so it was not taken. With the new row p_stack alone couples A and B alike to VDD (34.62 fF each in the sign-off run of ``signoff/primitives.toml`` in the run of ``make test`` on commit 82f0d3e), and the Metal3 risers of the partner buses now span the same heights, which made X3 and X4 alike. The block's routing then decided the coupling to VSS. Side trunks pass the VSS spines and the rings' straps at unlike places, and over the column the groups next to the input pair shielded A in one row and B in the other, because they stood within the 8 um side halo of the extraction. Placing them beyond it left the difference at 0.25%, and the arrays of commit 82f0d3e at 0.52%.
+
+Phase margin with wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/opamp.toml`` extracts capacitance only, as the run notes. Its ``[vars]`` entry ``parasitics`` is ``c`` by default, and ``signoff run signoff/opamp.toml -D parasitics=rc`` extracts the wires' resistance too. ``make opamp-rc`` runs that sign-off whole into ``build/opamp_rc``, outside ``make test``, and then the study of ``python -m pieplace.analysis.shorted``, which runs the loop bench again on copies of the extracted netlist with each net's resistors shorted in turn, at ff_cold, tt and ss_hot. What a net's resistance costs is the phase margin that its copy gains. The study also gives each net's resistance between two sets of terminals, with the ends of each set tied together (tied) and to the farthest end alone (farthest). Its unshorted copy must give signoff's own phase margin within 0.005 deg, or the study fails.
+
+The design target of the budget is 63 deg after extraction at every corner. Each attempt below ran ``signoff sim signoff/opamp.toml loop -D parasitics=rc`` at the five corners, the first on commit 96a2af8 and the others on working copies of it, each adding to the one before. The last row is ``make opamp-rc`` on commit 82f0d3e, whose layout is that of the last working copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt (deg)
+     - ss_cold (deg)
+     - ss_hot (deg)
+     - ff_cold (deg)
+     - ff_hot (deg)
+   * - single cuts and 0.3 um trunks and branches (commit 96a2af8)
+     - 62.22
+     - 62.21
+     - 62.94
+     - 61.67
+     - 62.43
+   * - arrays of 3 by 3 cuts on the pads of the signal nets, trunks and their branches 1.12 um wide
+     - 63.15
+     - 63.22
+     - 63.67
+     - 62.76
+     - 63.22
+   * - each gate strap of INP and INN fed by a pad of its own, with Via1 a row of six cuts and the landing reaching away from the row
+     - 63.34
+     - 63.43
+     - 63.83
+     - 62.99
+     - 63.39
+   * - the ring straps landing on the spines with rows of two cuts
+     - 63.34
+     - 63.44
+     - 63.83
+     - 63.00
+     - 63.39
+   * - the spines 2 um wide, with rows of four cuts
+     - 63.36
+     - 63.45
+     - 63.84
+     - 63.02
+     - 63.40
+   * - the same, ``make opamp-rc`` on commit 82f0d3e
+     - 63.36
+     - 63.45
+     - 63.84
+     - 63.01
+     - 63.40
+
+The study on commit 96a2af8 found what the resistance cost at ff_cold, where the margin is least. Shorting INN gave back 0.70 deg, INP 0.38, B 0.22, A 0.15, VSS 0.09 and OUT 0.08, and the rest together about as much as the difference from the capacitance-only run. INN reached the gates of M2 through 49.9 ohm from its port, tied, and 45.7 ohm of it lay between the port and the pad's strap. By hand, that piece holds four single cuts of 9 ohm and a Metal4 branch of 26.2 um at 0.3 um (87 squares of 0.088 ohm, 7.7 ohm), with up to 16.2 um of the 0.3 um trunk besides (up to 4.8 ohm), so 43.7 to 48.5 ohm. The fold nodes ran 64 ohm from the drains of the pair to the cascodes' sources, 27 ohm of it in each pad's stack. Each cut of Via1 to Via4 is 9 ohm in the kit's extraction, so the arrays of nine cuts took most of it out, and the rows of six cuts on the gate straps and the second pad of each input gate took the rest of the input's share down to 5.9 ohm tied. The last 0.02 deg came from the VSS path to the mirror's sources, through the spines.
+
+The sign-off with resistance in ``make opamp-rc`` on commit 82f0d3e passed every row, binding and stretch, at the five corners, with the faults caught as in the run of ``make test``. Its spec check took 3337 s, against 300 s for capacitance only, mostly in the slew transients. Its binding figures stand below beside those of the capacitance-only sign-off in the run of ``make test`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DC gain (dB), capacitance only
+     - 72.04
+     - 72.18
+     - 70.52
+     - 73.40
+     - 71.45
+   * - DC gain (dB), with resistance
+     - 72.02
+     - 72.15
+     - 70.51
+     - 73.37
+     - 71.45
+   * - Unity-gain frequency (MHz), capacitance only
+     - 80.28
+     - 87.32
+     - 65.56
+     - 91.51
+     - 68.61
+   * - Unity-gain frequency (MHz), with resistance
+     - 80.15
+     - 87.15
+     - 65.46
+     - 91.34
+     - 68.51
+   * - Phase margin (deg), capacitance only
+     - 63.61
+     - 63.73
+     - 64.04
+     - 63.31
+     - 63.62
+   * - Phase margin (deg), with resistance
+     - 63.36
+     - 63.45
+     - 63.84
+     - 63.01
+     - 63.40
+   * - Offset sigma, 40 samples (mV), capacitance only
+     - 0.860
+     - 0.861
+     - 0.867
+     - 0.861
+     - 0.866
+   * - Offset sigma, 40 samples (mV), with resistance
+     - 0.860
+     - 0.861
+     - 0.867
+     - 0.861
+     - 0.866
+   * - Offset mean - 3 sigma, mean + 3 sigma (mV), capacitance only
+     - -2.58, 2.58
+     - -2.57, 2.60
+     - -2.61, 2.59
+     - -2.58, 2.59
+     - -2.63, 2.57
+   * - Offset mean - 3 sigma, mean + 3 sigma (mV), with resistance
+     - -2.58, 2.58
+     - -2.57, 2.60
+     - -2.61, 2.59
+     - -2.58, 2.59
+     - -2.63, 2.57
+   * - Supply current (mA), capacitance only
+     - 0.662
+     - 0.661
+     - 0.658
+     - 0.667
+     - 0.663
+   * - Supply current (mA), with resistance
+     - 0.662
+     - 0.660
+     - 0.657
+     - 0.667
+     - 0.663
+   * - Output swing (V), capacitance only
+     - 1.994
+     - 2.137
+     - 1.740
+     - 2.148
+     - 1.768
+   * - Output swing (V), with resistance
+     - 1.983
+     - 2.125
+     - 1.729
+     - 2.137
+     - 1.756
+   * - Phase margin at 5 pF less at 1 pF (deg), capacitance only
+     - 22.33
+     - 22.56
+     - 21.82
+     - 22.64
+     - 21.89
+   * - Phase margin at 5 pF less at 1 pF (deg), with resistance
+     - 22.53
+     - 22.79
+     - 21.98
+     - 22.87
+     - 22.06
+   * - Slew rate, the lesser edge (V/us), capacitance only
+     - 92.7
+     - 91.8
+     - 92.2
+     - 93.0
+     - 93.4
+   * - Slew rate, the lesser edge (V/us), with resistance
+     - 92.5
+     - 91.5
+     - 91.9
+     - 92.8
+     - 93.2
+
+The resistance costs 0.20 to 0.30 deg of phase margin and 0.10 to 0.17 MHz of unity-gain frequency, so both targets of the budget hold with it (63.01 deg at ff_cold, 65.46 MHz at ss_hot). The output swing loses 11 to 12 mV and the slew rate 0.2 V/us.
 
 Results on the schematic
 ------------------------
@@ -624,7 +841,7 @@ Once the layout exists, ``signoff run`` judges the binding rows on the extracted
 Results after extraction
 ------------------------
 
-``signoff run signoff/opamp.toml`` on commit ff1edb1, from a clean clone, ended in SIGNOFF PASS. The block has no DRC violation in the kit's deck, its 41 devices and 6 ports match in LVS, its LEF is 95.13 by 114.7 um, and every binding row holds on the extracted netlist at the five corners, with 40 mismatch samples for the offset rows. The faults check caught all four entries: ``short_b_out`` in LVS, ``narrow_m2`` in the mean +- 3 sigma offset row (13.5 to 25.9 mV against +-6 mV), ``narrow_m2_schematic`` and ``opamp_ring_straps`` in ``make check``. The stretch rows were met as well, the area at 10911 um2 (bounding box) against 20000 um2. The schematic figures are from ``make schematic-rows`` on the same commit.
+``signoff run signoff/opamp.toml`` on commit 82f0d3e, run by ``make test`` in a clean clone, ended in SIGNOFF PASS. The block has no DRC violation in the kit's deck, its 39 devices and 6 ports match in LVS, its LEF is 112.18 by 110.6 um, and every binding row holds on the extracted netlist at the five corners, with 40 mismatch samples for the offset rows. The faults check caught all five entries: ``short_b_out`` in LVS, ``narrow_m2`` in the mean +- 3 sigma offset row (13.5 to 25.6 mV against +-6 mV), and ``narrow_m2_schematic``, ``opamp_ring_straps`` and ``opamp_straps_short`` in ``make check``. The stretch rows were met as well, the area at 12407 um2 (bounding box) against 20000 um2. The schematic figures are from ``make schematic-rows`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -659,53 +876,53 @@ Results after extraction
      - 73.5
    * - Unity-gain frequency (MHz), extracted
      - 50
-     - 81.1
-     - 88.2
-     - 66.2
-     - 92.5
-     - 69.3
+     - 80.3
+     - 87.3
+     - 65.6
+     - 91.5
+     - 68.6
    * - Phase margin (deg), schematic
      - 60
-     - 66.7
-     - 66.8
-     - 67.3
-     - 66.2
-     - 66.7
+     - 66.62
+     - 66.74
+     - 67.17
+     - 66.11
+     - 66.56
    * - Phase margin (deg), extracted
      - 60
-     - 63.7
-     - 63.9
-     - 64.2
-     - 63.4
-     - 63.7
+     - 63.61
+     - 63.73
+     - 64.04
+     - 63.31
+     - 63.62
    * - Offset sigma, 40 samples (mV), schematic
      - 2
-     - 0.811
-     - 0.796
-     - 0.864
-     - 0.792
-     - 0.853
+     - 0.658
+     - 0.652
+     - 0.695
+     - 0.650
+     - 0.687
    * - Offset sigma, 40 samples (mV), extracted
      - 2
-     - 0.967
-     - 0.976
-     - 0.963
-     - 0.979
-     - 0.965
+     - 0.860
+     - 0.861
+     - 0.867
+     - 0.861
+     - 0.866
    * - Offset mean - 3 sigma, mean + 3 sigma (mV), schematic
      - +-6
-     - -2.55, 2.31
-     - -2.49, 2.29
-     - -2.73, 2.45
-     - -2.48, 2.27
-     - -2.72, 2.40
+     - -2.15, 1.80
+     - -2.11, 1.81
+     - -2.29, 1.87
+     - -2.10, 1.80
+     - -2.28, 1.84
    * - Offset mean - 3 sigma, mean + 3 sigma (mV), extracted
      - +-6
-     - -2.82, 2.98
-     - -2.83, 3.02
-     - -2.82, 2.96
-     - -2.85, 3.03
-     - -2.84, 2.95
+     - -2.58, 2.58
+     - -2.57, 2.60
+     - -2.61, 2.59
+     - -2.58, 2.59
+     - -2.63, 2.57
    * - Supply current (mA), schematic
      - 2
      - 0.662
@@ -736,18 +953,18 @@ Results after extraction
      - 1.768
    * - Phase margin at 5 pF less at 1 pF (deg), schematic
      - 0
-     - 21.2
-     - 21.4
-     - 20.6
-     - 21.6
-     - 20.8
+     - 21.3
+     - 21.5
+     - 20.7
+     - 21.7
+     - 20.9
    * - Phase margin at 5 pF less at 1 pF (deg), extracted
      - 0
-     - 22.5
-     - 22.7
-     - 22.0
-     - 22.8
-     - 22.1
+     - 22.3
+     - 22.6
+     - 21.8
+     - 22.6
+     - 21.9
 
 The stretch rows after extraction, from the same sign-off run:
 
@@ -788,27 +1005,27 @@ The stretch rows after extraction, from the same sign-off run:
      - 5.78
      - 8.59
      - 5.54
-     - 8.24
+     - 8.25
    * - Slew rate, rising (V/us)
      - 50, the lesser edge
-     - 110.6
-     - 112.7
-     - 107.0
-     - 112.4
-     - 106.5
+     - 109.3
+     - 111.4
+     - 105.7
+     - 111.1
+     - 105.2
    * - Slew rate, falling (V/us)
      - 50, the lesser edge
-     - 94.4
+     - 92.7
+     - 91.8
+     - 92.2
+     - 93.0
      - 93.4
-     - 93.9
-     - 94.7
-     - 95.2
 
 PSRR from VSS keeps the least margin of the stretch rows, 1.2 dB at ss_hot, as on the schematic.
 
-The offset sigma rises from 0.79 to 0.86 mV on the schematic to 0.96 to 0.98 mV after extraction at every corner. The schematic draws one length and width deviation per device, and the extracted netlist one per finger, so the samples differ, as they do for the pair alone (Primitive cells, section Input pair).
+The offset sigma rises from 0.65 to 0.70 mV on the schematic to 0.86 to 0.87 mV after extraction at every corner. The schematic draws one length and width deviation per device, and the extracted netlist one per finger, so the samples differ, as they do for the pair alone (Primitive cells, section Input pair offset). Moving M9 into n_bias changed the order of the devices, and with it the draw of the fixed seeds: on commit ff1edb1 the same rows gave 0.79 to 0.86 mV on the schematic and 0.96 to 0.98 mV after extraction. Each is one draw of 40 samples, whose sigma scatters by about 11%.
 
-The extraction lowers the unity-gain frequency by about 6% and the phase margin by 2.8 to 3.1 deg. The wiring capacitance of the fold nodes and of the mirror and output nodes, from the extracted netlist of the same run, is below. The schematic carries no wiring, and the plan's first probe assumed 30 fF on each inner node and 50 fF on OUT. The totals include the coupling to every other net.
+The extraction lowers the unity-gain frequency by about 7% and the phase margin by 2.8 to 3.1 deg. The wiring capacitance of the fold nodes and of the mirror and output nodes, from the extracted netlist of the same run, is below. The schematic carries no wiring, and the plan's first probe assumed 30 fF on each inner node and 50 fF on OUT. The totals include the coupling to every other net.
 
 .. list-table::
    :header-rows: 1
@@ -818,37 +1035,45 @@ The extraction lowers the unity-gain frequency by about 6% and the phase margin 
      - To VSS (fF)
      - Total (fF)
    * - A
-     - 33.98
-     - 5.89
-     - 137.11
+     - 35.02
+     - 4.72
+     - 140.73
    * - B
-     - 31.62
-     - 5.69
-     - 133.69
+     - 35.02
+     - 4.75
+     - 140.67
    * - C
-     - 2.46
-     - 48.56
-     - 120.84
+     - 3.43
+     - 50.27
+     - 130.77
    * - OUT
-     - 2.67
-     - 5.85
-     - 60.22
+     - 3.62
+     - 7.35
+     - 68.68
    * - X3
      - 0.00
-     - 25.78
-     - 79.65
+     - 25.60
+     - 80.64
    * - X4
      - 0.00
-     - 24.96
-     - 78.76
+     - 25.60
+     - 80.65
    * - TAIL
-     - 0.26
-     - 22.57
-     - 107.10
+     - 0.45
+     - 36.99
+     - 130.71
 
-Most of this capacitance lies inside the groups. A couples 31.0 fF to B and 29.4 fF to TAIL within the pair, and 34.0 fF to VDD within p_stack, where the cell alone gave 33.48 fF in the sign-off run of ``signoff/primitives.toml`` on commit ff1edb1. The block's own routing adds about 0.5 fF to VDD on A and on B, and about 2 fF to VSS. Partners are not yet alike within 2%: A carries 7.5% more than B to VDD and 3.5% more to VSS, and X3 3.3% more than X4 to VSS (``pieplace:layout:stack_wiring`` in ``signoff/pending``). The difference to VDD comes from the bottom row of p_stack, where the cell alone gives 33.48 fF on A and 31.07 fF on B. The extracted junction area of every signal net equals the drawn one (Primitive cells, section Junction areas), so the device capacitance on A and B is that of the schematic.
+Most of this capacitance lies inside the groups. A and B couple 34.1 fF to each other, and 30.9 and 31.0 fF to TAIL, where pair_nmos alone gives 30.45 fF each. p_stack alone couples A and B 34.62 fF each to VDD. The cell figures are from the sign-off run of ``signoff/primitives.toml`` in the same run of ``make test``. The partners are wired alike within 2% (section Partners wired alike). ``make coupling`` in the same run printed::
 
-The lag of the non-dominant poles at the unity-gain frequency, taken as 90 deg less the phase margin, is 26.3 deg at tt, 26.1 at ss_cold, 25.8 at ss_hot, 26.6 at ff_cold and 26.3 at ff_hot, within the budget's 27 deg. The budget's design targets hold after extraction: a phase margin of 63.43 deg at ff_cold against 63 deg, and 66.23 MHz at ss_hot against 65 MHz. The sizing that took them there is in section Sizing for the phase budget after extraction. The sign-off run on commit a2eef1f, before it, gave 61.0 deg at ff_cold and 63.94 MHz at ss_hot.
+    opamp a:b coupling to VDD: pass (a 35.023 fF, b 35.016 fF, 0.02%, at most 2%)
+    opamp a:b coupling to VSS: pass (a 4.721 fF, b 4.746 fF, 0.52%, at most 2%)
+    opamp xn_stack_x3:xn_stack_x4 coupling to VDD: pass (xn_stack_x3 0.000 fF, xn_stack_x4 0.000 fF, no capacitor to VDD on either net)
+    opamp xn_stack_x3:xn_stack_x4 coupling to VSS: pass (xn_stack_x3 25.603 fF, xn_stack_x4 25.603 fF, 0.00%, at most 2%)
+    every pair within 2% to every rail
+
+The extracted junction area of every signal net equals the drawn one (Primitive cells, section Junction areas), so the device capacitance on A and B is that of the schematic.
+
+The lag of the non-dominant poles at the unity-gain frequency, taken as 90 deg less the phase margin, is 26.4 deg at tt, 26.3 at ss_cold, 26.0 at ss_hot, 26.7 at ff_cold and 26.4 at ff_hot, within the budget's 27 deg. The budget's design targets hold after extraction: a phase margin of 63.31 deg at ff_cold against 63 deg, and 65.56 MHz at ss_hot against 65 MHz. The sizing that took them there is in section Sizing for the phase budget after extraction. The sign-off run on commit a2eef1f, before it, gave 61.0 deg at ff_cold and 63.94 MHz at ss_hot. These figures hold capacitance only, and section Phase margin with wire resistance gives them with the wires' resistance.
 
 Testbenches
 -----------

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine, from the project's root (`.ci
 
 `make views` writes `build/spice/CELL.spice`, `build/tcl/CELL.tcl`, `build/mag/CELL.mag`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell of `cells/primitives.yaml`. It also renders the op-amp's schematic, `build/spice/opamp.spice`, from `cells/opamp.yaml`, and draws the op-amp whole from its group subcells into `build/gds/opamp.gds` and `build/lef/opamp.lef`. Nothing under `build/` is committed.
 
-`make check` runs the library's own checkers on every built cell: the schematic checker on the rendered netlist, and the layout checker, which extracts the GDS with KLayout and holds each group to a common centroid, dummies at both row ends, a closed guard ring tied to its rail, and finger counts and orientations in the stated ratio. For each block it runs the schematic checker on the rendered block, which must parse and whose every cell must pass as it would alone (`opamp schematic: pass (7 cells, 41 devices, each in one group)`), and the layout checker on the block's GDS, with every group subcell held to the same invariants and the straps of each ring counted on each side where their metal and vias reach the label of its rail, read through the whole hierarchy below the block's cell, so that a placed, turned or mirrored block is judged alike. `make schematic-rows` runs the op-amp's binding benches on the schematic at every corner (offset with 40 samples) and holds the worst figure of each binding row to `signoff/opamp.limits.toml` with `python -m pieplace.check.values`, so the schematic stays judged once sign-off judges the layout. `make fault-draw SEED=N COUNT=K` plants K random layout faults, one at a time, in a copy of the primitive cells and of the op-amp (its groups, straps and spines as well) and prints how many the checkers caught and which survived; it is a score, not a gate. Two studies run outside `make test`: `make offset-500` runs the op-amp's offset bench with 500 mismatch samples at tt and ss_hot and writes `doc/opamp_offset.rst`, and `make trend` runs the phase margin of the op-amp's follower from 0.5 to 10 pF at every corner and plots it in `build/trend/trend.png`.
+`make check` runs the library's own checkers on every built cell: the schematic checker on the rendered netlist, and the layout checker, which extracts the GDS with KLayout and holds each group to a common centroid, dummies at both row ends, a closed guard ring tied to its rail, and finger counts and orientations in the stated ratio. For each block it runs the schematic checker on the rendered block, which must parse and whose every cell must pass as it would alone (`opamp schematic: pass (6 cells, 39 devices, each in one group)`), and the layout checker on the block's GDS, with every group subcell held to the same invariants and the straps of each ring counted on each side where their metal and vias reach the label of its rail, read through the whole hierarchy below the block's cell, so that a placed, turned or mirrored block is judged alike. `make schematic-rows` runs the op-amp's binding benches on the schematic at every corner (offset with 40 samples) and holds the worst figure of each binding row to `signoff/opamp.limits.toml` with `python -m pieplace.check.values`, so the schematic stays judged once sign-off judges the layout. `make fault-draw SEED=N COUNT=K` plants K random layout faults, one at a time, in a copy of the primitive cells and of the op-amp (its groups, straps and spines as well) and prints how many the checkers caught and which survived; it is a score, not a gate. `make coupling`, run by `make test` after the sign-off runs, sums the extracted coupling of each partner pair of the op-amp (A and B, X3 and X4) to each rail and fails where the partners differ by more than 2%. Three studies run outside `make test`: `make offset-500` runs the op-amp's offset bench with 500 mismatch samples at tt and ss_hot and writes `doc/opamp_offset.rst`, `make trend` runs the phase margin of the op-amp's follower from 0.5 to 10 pF at every corner and plots it in `build/trend/trend.png`, and `make opamp-rc` runs the op-amp's whole sign-off on its extraction with wire resistance (`signoff run signoff/opamp.toml -D parasitics=rc`) into `build/opamp_rc`, then the loop bench again with each net's resistors shorted in turn at ff_cold, tt and ss_hot (`python -m pieplace.analysis.shorted`).
 
 The project needs these tools on the machine, besides the Python packages that `make views` installs:
 
@@ -30,14 +30,14 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 |---|---|---|---|---|
 | pair_nmos | input_pair | M1 (INP, drain A), M2 (INN, drain B), 156 by 1.25 each, sg13_hv_nmos | ABBABAAB over BAABABBA | p+ substrate tie, VSS |
 | pair_pmos | p_sources | M10 (drain A), M11 (drain B), 120 by 2 each, sg13_hv_pmos | ABBABAAB | n+ well tie, VDD |
-| array_nmos | tail | M9, 100 by 2 in 20 fingers, sg13_hv_nmos | one device | p+ substrate tie, VSS |
-| n_bias | n_bias | MN0 (diode on NB), MN1 (drain PB), MN2 (drain PC), ratio 2:2:1, MN2 10 by 2, sg13_hv_nmos | AABBCCBBAA | p+ substrate tie, VSS |
+| array_nmos | tail | M9, 100 by 2 in 20 fingers, sg13_hv_nmos, not placed in the op-amp | one device | p+ substrate tie, VSS |
+| n_bias | n_bias | MN0 (diode on NB), MN1 (drain PB), MN2 (drain PC), M9 (drain TAIL), ratio 2:2:1:10, MN2 10 by 2, sg13_hv_nmos | DDAADDDDBBDDDDCCDDDDBBDDDDAADD | p+ substrate tie, VSS |
 | n_stack | n_stack | M3, M4 at 32 by 2.5 below M5, M6 at 86.4 by 0.5, sg13_hv_nmos | ABBABAAB in each row | p+ substrate tie, VSS |
-| p_stack | p_stack | MP0, M10, M11 (1:5:5, MP0 20 by 2) below M7, M8 at 64 by 0.4, sg13_hv_pmos | BBCCBBCCBCAACBCCBBCCBB below, ABBABAAB above | n+ well tie, VDD |
+| p_stack | p_stack | MP0, M10, M11 (1:5:5, MP0 20 by 2) below M7, M8 at 64 by 0.4, sg13_hv_pmos | BCCBCCBBBBAACCCCBBCBBC below, ABBABAAB above | n+ well tie, VDD |
 | p_casc | p_casc | MP1 (the PC diode), MP2 (the current into NC, gate on PB), 1:2, MP1 4.4 by 2, sg13_hv_pmos | AABBAA | n+ well tie, VDD |
 | n_casc | n_casc | MN3 at 2.8 by 3 in triode below the diode MN4 at 7.2 by 0.5 on NC, sg13_hv_nmos | one device in each of two rows | p+ substrate tie, VSS |
 
-Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget. The mirror and stack cells have rows of their own: the ratio errors of n_bias and of the 1:5:5 mirror in p_stack at equal drain voltages within +-0.5%, an output resistance of at least 2.6 Mohm for each stack, and the current mismatch of the PMOS sources in p_stack and of the NMOS mirror in n_stack against their shares of the offset budget.
+Sizes are in `cells/primitives.yaml`. The sign-off configuration `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml` and adds the project's own rows on the input pair's gate-source voltage difference over 40 mismatch samples at every corner: a sigma of at most 1.05 mV, the pair's share of the op-amp's offset budget, and a mean +- 3 sigma within +-3.15 mV. Two more rows hold the PMOS sources' current mismatch to their share of the budget. The mirror and stack cells have rows of their own: the ratio errors of n_bias (the tail M9 included) and of the 1:5:5 mirror in p_stack at equal drain voltages within +-0.5%, an output resistance of at least 2.6 Mohm for each stack, and the current mismatch of the PMOS sources in p_stack and of the NMOS mirror in n_stack against their shares of the offset budget.
 
 ## Sizing files
 
@@ -49,7 +49,7 @@ A block sizing file (`cells/opamp.yaml`) names the kit, the sizing file of its p
 
     instances:
       pair: {cell: pair_nmos, pins: {INP: INP, INN: INN, A: A, B: B, TAIL: TAIL, VSS: VSS}}
-      tail: {cell: array_nmos, pins: {TAIL: TAIL, NB: IREF, VSS: VSS}}
+      bias: {cell: n_bias, pins: {NB: IREF, PB: PB, PC: PC, TAIL: TAIL, VSS: VSS}}
 
 A block places each primitive cell once. Every inner net must reach two pins or more and every block port at least one, and the block's kit must be that of its primitive cells. The rendered block contains the subcircuit of every placed cell exactly as it is rendered alone, match line included, in instance order, followed by the block's own subcircuit of one X line per instance, so device paths such as `xpair.xm1` do not change. The block's own subcircuit contains nothing but these instances, and every device of a cell must be named by one of its groups, as a member or a dummy.
 
