@@ -440,9 +440,87 @@ The design target of the budget is 63 deg after extraction at every corner. Each
      - 63.01
      - 63.40
 
-The study on commit 96a2af8 found what the resistance cost at ff_cold, where the margin is least. Shorting INN gave back 0.70 deg, INP 0.38, B 0.22, A 0.15, VSS 0.09 and OUT 0.08, and the rest together about as much as the difference from the capacitance-only run. INN reached the gates of M2 through 49.9 ohm from its port, tied, and 45.7 ohm of it lay between the port and the pad's strap. By hand, that piece holds four single cuts of 9 ohm and a Metal4 branch of 26.2 um at 0.3 um (87 squares of 0.088 ohm, 7.7 ohm), with up to 16.2 um of the 0.3 um trunk besides (up to 4.8 ohm), so 43.7 to 48.5 ohm. The fold nodes ran 64 ohm from the drains of the pair to the cascodes' sources, 27 ohm of it in each pad's stack. Each cut of Via1 to Via4 is 9 ohm in the kit's extraction, so the arrays of nine cuts took most of it out, and the rows of six cuts on the gate straps and the second pad of each input gate took the rest of the input's share down to 5.9 ohm tied. The last 0.02 deg came from the VSS path to the mirror's sources, through the spines.
+The study was run on the loop runs of commit 96a2af8 at ff_cold, where the margin is least, with the study's script of commit 82f0d3e. Shorting INN gave back 0.72 deg, INP 0.39, B 0.19, A 0.16, VSS 0.09, OUT 0.08 and C 0.04, and shorting TAIL cost 0.02 deg. The gains of all fifteen nets add up to 1.64 deg. INN reached the gates of M2 through 49.9 ohm from its port, tied, and 45.7 ohm of it lay between the port and the pad's strap. By hand, that piece holds four single cuts of 9 ohm and a Metal4 branch of 26.2 um at 0.3 um (87 squares of 0.088 ohm, 7.7 ohm), with up to 16.2 um of the 0.3 um trunk besides (up to 4.8 ohm), so 43.7 to 48.5 ohm. The fold nodes ran 64 ohm from the drains of the pair to the cascodes' sources, 27 ohm of it in each pad's stack. The arrays of nine cuts took most of it out, and the rows of six cuts on the gate straps and the second pad of each input gate took the inputs down to 6.0 ohm tied. The last 0.02 deg came from the VSS path to the mirror's sources, through the spines.
 
-The sign-off with resistance in ``make opamp-rc`` on commit 82f0d3e passed every row, binding and stretch, at the five corners, with the faults caught as in the run of ``make test``. Its spec check took 3337 s, against 300 s for capacitance only, mostly in the slew transients. Its binding figures stand below beside those of the capacitance-only sign-off in the run of ``make test`` on the same commit.
+``make opamp-rc`` on commit 82f0d3e, which took close to two hours on 8 cores shared with other runs, ran the same study at three corners. What each net's resistance still costs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Tied (ohm)
+     - Farthest (ohm)
+     - ff_cold (deg)
+     - tt (deg)
+     - ss_hot (deg)
+   * - none shorted (phase margin)
+     -
+     -
+     -
+     - 63.013
+     - 63.357
+     - 63.838
+   * - INN
+     - port, gates
+     - 5.99
+     - 37.9
+     - 0.094
+     - 0.080
+     - 0.063
+   * - VSS
+     - port, sources of the devices gated by C, IREF and NC
+     - 3.94
+     - 34.5
+     - 0.072
+     - 0.063
+     - 0.051
+   * - INP
+     - port, gates
+     - 6.02
+     - 38.6
+     - 0.051
+     - 0.041
+     - 0.031
+   * - B
+     - drains of M2, sources of M8
+     - 10.94
+     - 14.0
+     - 0.036
+     - 0.032
+     - 0.027
+   * - A
+     - drains of M1, sources of M7
+     - 11.52
+     - 14.6
+     - 0.030
+     - 0.026
+     - 0.021
+   * - C
+     - drain of M5, gates of M3 and M4
+     - 29.52
+     - 41.1
+     - 0.024
+     - 0.022
+     - 0.018
+   * - OUT
+     - port, drains of M6 and M8
+     - 4.66
+     - 21.5
+     - 0.014
+     - 0.013
+     - 0.011
+   * - TAIL
+     - sources of M1 and M2, drain of M9
+     - 76.32
+     - 101
+     - -0.019
+     - -0.018
+     - -0.018
+
+The other nets (PB, PC, NC, IREF, X3, X4 and VDD) move the margin by less than 0.01 deg. The gains add up to the 0.20 to 0.30 deg between the two sign-offs. What is left lies mostly in the gate straps of the input pair (the farthest gate stands 38 ohm from its port, behind the strap and its contact) and in the rails, so a further step would double the pair's gate straps in Metal2 or widen the spines again. The target holds at every corner, so neither was taken.
+
+The sign-off with resistance in ``make opamp-rc`` on commit 82f0d3e passed every row, binding and stretch, at the five corners, with the faults caught as in the run of ``make test``. Its spec check took 3337 s and its faults check 2638 s, against 300 s and 274 s for capacitance only, mostly in the slew transients and in the offset samples of ``narrow_m2``. Its binding figures stand below beside those of the capacitance-only sign-off in the run of ``make test`` on the same commit.
 
 .. list-table::
    :header-rows: 1
