@@ -98,25 +98,16 @@ def test_rail_missing_from_netlist_fails(capsys):
     assert out == f"FAIL {MARGINS}: no element names the rail VCC\n"
 
 
-def test_garbled_value_fails(capsys):
-    path = CASES / "coupling_garbled.spice"
+@pytest.mark.parametrize("case, reason", [
+    ("coupling_garbled.spice", " line 5: value '1.2x' of capacitor Cw2 is not a number"),
+    ("coupling_multiplier.spice", " line 4: capacitor Cw1 is not 'NAME NET NET VALUE' (4 fields after its name)"),
+    ("coupling_two_cells.spice", ": holds elements in 2 scopes (left, right), not one flat subcircuit"),
+], ids=["garbled value", "capacitor with parameters", "two subcircuits"])
+def test_bad_netlist_fails(capsys, case, reason):
+    path = CASES / case
     code, out = run(capsys, path, "a:b")
     assert code == 1
-    assert out == f"FAIL {path} line 5: value '1.2x' of capacitor Cw2 is not a number\n"
-
-
-def test_capacitor_with_parameters_fails(capsys):
-    path = CASES / "coupling_multiplier.spice"
-    code, out = run(capsys, path, "a:b")
-    assert code == 1
-    assert out == f"FAIL {path} line 4: capacitor Cw1 is not 'NAME NET NET VALUE' (4 fields after its name)\n"
-
-
-def test_two_subcircuits_fail(capsys):
-    path = CASES / "coupling_two_cells.spice"
-    code, out = run(capsys, path, "a:b")
-    assert code == 1
-    assert out == f"FAIL {path}: holds elements in 2 scopes (left, right), not one flat subcircuit\n"
+    assert out == f"FAIL {path}{reason}\n"
 
 
 @pytest.mark.parametrize("pair, reason", [

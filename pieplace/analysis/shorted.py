@@ -11,12 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import PlacedError
+from ..intent import IntentError, _statements, parse_value
 
 # pieces of a net in an extraction with wire resistance: the net's own node and NET__*
 SEPARATOR = "__"
 NODES = {"R": 2, "C": 2}
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 FIGURE = re.compile(r"^\s*(gain_db|ugf_mhz|pm_deg)\s*=\s*(\S+)\s*$", re.M)
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
@@ -47,13 +46,6 @@ AGREE = 0.005
 
 class ShortError(PlacedError):
     """An extracted netlist, net or run that can't be used, with the file (and line) and the reason."""
-
-
-def number(text):
-    found = NUMBER.match(text.strip())
-    if not found:
-        raise ValueError(f"{text!r} is not a number")
-    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1)
 
 
 @dataclass(frozen=True)
@@ -127,15 +119,8 @@ def read(path, separator=SEPARATOR):
         raise ShortError(path, f"can't be read ({error.strerror})") from None
 
     # continuation lines are joined to the line they continue, and errors name the first
-    numbers, lines = [], []
-    for first, line in enumerate(text.split("\n"), 1):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            numbers.append(first)
-            lines.append(line)
-
-    netlist = Netlist(path, lines, separator)
+    numbers, lines = zip(*_statements(text)) if text.strip() else ((), ())
+    netlist = Netlist(path, list(lines), separator)
     for index, line in enumerate(netlist.lines):
         where = f"{path} line {numbers[index]}"
         words = line.split()
@@ -147,9 +132,9 @@ def read(path, separator=SEPARATOR):
         letter = words[0][0].upper()
         if letter == "R":
             try:
-                ohms = number(words[3])
-            except ValueError as error:
-                raise ShortError(where, f"resistor {words[0]}: {error}") from None
+                ohms = parse_value(words[3], where)
+            except IntentError:
+                raise ShortError(where, f"resistor {words[0]}: {words[3]!r} is not a number") from None
             if ohms < 0:
                 raise ShortError(where, f"resistor {words[0]} is negative ({words[3]})")
             netlist.resistors.append(Resistor(words[0], words[1], words[2], ohms))

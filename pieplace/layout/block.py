@@ -167,8 +167,9 @@ class BlockLayout:
     def choose_sides(self):
         """Partner nets on opposite sides at mirrored places, the first member's on the left, and the other nets
         alternating. Partner nets inside the block (the fold nodes A and B) run instead over the column at mirrored
-        places near the axis, where the groups beneath them are alike and no other trunk runs beside them. A mirror's input and output (partner nets of which only one is a gate net, as C and OUT) are
-        not alike, so they run side by side instead, outermost on the side of the output, the output outside."""
+        places near the axis, where the groups beneath them are alike and no other trunk runs beside them. A mirror's
+        input and output (partner nets of which only one is a gate net, as C and OUT) are not alike, so they run side
+        by side instead, outermost on the side of the output, the output outside."""
         sides = {}
         routed = self.nets_to_route()
         gates = {placed.block_net(device.gate) for placed in self.groups
@@ -423,7 +424,7 @@ class BlockLayout:
 
     def pad_straps(self, placed, first, second):
         """Further pads of two partner gate nets, one on each strap of the group that holds no pad yet, at mirrored
-        places, each pair as pad_pair takes it; none where the two have unequal numbers of such straps (as a gate net
+        places, each pair as mirrored picks it; none where the two have unequal numbers of such straps (as a gate net
         partnered with a drain net, which has none)."""
         def unpadded(local, net):
             y = placed.hosts[local] - placed.dy
@@ -433,16 +434,11 @@ class BlockLayout:
         if len(unpadded(*first)) != len(unpadded(*second)):
             return
         for strap in unpadded(*first):
-            found = []
-            for choice in self.choices(placed, *first, hosts=[strap]):
-                for other in self.choices(placed, *second, at=2 * self.axis - choice[0], sizes=[choice[4]],
-                                          hosts=unpadded(*second)):
-                    low, high = self.rows_between(placed, choice[5], other[5])
-                    found.append((abs(choice[5] + other[5] - low - high), -choice[4], len(found), choice, other))
-            if not found:
+            best = self.mirrored(placed, first, second, hosts=([strap], unpadded(*second)))
+            if best is None:
                 raise LayoutError(f"group {placed.name}: no mirrored places for further pads of {first[1]} and "
                                   f"{second[1]} on their gate straps")
-            *_, choice, other = min(found)
+            choice, other = best
             self.lay_pad(placed, *first, choice, further=True)
             self.lay_pad(placed, *second, other, further=True)
 
@@ -453,24 +449,32 @@ class BlockLayout:
         raise LayoutError(f"group {placed.name}: no room for a pad on net {local} ({net}) towards the {side}")
 
     def pad_pair(self, placed, first, second, before=0, at=None):
-        """Pads of two partner nets at mirrored places about the axis, with vias of as many cuts, so that their
-        branches are alike, or each where it fits when no mirrored pair of places is free. Of the mirrored pairs of
-        places, the one taken stands symmetric about the middle of the rows it takes, as the rows of a pair are
-        turned half round from each other, then has the most cuts, and then keeps the first net's pad as far above
-        the second's as in the group before (before, in nm), so that the trunks need the shortest hairpin."""
-        found = []
-        for choice in self.choices(placed, *first, at=at):
-            for other in self.choices(placed, *second, at=2 * self.axis - choice[0], sizes=[choice[4]]):
-                low, high = self.rows_between(placed, choice[5], other[5])
-                found.append((abs(choice[5] + other[5] - low - high), -choice[4], abs(choice[1] - other[1] - before),
-                              len(found), choice, other))
-        if found:
-            *_, choice, other = min(found)
+        """Pads of two partner nets at the mirrored places that mirrored picks, so that their branches are alike, or
+        each where it fits when no mirrored pair of places is free. Symmetry about the middle of the rows answers a
+        pair whose rows are turned half round from each other, and keeping the pads as far apart in height as in the
+        group before (before, in nm) leaves the trunks the shortest hairpin."""
+        best = self.mirrored(placed, first, second, at=at, before=before)
+        if best is not None:
+            choice, other = best
             return self.lay_pad(placed, *first, choice), self.lay_pad(placed, *second, other)
         if at is not None:
             raise LayoutError(f"group {placed.name}: no mirrored places for pads of {first[1]} and {second[1]} at "
                               f"{abs(at - self.axis) / 1000} um from the axis")
         return self.pad(placed, *first), self.pad(placed, *second)
+
+    def mirrored(self, placed, first, second, at=None, hosts=(None, None), before=None):
+        """The best pair of places for pads of two partner nets at mirrored places about the axis, with vias of as
+        many cuts, or None: first the pair that stands symmetric about the middle of the rows it takes, then the one
+        with the most cuts, then, where before is given, the one that keeps the first pad as far above the second as
+        before (in nm)."""
+        found = []
+        for choice in self.choices(placed, *first, at=at, hosts=hosts[0]):
+            for other in self.choices(placed, *second, at=2 * self.axis - choice[0], sizes=[choice[4]],
+                                      hosts=hosts[1]):
+                low, high = self.rows_between(placed, choice[5], other[5])
+                kept = 0 if before is None else abs(choice[1] - other[1] - before)
+                found.append((abs(choice[5] + other[5] - low - high), -choice[4], kept, len(found), choice, other))
+        return tuple(min(found)[-2:]) if found else None
 
     @staticmethod
     def rows_between(placed, one, two):
