@@ -24,6 +24,9 @@ GROUP_KEYS = ("primitive", "model", "finger_width", "length", "fingers", "ring",
 CASCODE_KEYS = ("cascode_length", "cascode_fingers", "cascodes")
 BLOCK_TEMPLATES = ("block",)
 
+# where a symbol draws each port
+ROLES = ("input", "output", "inout", "supply", "ground")
+
 # one row of two devices, ending one on each, with an exact centroid
 PAIR_ROW = "ABBABAAB"
 
@@ -77,6 +80,10 @@ class CellSpec:
     ports: tuple
     groups: tuple
     nets: tuple = ()
+    roles: tuple = ()
+
+    def role(self, port):
+        return dict(self.roles).get(port)
 
 
 @dataclass(frozen=True)
@@ -107,6 +114,10 @@ class BlockSpec:
     ports: tuple
     nets: tuple
     instances: tuple
+    roles: tuple = ()
+
+    def role(self, port):
+        return dict(self.roles).get(port)
 
 
 @dataclass(frozen=True)
@@ -242,7 +253,7 @@ def parse(data, path="<sizing>"):
 
 
 def _cell(reader, name, entry, key):
-    reader.table(entry, key, ("template", "ports", "groups"), ("about", "nets"))
+    reader.table(entry, key, ("template", "ports", "groups"), ("about", "nets", "roles"))
     template = reader.typed(entry["template"], "string", f"{key}.template")
     if template not in TEMPLATES:
         reader.fail(f"{key}.template", f"unknown template {template!r}; known are {', '.join(TEMPLATES)}")
@@ -273,7 +284,8 @@ def _cell(reader, name, entry, key):
         for index, net in enumerate(inner):
             if net not in nets:
                 reader.fail(f"{key}.nets[{index}]", f"inner net {net} reaches no device of group {group.name}")
-    return CellSpec(name, template, about, tuple(ports), specs, tuple(inner))
+    roles = _roles(reader, entry.get("roles", {}), f"{key}.roles", ports)
+    return CellSpec(name, template, about, tuple(ports), specs, tuple(inner), roles)
 
 
 def _group(reader, name, entry, key):
@@ -401,7 +413,7 @@ def parse_blocks(data, path="<blocks>"):
 
 
 def _block(reader, name, entry, key, primitives, source):
-    reader.table(entry, key, ("template", "ports", "instances"), ("about", "nets"))
+    reader.table(entry, key, ("template", "ports", "instances"), ("about", "nets", "roles"))
     template = reader.typed(entry["template"], "string", f"{key}.template")
     if template not in BLOCK_TEMPLATES:
         reader.fail(f"{key}.template", f"unknown template {template!r}; known are {', '.join(BLOCK_TEMPLATES)}")
@@ -456,7 +468,19 @@ def _block(reader, name, entry, key, primitives, source):
             found = f"only {pins[0]}" if pins else "no pin"
             reader.fail(f"{key}.nets[{index}]",
                         f"inner net {net} reaches {found}, and an inner net joins two pins or more")
-    return BlockSpec(name, template, about, tuple(ports), tuple(inner), tuple(specs))
+    roles = _roles(reader, entry.get("roles", {}), f"{key}.roles", ports)
+    return BlockSpec(name, template, about, tuple(ports), tuple(inner), tuple(specs), roles)
+
+
+def _roles(reader, value, key, ports):
+    """Roles of the ports that have one, in port order; the symbol writer refuses a port without."""
+    roles = reader.typed(value, "mapping", key)
+    for port, role in roles.items():
+        if port not in ports:
+            reader.fail(f"{key}.{port}", f"{port} is not a port (the ports are {' '.join(ports)})")
+        if role not in ROLES:
+            reader.fail(f"{key}.{port}", f"unknown role {role!r}; known are {', '.join(ROLES)}")
+    return tuple((port, roles[port]) for port in ports if port in roles)
 
 
 def _net_list(reader, value, key, taken):

@@ -143,6 +143,8 @@ def move(key, net):
     (lambda block: block["instances"]["tail"]["pins"].update(NB="nb net"), f"{AMP}.instances.tail.pins.NB",
      "'nb net' is not a plain net name"),
     (lambda block: block["instances"].clear(), f"{AMP}.instances", "names no instance"),
+    (lambda block: block.update(roles={"INP": "sink"}), f"{AMP}.roles.INP", "unknown role 'sink'"),
+    (lambda block: block.update(roles={"PB": "input"}), f"{AMP}.roles.PB", "PB is not a port"),
 ])
 def test_more_bad_blocks(change, key, reason):
     with pytest.raises(sizing.SizingError) as caught:

@@ -195,3 +195,31 @@ def test_pattern_is_picked_only_for_two_devices_of_equal_ratio(change, key):
         stack_case(change)()
     assert caught.value.key == key
     assert "a pattern is picked only for two devices of equal ratio" in caught.value.reason
+
+
+def test_roles_read_in_port_order():
+    data = sizing.load(Path(__file__).parents[1] / "cells" / "primitives.yaml")
+    pair = data.cells["pair_nmos"]
+    assert [port for port, _ in pair.roles] == list(pair.ports)
+    assert pair.role("TAIL") == "inout" and pair.role("VSS") == "ground"
+
+
+@pytest.mark.parametrize("roles, key, reason", [
+    ({"M1": "input"}, "cells.small_pair.roles.M1", "M1 is not a port"),
+    ({"A": "drain"}, "cells.small_pair.roles.A", "unknown role 'drain'; known are input, output"),
+    (["A"], "cells.small_pair.roles", "must be a mapping, not a list"),
+])
+def test_bad_role_names_file_key_and_reason(roles, key, reason):
+    data = yaml.safe_load((CASES / "sizing_good.yaml").read_text())
+    data["cells"]["small_pair"]["roles"] = roles
+    with pytest.raises(sizing.SizingError) as caught:
+        sizing.parse(data, "roles.yaml")
+    assert (caught.value.path, caught.value.key) == ("roles.yaml", key)
+    assert reason in caught.value.reason
+
+
+def test_port_without_a_role_reads_without_one():
+    data = yaml.safe_load((CASES / "sizing_good.yaml").read_text())
+    data["cells"]["small_pair"]["roles"] = {"A": "output"}
+    cell = sizing.parse(data, "roles.yaml").cells["small_pair"]
+    assert cell.role("A") == "output" and cell.role("B") is None
