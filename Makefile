@@ -14,7 +14,7 @@ BLOCK_SPICE := $(patsubst cells/%.yaml,build/spice/%.spice,$(BLOCKS))
 BLOCK_TCL := $(patsubst cells/%.yaml,build/tcl/%.tcl,$(BLOCKS))
 BLOCK_GDS := $(patsubst cells/%.yaml,build/gds/%.gds,$(BLOCKS))
 
-.PHONY: views check fault-draw trend schematic-rows coupling test offset-500 opamp-rc clean
+.PHONY: views check fault-draw trend schematic-rows coupling model model-check test offset-500 opamp-rc clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
@@ -86,13 +86,32 @@ COUPLED := build/signoff/opamp/netlists/opamp.spice
 coupling: $(VENV)/.installed
 	$(PYTHON) -m pieplace.check.coupling $(COUPLED) a:b xn_stack_x3:xn_stack_x4
 
-# coupling reads the netlist that the signoff loop has just extracted, so it runs after the loop
+# the op-amp's behavioural model, from the last sign-off run's values and from runs of the benches that no row prints
+# the values file is read first, so that a bad one stops the build before the runs
+MODEL := build/va
+MODEL_VALUES := build/signoff/opamp/spec/values.csv
+MODEL_BENCHES := slew swing input_cap
+
+model: $(BLOCK_GDS) $(VENV)/.installed
+	$(PYTHON) -m pieplace.views.model values $(MODEL_VALUES)
+	mkdir -p $(MODEL)
+	signoff sim signoff/opamp.toml $(MODEL_BENCHES) --out $(MODEL)/sim -j 2 > $(MODEL)/sim.log 2>&1 \
+	  || { tail -n 20 $(MODEL)/sim.log; exit 1; }
+	$(PYTHON) -m pieplace.views.model write $(MODEL_VALUES) $(MODEL)/sim/spec $(MODEL)/opamp.va
+	$(PYTHON) -m pieplace.views.model compile $(MODEL)/opamp.va $(MODEL)/opamp.osdi
+
+# the loop, slew, swing and supply benches on the model at every corner, held to the extracted figures
+model-check: model
+	$(PYTHON) -m pieplace.views.model compare $(MODEL_VALUES) $(MODEL)/sim/spec $(MODEL)/opamp.osdi $(MODEL)/check -j 2
+
+# coupling and the model read what the signoff loop has just extracted, so they run after the loop
 test: views
 	status=0; $(PYTHON) -m pytest -q -rxX || status=1; \
 	$(MAKE) --no-print-directory check || status=1; \
 	$(MAKE) --no-print-directory schematic-rows || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory coupling || status=1; \
+	$(MAKE) --no-print-directory model-check || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # a study, run at review: 500 mismatch samples of the offset bench at tt and ss_hot, beside the 40 of sign-off
