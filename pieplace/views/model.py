@@ -271,7 +271,7 @@ def poles(gain_db, ugf_mhz, pm_deg):
     gain = 10 ** (gain_db / 20)
     lag = math.radians(180 - pm_deg)
     spread = 2 / gain - math.cos(lag)
-    if not 0 < pm_deg < 180 or gain <= 1 or spread > 1:
+    if not 0 < pm_deg < 180 or gain <= 1 or not math.cos(lag) < spread <= 1:
         raise ValueError(f"no two poles give {gain_db:g} dB, {ugf_mhz:g} MHz and {pm_deg:g} deg")
     split = math.acos(spread)
     ugf = ugf_mhz * 1e6
@@ -301,7 +301,8 @@ def parameters(figures, corner=""):
     share = (gain / floor - 1) / STIFFNESS
     knee = KNEE * math.log(share / (1 - share))
     return Parameters(gm=gain / rout, rout=rout, pole=second,
-                      isource=figures.sr_rise_v_us * 1e6 * load, isink=figures.sr_fall_v_us * 1e6 * load,
+                      isource=figures.sr_rise_v_us * 1e6 * load,
+                      isink=figures.sr_fall_v_us * 1e6 * load,
                       high=figures.out_high - knee, low=figures.out_low + knee, iq=iq,
                       cinp=figures.cin_inp_ff * 1e-15, cinn=cinn)
 
@@ -379,8 +380,6 @@ def replace(path, content):
 
 def write(values_path, runs_folder, path, log="run.log"):
     figures = extracted(values_path, runs_folder, log)
-    if list(figures) != list(CORNERS):
-        raise ModelError(values_path, "corners out of the model's order")
     replace(path, text(figures, f"written by pieplace.views.model from {values_path} and {runs_folder}"))
     return figures
 
