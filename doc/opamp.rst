@@ -1265,3 +1265,251 @@ the gain gm1 R0 from INN (inverting) or INP to OUT, the dominant pole 1/(2 pi R0
 ``tests/test_hand.py`` holds the gain and the pole within 1.4 times and the unity-gain frequency within 1.3 times at every corner, and all three within 1.2 times at tt. The hand unity-gain frequency reads 1.16 to 1.17 times high, so its 1.2 times at tt holds with little margin. The formula leaves out the capacitance that M6, M8 and the dummies add to OUT and the fold-node poles below the crossing, both of which lower the simulated figure. The sense is held too: at low frequency the phase from INP to OUT lies within 10 deg of 0 and from INN to OUT within 10 deg of 180.
 
 Three planted faults, patches in ``tests/faults`` that the test applies to a copy of the project, each fail their comparison: ``hand_gd3_doubled.patch`` (the gain and pole), ``hand_pi.patch`` (pi for 2 pi, the pole and unity-gain frequency) and ``hand_inputs_swapped.patch`` (INP and INN exchanged at the pair, which latches the follower at a rail and fails the sense).
+
+Behavioural model
+-----------------
+
+The behavioural model is a Verilog-A module of the op-amp, written from the figures of the extracted netlist at each corner. It stands in for the transistor netlist where a larger circuit is simulated, and it meets the loop, slew, swing and supply benches of the extracted op-amp within the tolerances below. ``make model`` writes ``build/va/opamp.va`` and compiles it with ``openvaf`` into ``build/va/opamp.osdi``. Nothing of the model is committed.
+
+The module is an OTA macro-model. The differential input drives a first-order lag (the second pole) and then a transconductance gm, whose output current is clamped at the rising and falling slew currents and flows into OUT. The output resistance rout returns OUT to mid-supply, so that gm rout is the DC gain and rout with the load sets the dominant pole. Near each rail a conductance turns on smoothly past a knee, so that the incremental gain falls and the output stops at its limits. The sourced output current is drawn from VDD and the sunk current flows into VSS. VDD also draws the quiescent current to VSS, IREF is loaded by 20 kohm to VSS, and each input carries its own capacitance to VSS. The model has no temperature or supply dependence of its own, no offset, noise or common-mode and supply rejection, and it does not follow IREF.
+
+Ports and parameter
+~~~~~~~~~~~~~~~~~~~
+
+The ports are those of the op-amp's subcircuit, in the same order (VDD VSS INP INN OUT IREF). The integer model parameter ``corner`` selects the figures of one corner, and ngspice refuses a value outside 0 to 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Corner
+     - Temperature (C)
+   * - 0
+     - tt
+     - 27
+   * - 1
+     - ss_cold
+     - -40
+   * - 2
+     - ss_hot
+     - 125
+   * - 3
+     - ff_cold
+     - -40
+   * - 4
+     - ff_hot
+     - 125
+
+The module is loaded by an ``osdi`` line in the ``.spiceinit`` beside the deck, or by ``pre_osdi`` in the deck's control section, and placed with an N line on a model card of the module ``opamp``:
+
+::
+
+    .subckt opamp VDD VSS INP INN OUT IREF
+    NMODEL VDD VSS INP INN OUT IREF opamp_model
+    .model opamp_model opamp corner=0
+    .ends
+
+Figures and parameters
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model is written from the sign-off run's values file (``build/signoff/opamp/spec/values.csv``, the rows dc_gain, ugf, phase_margin, supply_current, output_swing and slew_rate after extraction) and from three benches that ``make model`` runs on the extracted netlist itself with ``signoff sim signoff/opamp.toml slew swing input_cap --out build/va/sim -j 2``. The slew bench gives each edge (the row keeps only the lesser), the swing bench gives the output levels at which the open-loop gain falls to 54 dB (out_low, out_high), and ``benches/input_cap.sp`` gives the capacitance into each input of the follower at mid-supply and CL = 2 pF, at 1 MHz. No row uses the input capacitance bench. The lesser slew edge and the swing of these runs must agree with the values file within 0.1%, so that both are of one netlist. A values file that is missing, garbled, or lacks a row at a corner stops the build with the file and the reason, before the runs, and the earlier model stays in place.
+
+The two poles are those of a two-pole loop that has the extracted DC gain A0, unity-gain frequency fu and phase margin PM. At fu the phases of both poles add up to 180 deg - PM, and the product of their cosines is 1/A0. The difference of the two phases then follows from cos a cos b = (cos(a - b) + cos(a + b))/2, and each pole is fu over the tangent of its phase. In the follower INN loads OUT, so the load is CL plus the input capacitance of INN. rout sets the dominant pole with that load, gm is A0/rout, and each slew current is its extracted slew rate times the load. The knees are placed so that the gain falls to 54 dB exactly at out_low and out_high, with a knee width of 20 mV and a limiting conductance of 10^6/rout well past the knee. The quiescent current is the supply row less the 50 uA of IREF, which the supply bench counts.
+
+``make model`` on commit 1fd9bce, run by ``make test`` in a clean clone on 2 cores, wrote these parameters from the sign-off run of the same ``make test``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DC gain (dB)
+     - 72.04
+     - 72.18
+     - 70.52
+     - 73.40
+     - 71.45
+   * - Dominant pole at CL = 2 pF (kHz)
+     - 22.42
+     - 23.97
+     - 21.71
+     - 21.91
+     - 20.49
+   * - Second pole (MHz)
+     - 161.7
+     - 176.8
+     - 134.5
+     - 182.0
+     - 138.2
+   * - gm (mS)
+     - 1.268
+     - 1.376
+     - 1.033
+     - 1.449
+     - 1.086
+   * - rout (Mohm)
+     - 3.153
+     - 2.954
+     - 3.251
+     - 3.227
+     - 3.442
+   * - Slew current, rising and falling (uA)
+     - 246.1, 208.7
+     - 250.5, 206.3
+     - 238.3, 207.8
+     - 250.1, 209.4
+     - 237.5, 210.9
+   * - Output at 54 dB, low and high (V)
+     - 0.580, 2.574
+     - 0.508, 2.645
+     - 0.708, 2.448
+     - 0.504, 2.652
+     - 0.693, 2.460
+   * - Knees, low and high (V)
+     - 0.342, 2.812
+     - 0.271, 2.882
+     - 0.466, 2.689
+     - 0.270, 2.886
+     - 0.454, 2.699
+   * - Quiescent current, IREF left out (mA)
+     - 0.612
+     - 0.611
+     - 0.608
+     - 0.617
+     - 0.613
+   * - Input capacitance, INP and INN (fF)
+     - 252.8, 252.0
+     - 249.1, 248.3
+     - 255.6, 254.8
+     - 251.6, 250.8
+     - 258.0, 257.2
+
+Comparison with the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-check`` runs the loop, slew, swing and supply decks of ``benches/`` on the model at every corner, each with its own measurement lines and with a subcircuit ``opamp`` that holds the model instance in place of the transistor netlist. ``signoff sim`` takes the cells of the configuration, so these are the project's own ngspice runs (``python -m pieplace.views.model compare``), one thread each, in ``build/va/check/BENCH/CORNER``. Each figure that a deck prints is held to the extracted figure at the same corner, and ``build/va/check/comparison.csv`` keeps them all. A bench that fails to run, or a log that lacks a figure, prints it as not a number, or reports an ngspice error, fails its comparisons. ``make test`` runs the check after the sign-off runs, because it reads the values file that the sign-off run of the op-amp has just written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Held within
+   * - DC gain
+     - 1 dB
+   * - Unity-gain frequency
+     - 5%
+   * - Phase margin
+     - 3 deg
+   * - Slew rate, each edge
+     - 10%
+   * - Output swing
+     - 50 mV
+   * - Supply current
+     - 5%
+
+``make model-check`` on commit 1fd9bce, run by ``make test`` in a clean clone on 2 cores (``.ci/run``, which passed in 22.6 minutes), met every comparison at the five corners. The sign-off run of the same ``make test`` (``signoff run signoff/opamp.toml``) ended in SIGNOFF PASS, and its values file matches digit for digit that of the sign-off run on commit b85e80e, from which the test's figures are copied. The largest differences were 0.014% in the unity-gain frequency, 0.0014 deg in the phase margin, 0.001% in the supply current and 1 uV in the swing. The DC gain and the slew rates agree to the seven digits that ngspice prints for the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DC gain (dB), extracted
+     - 72.04
+     - 72.18
+     - 70.52
+     - 73.40
+     - 71.45
+   * - DC gain (dB), model
+     - 72.04
+     - 72.18
+     - 70.52
+     - 73.40
+     - 71.45
+   * - Unity-gain frequency (MHz), extracted
+     - 80.28
+     - 87.32
+     - 65.56
+     - 91.51
+     - 68.61
+   * - Unity-gain frequency (MHz), model
+     - 80.30
+     - 87.33
+     - 65.56
+     - 91.52
+     - 68.61
+   * - Phase margin (deg), extracted
+     - 63.61
+     - 63.73
+     - 64.04
+     - 63.31
+     - 63.62
+   * - Phase margin (deg), model
+     - 63.61
+     - 63.73
+     - 64.04
+     - 63.31
+     - 63.62
+   * - Slew rate, rising (V/us), extracted
+     - 109.3
+     - 111.4
+     - 105.7
+     - 111.1
+     - 105.2
+   * - Slew rate, rising (V/us), model
+     - 109.3
+     - 111.4
+     - 105.7
+     - 111.1
+     - 105.2
+   * - Slew rate, falling (V/us), extracted
+     - 92.7
+     - 91.8
+     - 92.2
+     - 93.0
+     - 93.4
+   * - Slew rate, falling (V/us), model
+     - 92.7
+     - 91.8
+     - 92.2
+     - 93.0
+     - 93.4
+   * - Output swing (V), extracted
+     - 1.994
+     - 2.137
+     - 1.740
+     - 2.148
+     - 1.768
+   * - Output swing (V), model
+     - 1.994
+     - 2.137
+     - 1.740
+     - 2.148
+     - 1.768
+   * - Supply current (mA), extracted
+     - 0.6623
+     - 0.6608
+     - 0.6576
+     - 0.6675
+     - 0.6630
+   * - Supply current (mA), model
+     - 0.6623
+     - 0.6608
+     - 0.6576
+     - 0.6675
+     - 0.6630
+
+Tests
+~~~~~
+
+``tests/test_model.py`` writes, compiles and compares the model at every corner from a committed copy of the figures (``tests/fixtures/model``, whose README names the runs and commits), and holds each tolerance at a case just inside and one just past it, with the model above and below the extracted figure. It refuses values files that are missing, empty, not text, garbled, lack a corner or a row at one corner, hold a row twice, on the schematic, in another unit or at an unknown corner, each with the file, the line where there is one, and the reason, and a refused file leaves the earlier model in place. Logs that lack a figure, print it twice with two values, as not a number or with trailing text, or hold a failed measure or an ngspice error are refused, and so are slew and swing runs that disagree with the values file. The lesser slew edge is taken in both orders. A missing openvaf or ngspice, a model that does not compile (the earlier compiled model stays) and a corner of 5 fail.
+
+Two planted faults are patches in ``tests/faults`` that the test applies to a copy of the model writer. ``model_half_pole.patch`` writes the second pole at half its value, which fails the phase margin and the unity-gain frequency at every corner. ``model_swapped_slew.patch`` swaps the rising and falling slew currents, which fails both slew edges at every corner. The rising edge then reads 11.2% (ff_hot) to 17.6% (ss_cold) slow, and the falling edge 12.7% to 21.4% fast.
