@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -372,9 +371,8 @@ def replace(path, content):
     """Writes a file whole or not at all, so that a failure leaves the earlier one in place."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(content)
+    temporary = path.with_name(f".{path.name}.new")
+    temporary.write_text(content)
     os.replace(temporary, path)
 
 
