@@ -74,6 +74,12 @@ def test_bench_that_prints_nothing_fails_its_comparisons(built, figures, tmp_pat
                if item.tolerance.bench == "loop")
 
 
+def test_corner_alone_runs_at_its_own_index(built, figures, tmp_path):
+    comparisons = model.compare(built / "opamp.osdi", {"ss_hot": figures["ss_hot"]}, BENCHES, tmp_path / "check")
+    assert failing(comparisons) == []
+    assert ".model opamp_model opamp corner=2" in (tmp_path / "check" / "loop" / "ss_hot" / "run.sp").read_text()
+
+
 def test_missing_compiled_model_fails(figures, tmp_path):
     with pytest.raises(model.ModelError, match="no such compiled model"):
         model.compare(tmp_path / "opamp.osdi", figures, BENCHES, tmp_path / "check")

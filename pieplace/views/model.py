@@ -443,7 +443,8 @@ def compare(osdi, figures, benches, folder, jobs=1):
     """Every tolerance at every corner, from the bench decks run on the model."""
     if not Path(osdi).is_file():
         raise ModelError(osdi, "no such compiled model")
-    runs = [(bench, index, corner) for index, corner in enumerate(figures) for bench in BENCHES]
+    indices = {corner: index for index, corner in enumerate(CORNERS)}
+    runs = [(bench, indices[corner], corner) for corner in figures for bench in BENCHES]
 
     def run(bench, index, corner):
         try:
@@ -456,9 +457,9 @@ def compare(osdi, figures, benches, folder, jobs=1):
         printed = dict(zip(runs, pool.map(lambda job: run(*job), runs)))
 
     comparisons = []
-    for index, corner in enumerate(figures):
+    for corner in figures:
         for tolerance in TOLERANCES:
-            found, failure = printed[tolerance.bench, index, corner]
+            found, failure = printed[tolerance.bench, indices[corner], corner]
             comparisons.append(Comparison(corner, tolerance, found.get(tolerance.printed, math.nan),
                                           getattr(figures[corner], tolerance.figure), failure))
     return comparisons
