@@ -18,20 +18,20 @@ Results
      - Hand / sigma, 500
      - Within 20%
    * - tt
-     - 0.989
-     - -0.209
-     - 0.811
-     - -0.121
+     - 1.056
+     - -0.156
+     - 0.658
+     - -0.174
      - 1.002
-     - 1.013
+     - 0.949
      - yes
    * - ss_hot
-     - 1.024
-     - -0.231
-     - 0.864
-     - -0.141
+     - 1.096
+     - -0.176
+     - 0.695
+     - -0.210
      - 1.054
-     - 1.030
+     - 0.962
      - yes
 
 The hand estimate lies within 20% of the 500-sample sigma at both corners. At 95% confidence a sigma taken over 500 samples is known to about +-6%, and one over 40 samples to about +-22%, so the 40-sample figures of sign-off are printed for comparison only. The mean of 500 samples is known to about +-0.09 sigma.
@@ -110,7 +110,7 @@ The fold cascodes M7, M8 and the mirror cascodes M5, M6 are left out. A threshol
 Runs
 ----
 
-The runs were made on commit 6d09621 with a clean work tree. ``make offset-500`` ran these commands in turn, and the four offset runs took 96 s in all on 8 cores:
+The runs were made on commit b85e80e with a clean work tree. ``make offset-500`` ran these commands in turn, and the four offset runs took 47 s in all on 8 cores:
 
 .. code-block:: text
 
