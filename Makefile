@@ -59,7 +59,10 @@ fault-draw: views
 	  --blocks $$($(PYTHON) -m pieplace cells $(BLOCKS))
 
 # a study, run at review: phase margin of the follower from 0.5 to 10 pF at every corner, plotted for tt and the worst
+# the commit and the state of the work tree are kept beside the plot, as the datasheet names the run that made it
 trend: views
+	rm -rf build/trend && mkdir -p build/trend
+	git rev-parse --short HEAD > build/trend/commit && git status --porcelain > build/trend/status
 	$(PYTHON) -m pieplace.analysis.trend build/trend
 
 # every binding row of the op-amp on the schematic at every corner, which signoff run no longer judges once a layout exists
