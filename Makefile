@@ -14,7 +14,7 @@ BLOCK_SPICE := $(patsubst cells/%.yaml,build/spice/%.spice,$(BLOCKS))
 BLOCK_TCL := $(patsubst cells/%.yaml,build/tcl/%.tcl,$(BLOCKS))
 BLOCK_GDS := $(patsubst cells/%.yaml,build/gds/%.gds,$(BLOCKS))
 
-.PHONY: views check fault-draw trend schematic-rows coupling test offset-500 opamp-rc clean
+.PHONY: views check fault-draw trend schematic-rows coupling test offset-500 opamp-rc datasheet clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
@@ -134,6 +134,11 @@ opamp-rc: views
 	cp -r build/signoff/opamp/spec build/signoff/opamp/report.json $(RC)/
 	$(PYTHON) -m pieplace.analysis.shorted build/signoff/opamp $(RC)/shorted -j $$(nproc)
 	test "$$(cat $(RC)/exit)" = 0
+
+# the op-amp's datasheet, after signoff run signoff/opamp.toml, make schematic-rows, make trend and make offset-500
+# it refuses a report whose inputs differ from the files now built, so views must not draw the GDS again after the run
+datasheet: views
+	$(PYTHON) -m pieplace.views.datasheet build/doc/opamp.html
 
 clean:
 	rm -rf build spec
