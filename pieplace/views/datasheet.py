@@ -105,9 +105,12 @@ class Run:
     command: str
     commit: str
     tie: str
+    by_inputs: bool = False
 
     @property
     def named(self):
+        if self.by_inputs:
+            return f"``{self.command}``, tied to commit {self.commit} by its inputs"
         return f"``{self.command}`` on commit {self.commit}"
 
 
@@ -258,7 +261,7 @@ def read_report(root, limits, tree):
 
     tie = (f"the sha256 of each of its {len(inputs)} inputs equals that of the file now built, "
            f"in a clean work tree at commit {tree.commit}")
-    return report, Run(f"signoff run {CONFIG}", tree.commit, tie)
+    return report, Run(f"signoff run {CONFIG}", tree.commit, tie, by_inputs=True)
 
 
 def read_run_values(path, limits, netlist):
@@ -774,8 +777,8 @@ def page(sheet, images):
 
     text += heading("Layout", "-")
     text += image(images["layout"],
-                  f"Drawn layers of ``{GDS}``, each merged over the whole hierarchy. The sign-off run judged this "
-                  f"file in {signoff.named}.")
+                  f"Drawn layers of ``{GDS}``, each merged over the whole hierarchy. This is the file judged by "
+                  f"{signoff.named}.")
 
     text += heading("Comparison with the paper", "-")
     text += paragraph(
