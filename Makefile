@@ -8,19 +8,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIBRARY := $(wildcard pieplace/*.py pieplace/templates/*.j2)
 WRITER := $(wildcard pieplace/layout/*.py)
+VIEWS := $(wildcard pieplace/views/*.py)
 
 # each block file holds the block of its own name, sized on the cells of $(SIZING)
 BLOCK_SPICE := $(patsubst cells/%.yaml,build/spice/%.spice,$(BLOCKS))
 BLOCK_TCL := $(patsubst cells/%.yaml,build/tcl/%.tcl,$(BLOCKS))
 BLOCK_GDS := $(patsubst cells/%.yaml,build/gds/%.gds,$(BLOCKS))
+BLOCK_SYM := $(patsubst cells/%.yaml,build/xschem/%.sym,$(BLOCKS))
 
-.PHONY: views check fault-draw trend schematic-rows coupling test offset-500 opamp-rc clean
+.PHONY: views symbols check fault-draw trend schematic-rows coupling test offset-500 opamp-rc clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
 views: $(VENV)/.installed
 	cells=$$($(PYTHON) -m pieplace cells $(SIZING)) && $(MAKE) $$(printf 'build/gds/%s.gds ' $$cells) $(BLOCK_SPICE) \
-	  $(BLOCK_GDS)
+	  $(BLOCK_GDS) $$(printf 'build/xschem/%s.sym ' $$cells) $(BLOCK_SYM)
+
+symbols: $(VENV)/.installed
+	cells=$$($(PYTHON) -m pieplace cells $(SIZING)) && $(MAKE) $$(printf 'build/xschem/%s.sym ' $$cells) $(BLOCK_SYM)
 
 $(VENV)/.installed: pyproject.toml
 	test -x $(PYTHON) || python3 -m venv $(VENV)
@@ -40,6 +45,13 @@ build/tcl/%.tcl: build/spice/%.spice $(WRITER)
 # a block places the group subcells of its cells, drawn again under the block's name
 $(BLOCK_TCL): build/tcl/%.tcl: build/spice/%.spice $(WRITER)
 	$(PYTHON) -m pieplace.layout --block $< $@
+
+# xschem symbols, their pins read from the rendered .subckt line and placed by the roles in the sizing file
+build/xschem/%.sym: build/spice/%.spice $(SIZING) $(VIEWS)
+	$(PYTHON) -m pieplace.views symbol $(SIZING) build/xschem $*
+
+$(BLOCK_SYM): build/xschem/%.sym: build/spice/%.spice cells/%.yaml $(SIZING) $(VIEWS)
+	$(PYTHON) -m pieplace.views symbol cells/$*.yaml build/xschem $*
 
 # a GDS and a LEF newer than the script are the proof of a finished run, whatever magic's exit code
 build/gds/%.gds: build/tcl/%.tcl
