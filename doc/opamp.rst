@@ -1265,3 +1265,60 @@ the gain gm1 R0 from INN (inverting) or INP to OUT, the dominant pole 1/(2 pi R0
 ``tests/test_hand.py`` holds the gain and the pole within 1.4 times and the unity-gain frequency within 1.3 times at every corner, and all three within 1.2 times at tt. The hand unity-gain frequency reads 1.16 to 1.17 times high, so its 1.2 times at tt holds with little margin. The formula leaves out the capacitance that M6, M8 and the dummies add to OUT and the fold-node poles below the crossing, both of which lower the simulated figure. The sense is held too: at low frequency the phase from INP to OUT lies within 10 deg of 0 and from INN to OUT within 10 deg of 180.
 
 Three planted faults, patches in ``tests/faults`` that the test applies to a copy of the project, each fail their comparison: ``hand_gd3_doubled.patch`` (the gain and pole), ``hand_pi.patch`` (pi for 2 pi, the pole and unity-gain frequency) and ``hand_inputs_swapped.patch`` (INP and INN exchanged at the pair, which latches the follower at a rail and fails the sense).
+
+Symbol
+------
+
+``make views`` writes an xschem symbol, ``build/xschem/CELL.sym``, for every primitive cell and for the op-amp, through ``python -m pieplace.views symbol SIZING FOLDER [CELL ...]`` (``make symbols`` writes the symbols alone). The pins and their order are read from the ``.subckt`` line of the rendered netlist ``build/spice/CELL.spice``, which must list the ports of the sizing file in the same order. Each pin is placed by the port's role in the sizing file, and each side holds its pins in port order, 20 units apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Side
+     - Pin direction
+   * - input
+     - left
+     - in
+   * - output
+     - right
+     - out
+   * - inout
+     - right, below the outputs
+     - inout
+   * - supply
+     - top
+     - inout
+   * - ground
+     - bottom
+     - inout
+
+The op-amp's symbol has INP, INN and IREF on the left from the top, OUT on the right, VDD on top and VSS at the bottom. The symbol is of type subcircuit with the format ``@name @pinlist @symname``, and its ``spice_sym_def`` attribute includes the rendered netlist by its absolute path. xschem then takes the pin order of ``@pinlist`` from that netlist's ``.subckt`` line and looks for no schematic of the cell, so the op-amp placed as XDUT on nets named as in the testbenches netlists to ``XDUT VDD VSS INP INN OUT IREF opamp``, the line of ``benches/loop.sp``. A port without a role stops the build with the file and the key and leaves earlier symbols in place (``cells/primitives.yaml: cells.pair_nmos.roles.TAIL: port TAIL has no role, ...``), as does a rendered netlist whose ports differ from the sizing file. ``tests/test_symbol.py`` checks every symbol's pins, order and sides with a reader of its own, and netlists all nine symbols in xschem's batch mode.
+
+The follower testbench ``tests/cases/follower.sch`` is drawn in xschem on the op-amp's symbol under the conditions of the loop bench: CL = 2 pF, IREF 50 uA from VDD, INP at VDD/2 and the same double-injection probe between OUT and INN. Its control code, a code block of the schematic, prints the unity-gain frequency and phase margin of the loop gain, its phase at 1 Hz, and the error of OUT 100 ns after a 10 mV step at INP (the change of OUT less that of INP). ``tests/test_follower.py`` netlists the schematic with xschem in batch mode, in a HOME of its own because CI runs with an empty HOME, and runs the netlist as the bench ``follower`` of ``signoff/opamp.toml``, whose deck is the ``[vars]`` entry ``follower``. signoff drops the netlist's own copy of the op-amp and gives the deck the schematic that the loop bench gets, so both run on the same netlist, and ngspice warns that the primitive cells of the dropped ``.include`` are defined twice. No row uses the bench, so ``signoff run`` does not run it. The test compares the follower with ``signoff sim signoff/opamp.toml loop --schematic --corner tt``. On commit e357739, ``.venv/bin/python -m pytest -q -s tests/test_follower.py`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, schematic
+     - Follower
+     - Loop bench
+     - Held to
+   * - unity-gain frequency (MHz)
+     - 86.105
+     - 86.105
+     - within 1%
+   * - phase margin (deg)
+     - 66.616
+     - 66.616
+     - within 1 deg
+   * - phase of the loop gain at 1 Hz (deg)
+     - -0.0024
+     - -0.0024
+     - within 1 deg of the loop bench and of 0 deg
+   * - error of OUT 100 ns after the step (mV)
+     - -0.003
+     -
+     - within 1 mV
+
+The planted fault ``tests/faults/symbol_swapped_inputs.patch`` makes the writer draw each side's pins in name order, which puts INN where INP belongs and INP where INN belongs. The follower drawn on the correct symbol then netlists to ``XDUT VDD VSS INN INP OUT IREF opamp``, and OUT is fed back to INP. Such a follower can settle at an operating point 0.2% from the right one, where the probe reads -T, whose magnitude and unity-gain frequency are those of T (design review, finding 15), so the test requires the phase at 1 Hz and the step to fail. In the run above, ngspice's operating point put OUT at VDD instead. The loop gain was -154 dB at 1 Hz with no unity crossing, so signoff voided the run and the follower printed no unity-gain frequency or phase margin, the phase at 1 Hz read 170.4 deg, and OUT stayed at the rail, an error of -10.0 mV. All five comparisons failed.
