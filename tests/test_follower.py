@@ -8,6 +8,8 @@ import pytest
 from spicelib.raw.raw_write import RawWrite, Trace
 
 import xschem_batch
+from opamp_standins import CASES, params
+from pieplace.analysis import pair
 from pieplace.views import follower
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -137,6 +139,52 @@ def test_raw_file_without_loop_gain_is_refused(tmp_path):
 def test_missing_raw_file_is_refused(tmp_path):
     with pytest.raises(follower.FollowerError, match="no such file"):
         follower.low_frequency_phase(tmp_path / "loop.raw")
+
+
+# the schematic's own figures on single-pole stand-ins, run by ngspice alone because signoff would simulate the
+# configured op-amp in place of a stand-in
+
+CLOAD = 2e-12
+STEP_V = 10e-3
+SETTLE_S = 100e-9
+
+
+def single_pole_hand(case):
+    # INN's capacitance stands beside CL, because the probe's voltage source ties INN to OUT
+    p = params(case)
+    gain = p["gm"] * p["r0"]
+    pole = 1 / (2 * math.pi * p["r0"] * (CLOAD + p["cin"]))
+    unity = pole * math.sqrt(gain ** 2 - 1)
+    tau = p["r0"] * (CLOAD + p["cin"]) / (1 + gain)
+    error = -STEP_V * (1 / (1 + gain) + gain / (1 + gain) * math.exp(-SETTLE_S / tau))
+    return {"ugf_mhz": unity / 1e6, "pm_deg": 180 - math.degrees(math.atan(unity / pole)),
+            "phase_low_deg": -math.degrees(math.atan(1 / pole)), "step_error_mv": error * 1e3}
+
+
+@pytest.fixture(scope="module")
+def netlisted(tmp_path_factory):
+    assert (BUILT / "opamp.sym").is_file(), f"{BUILT / 'opamp.sym'} is missing (make views writes it)"
+    folder = tmp_path_factory.mktemp("netlisted")
+    text, _ = xschem_batch.netlist(SCHEMATIC, [BUILT], folder, "follower.spice")
+    return text
+
+
+@pytest.mark.parametrize("case, settles", [("step_settled", True), ("step_unsettled", False)])
+def test_schematic_figures_on_a_single_pole_stand_in(netlisted, tmp_path, case, settles):
+    include = f".include {(SPICE / 'opamp.spice').resolve()}"
+    assert netlisted.splitlines().count(include) == 1, f"no {include} in the netlist\n{netlisted}"
+    bench = tmp_path / "follower.spice"
+    bench.write_text(netlisted.replace(include + "\n", ""))
+    figures = pair.run(pair.deck(bench, CASES / f"opamp_{case}.spice", pair.header()), tmp_path / "run",
+                       figure="step_error_mv")
+
+    hand = single_pole_hand(case)
+    assert figures["ugf_mhz"] == pytest.approx(hand["ugf_mhz"], rel=0.002)
+    assert figures["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.05)
+    assert figures["phase_low_deg"] == pytest.approx(hand["phase_low_deg"], abs=0.001)
+    assert figures["step_error_mv"] == pytest.approx(hand["step_error_mv"], rel=0.01)
+    step = follower.compare(figures, hand)[-1]
+    assert step.passed == settles, step.line()
 
 
 # the follower drawn in xschem against the loop bench, at tt on the schematic
