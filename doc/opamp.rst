@@ -1321,4 +1321,6 @@ The follower testbench ``tests/cases/follower.sch`` is drawn in xschem on the op
      -
      - within 1 mV
 
+The schematic's own measurements are checked on two single-pole stand-ins of the op-amp (``tests/cases/opamp_step_settled.spice`` and ``opamp_step_unsettled.spice``), whose figures are worked out by hand in the test. These runs take out the netlist's ``.include`` and run ngspice alone, because signoff would simulate the configured op-amp in place of a stand-in. On commit a81cad2 the unity-gain frequency, phase margin and phase at 1 Hz agree with the hand figures within 0.2%, 0.05 deg and 0.001 deg, and the step errors read -0.951 and -1.051 mV against -0.950 and -1.050 mV by hand, so the first passes the 1 mV window and the second fails it.
+
 The planted fault ``tests/faults/symbol_swapped_inputs.patch`` makes the writer draw each side's pins in name order, which puts INN where INP belongs and INP where INN belongs. The follower drawn on the correct symbol then netlists to ``XDUT VDD VSS INN INP OUT IREF opamp``, and OUT is fed back to INP. Such a follower can settle at an operating point 0.2% from the right one, where the probe reads -T, whose magnitude and unity-gain frequency are those of T (design review, finding 15), so the test requires the phase at 1 Hz and the step to fail. In the run above, ngspice's operating point put OUT at VDD instead. The loop gain was -154 dB at 1 Hz with no unity crossing, so signoff voided the run and the follower printed no unity-gain frequency or phase margin, the phase at 1 Hz read 170.4 deg, and OUT stayed at the rail, an error of -10.0 mV. All five comparisons failed.
