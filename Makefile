@@ -16,7 +16,7 @@ BLOCK_TCL := $(patsubst cells/%.yaml,build/tcl/%.tcl,$(BLOCKS))
 BLOCK_GDS := $(patsubst cells/%.yaml,build/gds/%.gds,$(BLOCKS))
 BLOCK_SYM := $(patsubst cells/%.yaml,build/xschem/%.sym,$(BLOCKS))
 
-.PHONY: views symbols check fault-draw trend schematic-rows coupling test offset-500 opamp-rc clean
+.PHONY: views symbols check fault-draw trend schematic-rows coupling test offset-500 opamp-rc datasheet clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
@@ -71,7 +71,10 @@ fault-draw: views
 	  --blocks $$($(PYTHON) -m pieplace cells $(BLOCKS))
 
 # a study, run at review: phase margin of the follower from 0.5 to 10 pF at every corner, plotted for tt and the worst
+# the commit and the state of the work tree are kept beside the plot, as the datasheet names the run that made it
 trend: views
+	rm -rf build/trend && mkdir -p build/trend
+	git rev-parse --short HEAD > build/trend/commit && git status --porcelain > build/trend/status
 	$(PYTHON) -m pieplace.analysis.trend build/trend
 
 # every binding row of the op-amp on the schematic at every corner, which signoff run no longer judges once a layout exists
@@ -143,6 +146,11 @@ opamp-rc: views
 	cp -r build/signoff/opamp/spec build/signoff/opamp/report.json $(RC)/
 	$(PYTHON) -m pieplace.analysis.shorted build/signoff/opamp $(RC)/shorted -j $$(nproc)
 	test "$$(cat $(RC)/exit)" = 0
+
+# the op-amp's datasheet, after signoff run signoff/opamp.toml, make schematic-rows, make trend and make offset-500
+# it refuses a report whose inputs differ from the files now built, so views must not draw the GDS again after the run
+datasheet: views
+	$(PYTHON) -m pieplace.views.datasheet build/doc/opamp.html
 
 clean:
 	rm -rf build spec
