@@ -8,19 +8,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIBRARY := $(wildcard pieplace/*.py pieplace/templates/*.j2)
 WRITER := $(wildcard pieplace/layout/*.py)
+VIEWS := $(wildcard pieplace/views/*.py)
 
 # each block file holds the block of its own name, sized on the cells of $(SIZING)
 BLOCK_SPICE := $(patsubst cells/%.yaml,build/spice/%.spice,$(BLOCKS))
 BLOCK_TCL := $(patsubst cells/%.yaml,build/tcl/%.tcl,$(BLOCKS))
 BLOCK_GDS := $(patsubst cells/%.yaml,build/gds/%.gds,$(BLOCKS))
+BLOCK_SYM := $(patsubst cells/%.yaml,build/xschem/%.sym,$(BLOCKS))
 
-.PHONY: views check fault-draw trend schematic-rows coupling model model-check test offset-500 opamp-rc clean
+.PHONY: views symbols check fault-draw trend schematic-rows coupling model model-check test offset-500 opamp-rc datasheet clean
 .SECONDARY:
 
 # the cell list comes from the sizing file, so a file that can't be read stops the build here
 views: $(VENV)/.installed
 	cells=$$($(PYTHON) -m pieplace cells $(SIZING)) && $(MAKE) $$(printf 'build/gds/%s.gds ' $$cells) $(BLOCK_SPICE) \
-	  $(BLOCK_GDS)
+	  $(BLOCK_GDS) $$(printf 'build/xschem/%s.sym ' $$cells) $(BLOCK_SYM)
+
+symbols: $(VENV)/.installed
+	cells=$$($(PYTHON) -m pieplace cells $(SIZING)) && $(MAKE) $$(printf 'build/xschem/%s.sym ' $$cells) $(BLOCK_SYM)
 
 $(VENV)/.installed: pyproject.toml
 	test -x $(PYTHON) || python3 -m venv $(VENV)
@@ -41,6 +46,13 @@ build/tcl/%.tcl: build/spice/%.spice $(WRITER)
 $(BLOCK_TCL): build/tcl/%.tcl: build/spice/%.spice $(WRITER)
 	$(PYTHON) -m pieplace.layout --block $< $@
 
+# xschem symbols, their pins read from the rendered .subckt line and placed by the roles in the sizing file
+build/xschem/%.sym: build/spice/%.spice $(SIZING) $(VIEWS)
+	$(PYTHON) -m pieplace.views symbol $(SIZING) build/xschem $*
+
+$(BLOCK_SYM): build/xschem/%.sym: build/spice/%.spice cells/%.yaml $(SIZING) $(VIEWS)
+	$(PYTHON) -m pieplace.views symbol cells/$*.yaml build/xschem $*
+
 # a GDS and a LEF newer than the script are the proof of a finished run, whatever magic's exit code
 build/gds/%.gds: build/tcl/%.tcl
 	@mkdir -p build/log build/mag build/gds build/lef
@@ -59,7 +71,10 @@ fault-draw: views
 	  --blocks $$($(PYTHON) -m pieplace cells $(BLOCKS))
 
 # a study, run at review: phase margin of the follower from 0.5 to 10 pF at every corner, plotted for tt and the worst
+# the commit and the state of the work tree are kept beside the plot, as the datasheet names the run that made it
 trend: views
+	rm -rf build/trend && mkdir -p build/trend
+	git rev-parse --short HEAD > build/trend/commit && git status --porcelain > build/trend/status
 	$(PYTHON) -m pieplace.analysis.trend build/trend
 
 # every binding row of the op-amp on the schematic at every corner, which signoff run no longer judges once a layout exists
@@ -150,6 +165,11 @@ opamp-rc: views
 	cp -r build/signoff/opamp/spec build/signoff/opamp/report.json $(RC)/
 	$(PYTHON) -m pieplace.analysis.shorted build/signoff/opamp $(RC)/shorted -j $$(nproc)
 	test "$$(cat $(RC)/exit)" = 0
+
+# the op-amp's datasheet, after signoff run signoff/opamp.toml, make schematic-rows, make trend and make offset-500
+# it refuses a report whose inputs differ from the files now built, so views must not draw the GDS again after the run
+datasheet: views
+	$(PYTHON) -m pieplace.views.datasheet build/doc/opamp.html
 
 clean:
 	rm -rf build spec
