@@ -137,6 +137,58 @@ The three cases of the second reading concern the layout checker and the oscilla
      - The oscillator's ports and the source of its current and thresholds are defined with its schematic. If a resistor sets the frequency, the clock bench also runs at the kit's resistor corners against 9 to 11 MHz.
      - Not built yet (``pieplace:oscillator:reference``).
 
+Third and fourth rounds
+-----------------------
+
+The third round read the oscillator, the views, the crossing study and the rule scripts, and the fourth the oscillator's layout and the fully differential op-amp. Of their findings only the symbol's is built and tested. The others stand in ``signoff/pending`` with the part they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 6 38 30
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The symbol test cannot see INP and INN swapped
+     - With the pins swapped the follower feeds OUT back to INP and can settle 0.2% from the right operating point, where the probe reads -T, whose magnitude and unity-gain frequency are those of T.
+     - high
+     - The follower test also holds the phase margin within 1 deg, the phase of the loop gain at low frequency and a 10 mV step that OUT must follow, and the swapped-pin patch stays as its fault.
+     - ``tests/test_follower.py`` runs the follower drawn in xschem on the op-amp's symbol against the loop bench at tt, and its planted patch ``tests/faults/symbol_swapped_inputs.patch`` must fail the phase at 1 Hz and the step. ``test_loop_probe_reading_minus_t_fails_on_phase_alone`` feeds -T to the comparison. In the run on commit e357739 the swapped follower went to VDD and failed all five comparisons, so the 0.2% operating point itself was not reached in ngspice (the op-amp's design document, section Symbol).
+   * - 16
+     - A layer that a cell does not draw fails every clean cell in the rule scripts
+     - No cell draws TopMetal2, and a PMOS-only cell has no N+ active outside a well.
+     - high
+     - A layer or class that is not drawn is reported as such and passes, and a missing GDS, an unknown layer or a run that measured no shape fails, with planted cases on both sides of each class edge written at test time.
+     - Not built yet (``pieplace:check:lu_b`` and ``pieplace:check:wide_metal``).
+   * - 17
+     - A compensation capacitor on OUT would break the hand analysis
+     - A 1 to 1.3 pF capacitor on OUT makes the .ac results see 3.0 to 3.3 pF while the hand code uses CL = 2 pF.
+     - low
+     - None for the built op-amp, which has no capacitor on OUT. One added later enters the hand analysis.
+     - The hand-analysis tests of ``tests/test_hand.py`` at five corners on the built op-amp.
+   * - 18
+     - The crossing study holds the op-amp at 3.0 V, outside its 3.3 V specification
+     - The swing at 3.0 V reads 1.445 Vpp at ss_hot and 1.472 Vpp at ff_hot on the extracted op-amp.
+     - medium
+     - The study runs the op-amp from 3.0 to 3.6 V and lists a miss as a ``pieplace:crossing:`` row unless it is mended.
+     - Not built yet (``pieplace:study:crossing``).
+   * - 19
+     - The oscillator's period counts each delay once
+     - The capacitor runs past each threshold for one delay and needs the same again to come back, so each delay counts twice in the period.
+     - medium
+     - The period counts both delays twice and the whole capacitance on the timing node, and the duty measurement is tested on a 3 to 2 case in both orders.
+     - Not built yet (``oscillator:spec``).
+   * - 20 to 26
+     - The fully differential op-amp's common-mode loop, hand figures, systematic error and swing
+     - Findings 20 to 26 of the design review's fourth round.
+     - high and medium
+     - As the plan's section Fully differential op-amp now gives them.
+     - Not built yet (``opamp_fd:spec``).
+
 Probes of the layout checker
 ----------------------------
 
