@@ -34,6 +34,13 @@ def scatter_pct(samples):
     return 100 * 1.96 / math.sqrt(2 * (samples - 1))
 
 
+def outside_scatter(runs):
+    """Corners whose 40-sample sigma lies outside the 95% scatter of a 40-sample estimate about the 500-sample one."""
+    band = scatter_pct(SIGNOFF_SAMPLES) / 100
+    return [corner for corner in CORNERS
+            if not offset.within(runs[corner][SIGNOFF_SAMPLES]["sigma"], runs[corner][SAMPLES]["sigma"], band)]
+
+
 def listed(names):
     names = [f"``{name}``" for name in names]
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
@@ -99,6 +106,12 @@ def report(folder):
         f"+-{scatter_pct(SAMPLES):.0f}%, and one over 40 samples to about +-{scatter_pct(SIGNOFF_SAMPLES):.0f}%, "
         "so the 40-sample figures of sign-off are printed for comparison only. "
         f"The mean of 500 samples is known to about +-{1.96 / math.sqrt(SAMPLES):.2f} sigma.")
+    apart = outside_scatter(runs)
+    if apart:
+        gaps = " and ".join(f"{100 * (runs[corner][SIGNOFF_SAMPLES]['sigma'] / runs[corner][SAMPLES]['sigma'] - 1):+.0f}%"
+                            for corner in apart)
+        text[-1] += (f" At {' and '.join(apart)} the 40-sample sigma lies outside that band ({gaps} against the "
+                     "500-sample sigma), so the 40-sample rows, which take seeds 1 to 40, read the offset low there.")
     text.append("")
 
     text += ["Hand estimate", "-------------", ""]

@@ -34,7 +34,7 @@ Results
      - 0.962
      - yes
 
-The hand estimate lies within 20% of the 500-sample sigma at both corners. At 95% confidence a sigma taken over 500 samples is known to about +-6%, and one over 40 samples to about +-22%, so the 40-sample figures of sign-off are printed for comparison only. The mean of 500 samples is known to about +-0.09 sigma.
+The hand estimate lies within 20% of the 500-sample sigma at both corners. At 95% confidence a sigma taken over 500 samples is known to about +-6%, and one over 40 samples to about +-22%, so the 40-sample figures of sign-off are printed for comparison only. The mean of 500 samples is known to about +-0.09 sigma. At tt and ss_hot the 40-sample sigma lies outside that band (-38% and -37% against the 500-sample sigma), so the 40-sample rows, which take seeds 1 to 40, read the offset low there.
 
 Hand estimate
 -------------

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from pathlib import Path
 
@@ -121,3 +122,22 @@ def test_hand_estimate_at_tt_near_earlier_samples():
     figures = offset.estimate(offset.run_point("tt"))
     assert offset.within(figures["sigma_mv"], EARLIER_TT_SIGMA_MV), figures
     assert figures["cascode_share"] < 0.01, figures
+
+
+# the 40-sample sigma against the scatter of a 40-sample estimate, about +-22% of the 500-sample sigma
+
+def load_report():
+    spec = importlib.util.spec_from_file_location("opamp_offset", ROOT / "doc" / "opamp_offset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("tt, ss_hot, apart", [
+    (0.79, 0.80, []), (0.77, 0.80, ["tt"]), (0.80, 0.77, ["ss_hot"]),
+    (1.21, 1.0, []), (1.23, 1.0, ["tt"]), (1.0, 1.23, ["ss_hot"]),
+])
+def test_forty_samples_outside_their_scatter_are_named(tt, ss_hot, apart):
+    report = load_report()
+    runs = {"tt": {40: {"sigma": tt}, 500: {"sigma": 1.0}}, "ss_hot": {40: {"sigma": ss_hot}, 500: {"sigma": 1.0}}}
+    assert report.outside_scatter(runs) == apart
