@@ -1,5 +1,4 @@
 import os
-import tempfile
 from pathlib import Path
 
 import jinja2
@@ -98,14 +97,21 @@ def write_cells(sizing_path, folder, names=None):
         rendered = {name: render_block(data.blocks[name], data.primitives, sizing_path) for name in names}
     else:
         rendered = {name: render_cell(data.cells[name], sizing_path) for name in names}
+    return write_files(folder, rendered, ".spice")
+
+
+def write_files(folder, texts, suffix):
+    """Each text into folder/NAME+suffix through a temporary beside it, so a failure leaves the earlier file whole.
+
+    A plain open() gives the file the permissions of the umask, where mkstemp() would leave it readable by its
+    owner alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, text in rendered.items():
-        target = folder / f"{name}.spice"
-        handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{name}.", suffix=".tmp")
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
+    for name, text in texts.items():
+        target = folder / f"{name}{suffix}"
+        temporary = folder / f".{name}{suffix}.new"
+        temporary.write_text(text)
         os.replace(temporary, target)
         written.append(target)
     return written

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -370,3 +371,15 @@ def test_check_command_passes_the_built_op_amp(capsys):
     assert check_main(["--blocks", "opamp"]) == 0, capsys.readouterr().out
     printed = capsys.readouterr().out
     assert "opamp input_pair straps: pass (left 3, right 3, bottom 0, top 0)" in printed
+
+
+def test_written_netlist_takes_the_umask_permissions(tmp_path):
+    # mkstemp would leave the file readable by its owner alone
+    previous = os.umask(0o022)
+    try:
+        (path,) = render.write_files(tmp_path, {"cell": "* cell\n"}, ".spice")
+    finally:
+        os.umask(previous)
+    assert path.name == "cell.spice" and path.read_text() == "* cell\n"
+    assert path.stat().st_mode & 0o777 == 0o644
+    assert not list(tmp_path.glob(".*"))

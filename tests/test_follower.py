@@ -80,7 +80,7 @@ def test_printed_figures_are_read(tmp_path):
 
 
 @pytest.mark.parametrize("lines, reason", [
-    (["ugf_mhz = 86.1", "ugf_mhz = 86.2"], "ugf_mhz is printed a second time (first at line 2)"),
+    (["ugf_mhz = 86.1", "ugf_mhz = 86.2"], "ugf_mhz: printed more than once (lines 2, 3)"),
     (["pm_deg = 6.6e+01x"], "pm_deg: garbled line 'pm_deg = 6.6e+01x'"),
     (["pm_deg = "], "pm_deg: garbled line 'pm_deg ='"),
     (["step_error_mv = nan"], "step_error_mv: nan is not a finite number"),
@@ -99,7 +99,7 @@ def test_missing_log_is_refused(tmp_path):
 
 def test_required_figure_not_printed_is_refused(tmp_path):
     path = write_log(tmp_path / "run.log", ["ugf_mhz = 86.1"])
-    with pytest.raises(follower.FollowerError, match="pm_deg not printed"):
+    with pytest.raises(follower.FollowerError, match="pm_deg: not printed"):
         follower.read_printed(path, follower.REFERENCE, required=follower.REFERENCE)
 
 

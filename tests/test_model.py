@@ -70,7 +70,7 @@ def test_bench_that_prints_nothing_fails_its_comparisons(built, figures, tmp_pat
     loop.write_text(loop.read_text().replace("print gain_db ugf_mhz pm_deg\n", ""))
     comparisons = model.compare(built / "opamp.osdi", {"tt": figures["tt"]}, benches, tmp_path / "check")
     assert failing(comparisons) == [("tt", "gain_db"), ("tt", "pm_deg"), ("tt", "ugf_mhz")]
-    assert all("prints no gain_db, ugf_mhz, pm_deg" in item.failure for item in comparisons
+    assert all("gain_db: not printed" in item.failure for item in comparisons
                if item.tolerance.bench == "loop")
 
 
@@ -171,7 +171,7 @@ def test_edited_values_file_is_refused(tmp_path, edit):
     path.write_text(text.replace(old, new))
     with pytest.raises(model.ModelError) as error:
         model.read_values(path)
-    assert str(error.value) == (f"{path} {reason}" if reason.startswith("line") else f"{path}: {reason}")
+    assert str(error.value) == f"{path}: {reason}"
 
 
 @pytest.mark.parametrize("content, reason", [(None, "no such values file"), (b"", "is empty"),
@@ -227,12 +227,12 @@ def test_fixture_logs_are_read(figures):
 
 
 @pytest.mark.parametrize("lines, reason", [
-    (["sr_rise_v_us = 1.09e+02"], "prints no sr_fall_v_us"),
-    (["sr_rise_v_us = 1.09e+02", "sr_fall_v_us = nan"], "line 4: sr_fall_v_us is printed as 'nan', not as a finite number"),
+    (["sr_rise_v_us = 1.09e+02"], "sr_fall_v_us: not printed"),
+    (["sr_rise_v_us = 1.09e+02", "sr_fall_v_us = nan"], "line 4: sr_fall_v_us: nan is not a finite number"),
     (["sr_rise_v_us = 1.09e+02", "sr_fall_v_us = 9.2e+01 at= 2.6e-07"],
-     "line 4: sr_fall_v_us is printed as '9.2e+01 at= 2.6e-07', not as a number"),
+     "line 4: sr_fall_v_us: garbled line 'sr_fall_v_us = 9.2e+01 at= 2.6e-07'"),
     (["sr_rise_v_us = 1.09e+02", "sr_fall_v_us = 9.2e+01", "sr_fall_v_us = 9.3e+01"],
-     "line 5: sr_fall_v_us is printed again as 93, after 92 on line 4"),
+     "sr_fall_v_us: printed more than once (lines 4, 5)"),
     ([" meas tran fall_end when v(out)=1.2 fall=1 failed!", "sr_rise_v_us = 1.09e+02", "sr_fall_v_us = 9.2e+01"],
      "line 3: ngspice reports 'meas tran fall_end when v(out)=1.2 fall=1 failed!'"),
     (["Error: no such vector fall_end", "sr_rise_v_us = 1.09e+02", "sr_fall_v_us = 9.2e+01"],
@@ -242,12 +242,13 @@ def test_bad_log_is_refused(tmp_path, lines, reason):
     path = write_log(tmp_path, lines)
     with pytest.raises(model.ModelError) as error:
         model.read_printed(path, ("sr_rise_v_us", "sr_fall_v_us"))
-    assert str(error.value) == (f"{path} {reason}" if reason.startswith("line") else f"{path}: {reason}")
+    assert str(error.value) == f"{path}: {reason}"
 
 
-def test_figure_printed_twice_alike_is_read(tmp_path):
+def test_figure_printed_twice_alike_is_refused(tmp_path):
     path = write_log(tmp_path, ["idd_ma = 6.6e-01", "idd_ma = 6.6e-01"])
-    assert model.read_printed(path, ("idd_ma",)) == {"idd_ma": 0.66}
+    with pytest.raises(model.ModelError, match=r"idd_ma: printed more than once \(lines 3, 4\)"):
+        model.read_printed(path, ("idd_ma",))
 
 
 def test_missing_log_is_refused(tmp_path):

@@ -1,7 +1,8 @@
 import math
-import re
 import subprocess
 from pathlib import Path
+
+from . import printed
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/opamp.toml"
@@ -16,7 +17,6 @@ POINT = ("cl", "gm1", "gds2", "gds4", "gm6", "gmb6", "gds6", "gm8", "gmb8", "gds
 SENSE = ("phase_inp_deg", "phase_inn_deg")
 AC = ("gain_db", "pole_hz", "ugf_hz") + SENSE
 NAMES = POINT + AC
-LINE = re.compile(r"(\w+)\s+=\s+(\S+)")
 
 
 class HandError(RuntimeError):
@@ -24,39 +24,10 @@ class HandError(RuntimeError):
 
 
 def read_log(path, names=NAMES):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise HandError(f"{path}: the run log can't be read ({error.strerror})") from None
-
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        name = re.split(r"[\s=]", line, maxsplit=1)[0]
-        if name in names:
-            found.setdefault(name, []).append((number, line))
-
-    figures = {}
-    for name in names:
-        lines = found.get(name, [])
-        if not lines:
-            raise HandError(f"{path}: {name}: not printed")
-        if len(lines) > 1:
-            places = ", ".join(str(number) for number, _ in lines)
-            raise HandError(f"{path}: {name}: printed more than once (lines {places})")
-        number, line = lines[0]
-        match = LINE.fullmatch(line)
-        try:
-            value = float(match.group(2)) if match else None
-        except ValueError:
-            value = None
-        if value is None:
-            raise HandError(f"{path}: line {number}: {name}: garbled line {line!r}")
-        if not math.isfinite(value):
-            raise HandError(f"{path}: line {number}: {name}: {value} is not a finite number")
-        figures[name] = value
-    return figures
+        return printed.read(path, names)
+    except printed.PrintedError as error:
+        raise HandError(str(error)) from None
 
 
 def estimate(figures):

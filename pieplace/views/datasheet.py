@@ -573,6 +573,12 @@ def pyplot():
     return plot
 
 
+def save(plot, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plot.close(figure)
+
+
 def plot_bode(sheet, path):
     import numpy as np
 
@@ -591,9 +597,7 @@ def plot_bode(sheet, path):
     for axes in (magnitude, phase):
         axes.grid(True, which="both", alpha=0.3)
     magnitude.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plot.close(figure)
+    save(plot, figure, path)
 
 
 def plot_trend(sheet, path):
@@ -611,9 +615,7 @@ def plot_trend(sheet, path):
     axes.set_ylabel("phase margin (deg)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plot.close(figure)
+    save(plot, figure, path)
 
 
 def plot_offset(sheet, path):
@@ -627,9 +629,7 @@ def plot_offset(sheet, path):
     axes.set_ylabel(f"samples of {OFFSET_SAMPLES}")
     axes.grid(True, alpha=0.3)
     axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plot.close(figure)
+    save(plot, figure, path)
 
 
 def plot_layout(sheet, path):

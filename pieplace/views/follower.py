@@ -1,11 +1,10 @@
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ..analysis import loop
+from ..analysis import loop, printed
 from ..analysis.hand import phase_off
 from ..errors import PlacedError
 
@@ -20,8 +19,6 @@ STEP_MV = 1.0
 
 # the loop bench's first point, where its low-frequency phase is read
 LOW_HZ = 1.0
-
-PRINTED = re.compile(r"(\w+) = (\S+)")
 
 
 class FollowerError(PlacedError):
@@ -43,38 +40,11 @@ class Check:
 
 
 def read_printed(path, names=FIGURES, required=()):
-    """Figures of a run log that ngspice's print wrote as 'name = number'. A name printed twice, a line that doesn't
-    read as a number and a figure that isn't finite are refused, and a figure never printed is left out unless it is
-    required."""
-    path = Path(path)
+    """The follower's figures, each printed once at most; one never printed is left out unless it is required."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise FollowerError(path, f"the run log can't be read ({error.strerror})") from None
-
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        name = re.split(r"[\s=]", line, maxsplit=1)[0]
-        if name not in names:
-            continue
-        if name in found:
-            raise FollowerError(f"{path}:{number}", f"{name} is printed a second time (first at line {found[name][0]})")
-        match = PRINTED.fullmatch(line)
-        try:
-            value = float(match.group(2)) if match else None
-        except ValueError:
-            value = None
-        if value is None:
-            raise FollowerError(f"{path}:{number}", f"{name}: garbled line {line!r}")
-        if not math.isfinite(value):
-            raise FollowerError(f"{path}:{number}", f"{name}: {value} is not a finite number")
-        found[name] = (number, value)
-
-    missing = [name for name in required if name not in found]
-    if missing:
-        raise FollowerError(path, f"{', '.join(missing)} not printed")
-    return {name: value for name, (_, value) in found.items()}
+        return printed.read(path, names, required)
+    except printed.PrintedError as error:
+        raise FollowerError(error.where, error.reason) from None
 
 
 def low_frequency_phase(raw, vector="loop_gain"):

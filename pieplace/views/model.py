@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+from .. import render
+from ..analysis import printed
 from ..errors import PlacedError
 
 # the model's corner parameter counts the corners in this order, each with its temperature
@@ -33,7 +35,6 @@ PRINTED = {"slew": ("sr_rise_v_us", "sr_fall_v_us"), "swing": ("out_low", "out_h
 # the runs of signoff sim and the sign-off run must be of one netlist
 AGREEMENT = 1e-3
 
-PRINT = re.compile(r"^\s*(\w+)\s*=(.*)$")
 FAILED = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|no such vector|not a valid .* line|"
                     r"unable to find definition|too (few|many) parameters|could not find a valid modelname|"
                     r"unknown (model|device) type", re.I)
@@ -160,11 +161,11 @@ def read_values(path):
     if not lines:
         raise ModelError(path, "is empty")
     if tuple(lines[0]) != HEADER:
-        raise ModelError(f"{path} line 1", f"header {','.join(lines[0])!r}, not {','.join(HEADER)!r}")
+        raise ModelError(f"{path}: line 1", f"header {','.join(lines[0])!r}, not {','.join(HEADER)!r}")
 
     found = {}
     for number, words in enumerate(lines[1:], 2):
-        place = f"{path} line {number}"
+        place = f"{path}: line {number}"
         if len(words) != len(HEADER):
             raise ModelError(place, f"{len(words)} fields, not {len(HEADER)}")
         row, where, text, unit, netlist = words
@@ -201,34 +202,16 @@ def read_values(path):
 
 
 def read_printed(path, names):
-    """The figures of a bench's log that it prints as NAME = NUMBER, each of names once or repeated alike."""
+    """The figures of a bench's log that it prints as NAME = NUMBER, each of names once, from a log that reports
+    no ngspice error."""
     path = Path(path)
-    text = read_text(path, "log")
-    values, lines = {}, {}
-    for number, line in enumerate(text.splitlines(), 1):
-        place = f"{path} line {number}"
+    for number, line in enumerate(read_text(path, "log").splitlines(), 1):
         if FAILED.search(line):
-            raise ModelError(place, f"ngspice reports {line.strip()!r}")
-        found = PRINT.match(line)
-        if not found or found.group(1).lower() not in names:
-            continue
-
-        name, printed = found.group(1).lower(), found.group(2).strip()
-        try:
-            value = float(printed)
-        except ValueError:
-            raise ModelError(place, f"{name} is printed as {printed!r}, not as a number") from None
-        if not math.isfinite(value):
-            raise ModelError(place, f"{name} is printed as {printed!r}, not as a finite number")
-        if name in values and values[name] != value:
-            raise ModelError(place, f"{name} is printed again as {value:g}, after {values[name]:g} "
-                                    f"on line {lines[name]}")
-        values[name], lines[name] = value, number
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModelError(path, f"prints no {', '.join(missing)}")
-    return values
+            raise ModelError(f"{path}: line {number}", f"ngspice reports {line.strip()!r}")
+    try:
+        return printed.read(path, names)
+    except printed.PrintedError as error:
+        raise ModelError(error.where, error.reason) from None
 
 
 def read_runs(folder, log="run.log"):
@@ -367,18 +350,11 @@ def text(figures, source):
                          reference_load=f"{REFERENCE_LOAD:g}")
 
 
-def replace(path, content):
-    """Writes a file whole or not at all, so that a failure leaves the earlier one in place."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.new")
-    temporary.write_text(content)
-    os.replace(temporary, path)
-
-
 def write(values_path, runs_folder, path, log="run.log"):
     figures = extracted(values_path, runs_folder, log)
-    replace(path, text(figures, f"written by pieplace.views.model from {values_path} and {runs_folder}"))
+    path = Path(path)
+    render.write_files(path.parent, {path.stem: text(figures, f"written by pieplace.views.model from {values_path} "
+                                                            f"and {runs_folder}")}, path.suffix)
     return figures
 
 

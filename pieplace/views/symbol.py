@@ -1,12 +1,10 @@
 import argparse
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import intent, sizing
+from .. import intent, render, sizing
 from ..errors import PlacedError
 
 XSCHEM_VERSION = "3.4.7"
@@ -168,18 +166,7 @@ def symbols(sizing_path, names=None, spice="build/spice"):
 
 def write_symbols(sizing_path, folder, names=None, spice="build/spice"):
     """Writes the symbols only once every one of them is made, so a bad input leaves the folder as it was."""
-    texts = symbols(sizing_path, names, spice)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, text in texts.items():
-        target = folder / f"{name}.sym"
-        handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{name}.", suffix=".tmp")
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, target)
-        written.append(target)
-    return written
+    return render.write_files(folder, symbols(sizing_path, names, spice), ".sym")
 
 
 def main(argv=None):
