@@ -22,7 +22,7 @@ Ports
      - 0 V and the substrate
    * - INP, INN
      - input
-     - differential input, common mode at VDD/2 in every testbench
+     - differential input, common mode at VDD/2 in every testbench. INP is driven from a low-impedance source (an ideal source in the testbenches), because resistance in series with INP lowers the phase margin.
    * - OUT
      - output
      - single-ended output, CL = 2 pF in the testbenches

@@ -54,7 +54,8 @@ FUNCTION = (
 
 CONDITIONS = (
     "Every figure holds with CL = 2 pF from OUT to VSS, 50 uA sourced from VDD into IREF and the input common mode "
-    "at VDD/2. The corners are the kit's cornerMOShv sections at the temperatures below, with typical passives.")
+    "at VDD/2 from a low-impedance source, since resistance in series with INP lowers the phase margin. The corners "
+    "are the kit's cornerMOShv sections at the temperatures below, with typical passives.")
 
 PURPOSES = {
     "VDD": "positive supply, 3.3 V",
